@@ -1,0 +1,279 @@
+#!/usr/bin/env python3
+"""Closed transistor loop from preset codes and a phase error."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import waves  # noqa: E402
+
+F_REF = 200e6
+T_REF = 1 / F_REF
+PHASE_ERROR = 30e-12
+CYCLES = 40
+EDGE = 50e-12
+
+
+class BenchError(Exception):
+    pass
+
+
+def log(message):
+    print(f"loop: {message}", flush=True)
+
+
+def corner():
+    try:
+        return {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+            "header": Path(os.environ["SIGNOFF_HEADER"]),
+            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+            "nsel": int(float(os.environ.get("SIGNOFF_NSEL", "1"))),
+        }
+    except KeyError as missing:
+        raise BenchError(f"environment variable {missing} is not set") from None
+
+
+def write_spiceinit(folder):
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for model in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        path = pdk / model
+        if not path.exists():
+            raise BenchError(f"missing device model {path}")
+        lines.append(f"osdi {path}")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_ngspice(folder, name, deck):
+    """Run one deck in the corner's folder; return its log and CPU seconds."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.time()
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                            capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    text = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)|simulation\(s\) aborted|timestep too small", text):
+        raise BenchError(f"ngspice failed on {name} (see {folder / (name + '.log')})")
+    log(f"{name}: {cpu:.1f} s CPU, {time.time() - start:.1f} s wall")
+    return text, cpu
+
+
+def held_levels(c, band, nsel, cp_en_at=None):
+    """Logic outputs held at their locked values; cp_en may rise once."""
+    vdd = c["vdd"]
+    levels = {f"b{bit}": (band >> bit) & 1 for bit in range(4)}
+    levels.update(icp0=1, icp1=0, nsel=nsel, preset=0, ptap0=0, ptap1=0,
+                  gate=0, clr=1, out_en=1, hold=0, dcc_en=1, pe_clear=0)
+    lines = [f"v{net} {net} 0 {vdd * value:g}" for net, value in levels.items()]
+    if cp_en_at is None:
+        lines.append("vcp_en cp_en 0 0")
+    else:
+        lines.append(f"vcp_en cp_en 0 pwl 0 0 {cp_en_at:.6g} 0 {cp_en_at + EDGE:.6g} {vdd:g}")
+    return "\n".join(lines)
+
+
+def includes(c):
+    return (f".include {c['header']}\n.include {c['netlist']}\n"
+            f".include {ROOT / 'spice/pll.sp'}\n")
+
+
+# oscillator alone, for the band and the locking vctrl
+
+def vco_deck(c, band, vctrl, stop):
+    vdd = c["vdd"]
+    bits = " ".join(f"{vdd * ((band >> bit) & 1):g}" for bit in range(4))
+    return f"""* oscillator sweep point
+{includes(c)}
+vdd vdd 0 {vdd:g}
+vctrl vctrl 0 {vctrl:.6g}
+vb0 b0 0 {bits.split()[0]}
+vb1 b1 0 {bits.split()[1]}
+vb2 b2 0 {bits.split()[2]}
+vb3 b3 0 {bits.split()[3]}
+xbias ib_cp ib_dcc vcml vmid vmid_lo vmid_hi vdd 0 bias
+xvco tankp tankn vctrl b0 b1 b2 b3 vdd 0 vco
+xvcobuf tankp tankn prp prn clkp clkn vcml vdd 0 vcobuf
+cw_prp prp 0 30f
+cw_prn prn 0 30f
+cw_clkp clkp 0 30f
+cw_clkn clkn 0 30f
+rload_cp ib_cp 0 20k
+rload_dcc ib_dcc 0 50k
+.ic v(tankp)={vdd * 0.55:.4g} v(tankn)={vdd * 0.45:.4g}
+.option method=trap
+.control
+save v(tankp) v(tankn)
+tran 4p {stop:.4g} 0 4p
+wrdata vco.dat v(tankp)-v(tankn)
+.endc
+.end
+"""
+
+
+def vco_frequency(c, band, vctrl, stop=12e-9):
+    text, cpu = run_ngspice(c["dir"], f"vco_b{band}_{vctrl:.3f}", vco_deck(c, band, vctrl, stop))
+    t, vectors = waves.read_wrdata(c["dir"] / "vco.dat", ["tank"])
+    return waves.frequency(t, vectors["tank"], 0.0, t_from=stop / 2), cpu
+
+
+def choose_band(c, target):
+    """Binary search on the band code at vmid, then the nearer neighbour."""
+    vmid = c["vdd"] / 2
+    low, high, cpu = 0, 15, 0.0
+    seen = {}
+    while low < high:
+        middle = (low + high) // 2
+        seen[middle], spent = vco_frequency(c, middle, vmid)
+        cpu += spent
+        log(f"band {middle}: {seen[middle] / 1e9:.4f} GHz at vmid")
+        if seen[middle] < target:
+            low = middle + 1
+        else:
+            high = middle
+    for band in (low - 1, low):
+        if 0 <= band <= 15 and band not in seen:
+            seen[band], spent = vco_frequency(c, band, vmid)
+            cpu += spent
+            log(f"band {band}: {seen[band] / 1e9:.4f} GHz at vmid")
+    band = min(seen, key=lambda b: abs(seen[b] - target))
+    upper, spent = vco_frequency(c, band, vmid + 0.1)
+    cpu += spent
+    lower, spent = vco_frequency(c, band, vmid - 0.1)
+    cpu += spent
+    kvco = (upper - lower) / 0.2
+    if kvco >= 0:
+        raise BenchError(f"oscillator gain {kvco / 1e6:.1f} MHz/V has the wrong sign")
+    vlock = vmid + (target - seen[band]) / kvco
+    log(f"band {band}, Kvco {kvco / 1e6:.1f} MHz/V, vctrl {vlock:.4f} V for {target / 1e9:.3f} GHz")
+    return band, kvco, vlock, cpu
+
+
+# whole loop
+
+def loop_deck(c, band, nsel, vlock, ref_delay, cp_en_at, stop, name):
+    vdd = c["vdd"]
+    pins = ("ref i_p i_n q_p q_n clk100 fb pe_flag pe_clear vc_lo vc_hi b0 b1 b2 b3 icp0 icp1 "
+            "nsel cp_en preset ptap0 ptap1 gate clr " + " ".join(f"c{k}" for k in range(11)) +
+            " out_en hold dcc_en vdd 0")
+    return f"""* narrow-quad closed loop
+{includes(c)}
+vdd vdd 0 {vdd:g}
+vref src 0 pulse(0 {vdd:g} {ref_delay:.6g} {EDGE:g} {EDGE:g} {T_REF / 2 - EDGE:.6g} {T_REF:.6g})
+rref src ref 50
+cpad ref 0 200f
+{held_levels(c, band, nsel, cp_en_at)}
+xpll {pins} pll
+cload_ip i_p 0 30f
+cload_in i_n 0 30f
+cload_qp q_p 0 30f
+cload_qn q_n 0 30f
+cload_clk100 clk100 0 20f
+cload_fb fb 0 10f
+.ic v(xpll.vctrl)={vlock:.6g} v(xpll.xlf.n1)={vlock:.6g}
++ v(xpll.tankp)={vdd * 0.55:.4g} v(xpll.tankn)={vdd * 0.45:.4g}
+.option method=trap
+.control
+save v(xpll.refclk) v(fb) v(xpll.tankp) v(xpll.tankn) i(vdd) v(xpll.vctrl)
+tran 4p {stop:.6g} 0 4p
+wrdata {name}.dat v(xpll.refclk) v(fb) v(xpll.tankp)-v(xpll.tankn) i(vdd) v(xpll.vctrl)
+.endc
+.end
+"""
+
+
+def run_loop(c, band, nsel, vlock, ref_delay, cp_en_at, stop, name):
+    text, cpu = run_ngspice(c["dir"], name,
+                            loop_deck(c, band, nsel, vlock, ref_delay, cp_en_at, stop, name))
+    t, v = waves.read_wrdata(c["dir"] / f"{name}.dat",
+                             ["refclk", "fb", "tank", "isupply", "vctrl"])
+    return t, v, cpu
+
+
+def main():
+    c = corner()
+    folder = c["dir"]
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    n = 25 + c["nsel"]
+    target = n * F_REF
+    half = c["vdd"] / 2
+    log(f"corner {c['name']}, N = {n}, target {target / 1e9:.3f} GHz")
+    cpu_total = 0.0
+
+    # preset band and vctrl from the oscillator
+    band, kvco, vlock, cpu = choose_band(c, target)
+    cpu_total += cpu
+
+    # trim vctrl open loop, with the pump off
+    open_stop = 25e-9
+    for attempt in range(2):
+        t, v, cpu = run_loop(c, band, c["nsel"], vlock, 1e-9, None, open_stop, f"open{attempt}")
+        cpu_total += cpu
+        f_osc = waves.frequency(t, v["tank"], 0.0, t_from=open_stop - 8e-9)
+        log(f"open loop at vctrl {vlock:.4f} V: {f_osc / 1e9:.5f} GHz")
+        if abs(f_osc - target) < 2e6 and attempt:
+            break
+        vlock += (target - f_osc) / kvco
+
+    # align the reference 30 ps ahead of a settled fb edge
+    fb_rises = waves.crossings(t, v["fb"], half, "rise")
+    ref_rises = waves.crossings(t, v["refclk"], half, "rise")
+    refbuf_delay = (ref_rises[0] - (1e-9 + EDGE / 2)) % T_REF
+    period = n / target
+    start = None
+    for k in range(2, len(fb_rises)):
+        steady = all(abs(fb_rises[j] - fb_rises[j - 1] - period) < 0.01 * period
+                     for j in (k - 1, k))
+        if fb_rises[k] > 12e-9 and steady:
+            start = fb_rises[k]
+            break
+    if start is None:
+        raise BenchError("fb never settled open loop")
+    ref_delay = (start - PHASE_ERROR - refbuf_delay - EDGE / 2) % T_REF
+    cp_en_at = start - T_REF / 2
+    stop = start + CYCLES * T_REF + 1e-9
+    log(f"first compared fb edge {start * 1e9:.4f} ns, refbuf delay {refbuf_delay * 1e12:.1f} ps")
+
+    # closed loop
+    t, v, cpu = run_loop(c, band, c["nsel"], vlock, ref_delay, cp_en_at, stop, "closed")
+    cpu_total += cpu
+    ref_edges = [x for x in waves.crossings(t, v["refclk"], half, "rise") if x > start - 1e-9]
+    fb_edges = waves.crossings(t, v["fb"], half, "rise")
+    errors = waves.phase_errors(ref_edges, fb_edges)[:CYCLES]
+    for cycle, error in enumerate(errors):
+        log(f"cycle {cycle:2d}: phase error {error * 1e12:+8.2f} ps")
+    if len(errors) < CYCLES:
+        raise BenchError(f"only {len(errors)} compared cycles")
+    counts = waves.count_cycles(waves.crossings(t, v["tank"], 0.0, "rise"),
+                                [x for x in fb_edges if x > stop - 9 * T_REF])
+    log(f"oscillator cycles per fb period, last cycles: {counts}")
+    locked = waves.is_locked(errors) and all(count == n for count in counts)
+    power = waves.average_power(t, v["isupply"], c["vdd"], stop - 8 * T_REF, stop - 1e-9)
+
+    print(f"locked = {int(locked)}")
+    print(f"final_phase_error_ps = {errors[-1] * 1e12:.3f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"band = {band}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"cpu_s = {cpu_total:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as failure:
+        print(f"loop: FAILED: {failure}", file=sys.stderr)
+        sys.exit(1)
