@@ -54,7 +54,7 @@ def write_spiceinit(folder):
 
 
 def run_ngspice(folder, name, deck):
-    """Run one deck in the corner's folder; return its log and CPU seconds."""
+    """Run one deck in the corner's folder and return its log."""
     path = folder / f"{name}.sp"
     path.write_text(deck)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -68,7 +68,7 @@ def run_ngspice(folder, name, deck):
     if result.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)|simulation\(s\) aborted|timestep too small", text):
         raise BenchError(f"ngspice failed on {name} (see {folder / (name + '.log')})")
     log(f"{name}: {cpu:.1f} s CPU, {time.time() - start:.1f} s wall")
-    return text, cpu
+    return text
 
 
 def held_levels(c, band, nsel, cp_en_at=None):
@@ -90,19 +90,16 @@ def includes(c):
             f".include {ROOT / 'spice/pll.sp'}\n")
 
 
-# oscillator alone, for the band and the locking vctrl
+# oscillator alone, for the band, the locking vctrl and its settled state
 
-def vco_deck(c, band, vctrl, stop):
+def vco_deck(c, band, vctrl, stop, preset, record):
     vdd = c["vdd"]
-    bits = " ".join(f"{vdd * ((band >> bit) & 1):g}" for bit in range(4))
+    bits = "\n".join(f"vb{bit} b{bit} 0 {vdd * ((band >> bit) & 1):g}" for bit in range(4))
     return f"""* oscillator sweep point
 {includes(c)}
 vdd vdd 0 {vdd:g}
 vctrl vctrl 0 {vctrl:.6g}
-vb0 b0 0 {bits.split()[0]}
-vb1 b1 0 {bits.split()[1]}
-vb2 b2 0 {bits.split()[2]}
-vb3 b3 0 {bits.split()[3]}
+{bits}
 xbias ib_cp ib_dcc vcml vmid vmid_lo vmid_hi vdd 0 bias
 xvco tankp tankn vctrl b0 b1 b2 b3 vdd 0 vco
 xvcobuf tankp tankn prp prn clkp clkn vcml vdd 0 vcobuf
@@ -112,32 +109,68 @@ cw_clkp clkp 0 30f
 cw_clkn clkn 0 30f
 rload_cp ib_cp 0 20k
 rload_dcc ib_dcc 0 50k
-.ic v(tankp)={vdd * 0.55:.4g} v(tankn)={vdd * 0.45:.4g}
+{initial_state(preset, "")}
 .option method=trap
 .control
-save v(tankp) v(tankn)
-tran 4p {stop:.4g} 0 4p
-wrdata vco.dat v(tankp)-v(tankn)
+{record}
 .endc
 .end
 """
 
 
-def vco_frequency(c, band, vctrl, stop=12e-9):
-    text, cpu = run_ngspice(c["dir"], f"vco_b{band}_{vctrl:.3f}", vco_deck(c, band, vctrl, stop))
+def initial_state(preset, prefix):
+    """.ic lines from a settled state, with a differential kick on the tank."""
+    lines = [f"v({prefix}tankp)={preset['cm'] + 0.06:.5g} v({prefix}tankn)={preset['cm'] - 0.06:.5g}"]
+    lines += [f"v({prefix}{node})={value:.5g}" for node, value in preset["nodes"].items()]
+    return ".ic " + "\n+ ".join(lines)
+
+
+def vco_frequency(c, band, vctrl, preset, stop=12e-9):
+    record = f"save v(tankp) v(tankn)\ntran 4p {stop:.4g} 0 4p\nwrdata vco.dat v(tankp)-v(tankn)"
+    run_ngspice(c["dir"], f"vco_b{band}_{vctrl:.3f}", vco_deck(c, band, vctrl, stop, preset, record))
     t, vectors = waves.read_wrdata(c["dir"] / "vco.dat", ["tank"])
-    return waves.frequency(t, vectors["tank"], 0.0, t_from=stop / 2), cpu
+    return waves.frequency(t, vectors["tank"], 0.0, t_from=stop / 2)
+
+
+def settle(c, band, vctrl, preset, stop=30e-9):
+    """Run the oscillator until its bias has settled and average every node
+    over the last 2 ns, so that later runs start from that state."""
+    record = (f"tran 4p {stop:.4g} {stop - 2e-9:.4g} 4p\nlinearize\n"
+              "set wr_vecnames\nset wr_singlescale\nwrdata settled.txt all")
+    run_ngspice(c["dir"], f"settle_b{band}_{vctrl:.3f}", vco_deck(c, band, vctrl, stop, preset, record))
+    rows = [line.split() for line in (c["dir"] / "settled.txt").read_text().splitlines()]
+    if len(rows) < 10 or any(len(row) != len(rows[0]) for row in rows):
+        raise BenchError("settled state file is short or ragged")
+    names = rows[0]
+    values = [[float(x) for x in row] for row in rows[1:]]
+    average = {name: sum(row[k] for row in values) / len(values) for k, name in enumerate(names)}
+    nodes = {}
+    for name, value in average.items():
+        if not re.fullmatch(r"(xvco|xvcobuf)\.[\w.]+", name):
+            continue
+        node = name
+        # skip the coil's inner node and the kit's own inner nodes
+        if ".xl." in node or node.split(".")[-1] in ("1", "dt"):
+            continue
+        nodes[node] = value
+    tank = [row[names.index("tankp")] - row[names.index("tankn")] for row in values]
+    times = [row[0] for row in values]
+    frequency = waves.frequency(times, tank, 0.0)
+    cm = (average["tankp"] + average["tankn"]) / 2
+    log(f"settled state of band {band} at {vctrl:.4f} V: {frequency / 1e9:.5f} GHz, "
+        f"{len(nodes)} nodes, tank at {cm:.4f} V")
+    return {"cm": cm, "nodes": nodes}, frequency
 
 
 def choose_band(c, target):
     """Binary search on the band code at vmid, then the nearer neighbour."""
     vmid = c["vdd"] / 2
-    low, high, cpu = 0, 15, 0.0
+    preset, _ = settle(c, 8, vmid, {"cm": vmid, "nodes": {}}, stop=60e-9)
+    low, high = 0, 15
     seen = {}
     while low < high:
         middle = (low + high) // 2
-        seen[middle], spent = vco_frequency(c, middle, vmid)
-        cpu += spent
+        seen[middle] = vco_frequency(c, middle, vmid, preset)
         log(f"band {middle}: {seen[middle] / 1e9:.4f} GHz at vmid")
         if seen[middle] < target:
             low = middle + 1
@@ -145,25 +178,21 @@ def choose_band(c, target):
             high = middle
     for band in (low - 1, low):
         if 0 <= band <= 15 and band not in seen:
-            seen[band], spent = vco_frequency(c, band, vmid)
-            cpu += spent
+            seen[band] = vco_frequency(c, band, vmid, preset)
             log(f"band {band}: {seen[band] / 1e9:.4f} GHz at vmid")
     band = min(seen, key=lambda b: abs(seen[b] - target))
-    upper, spent = vco_frequency(c, band, vmid + 0.1)
-    cpu += spent
-    lower, spent = vco_frequency(c, band, vmid - 0.1)
-    cpu += spent
-    kvco = (upper - lower) / 0.2
+    kvco = (vco_frequency(c, band, vmid + 0.1, preset)
+            - vco_frequency(c, band, vmid - 0.1, preset)) / 0.2
     if kvco >= 0:
         raise BenchError(f"oscillator gain {kvco / 1e6:.1f} MHz/V has the wrong sign")
     vlock = vmid + (target - seen[band]) / kvco
     log(f"band {band}, Kvco {kvco / 1e6:.1f} MHz/V, vctrl {vlock:.4f} V for {target / 1e9:.3f} GHz")
-    return band, kvco, vlock, cpu
+    return band, kvco, vlock, preset
 
 
 # whole loop
 
-def loop_deck(c, band, nsel, vlock, ref_delay, cp_en_at, stop, name):
+def loop_deck(c, band, nsel, vlock, preset, ref_delay, cp_en_at, stop, name):
     vdd = c["vdd"]
     pins = ("ref i_p i_n q_p q_n clk100 fb pe_flag pe_clear vc_lo vc_hi b0 b1 b2 b3 icp0 icp1 "
             "nsel cp_en preset ptap0 ptap1 gate clr " + " ".join(f"c{k}" for k in range(11)) +
@@ -182,8 +211,8 @@ cload_qp q_p 0 30f
 cload_qn q_n 0 30f
 cload_clk100 clk100 0 20f
 cload_fb fb 0 10f
-.ic v(xpll.vctrl)={vlock:.6g} v(xpll.xlf.n1)={vlock:.6g}
-+ v(xpll.tankp)={vdd * 0.55:.4g} v(xpll.tankn)={vdd * 0.45:.4g}
+{initial_state(preset, "xpll.")}
++ v(xpll.vctrl)={vlock:.6g} v(xpll.xlf.n1)={vlock:.6g}
 .option method=trap
 .control
 save v(xpll.refclk) v(fb) v(xpll.tankp) v(xpll.tankn) i(vdd) v(xpll.vctrl)
@@ -194,12 +223,11 @@ wrdata {name}.dat v(xpll.refclk) v(fb) v(xpll.tankp)-v(xpll.tankn) i(vdd) v(xpll
 """
 
 
-def run_loop(c, band, nsel, vlock, ref_delay, cp_en_at, stop, name):
-    text, cpu = run_ngspice(c["dir"], name,
-                            loop_deck(c, band, nsel, vlock, ref_delay, cp_en_at, stop, name))
-    t, v = waves.read_wrdata(c["dir"] / f"{name}.dat",
+def run_loop(c, band, nsel, vlock, preset, ref_delay, cp_en_at, stop, name):
+    run_ngspice(c["dir"], name,
+                loop_deck(c, band, nsel, vlock, preset, ref_delay, cp_en_at, stop, name))
+    return waves.read_wrdata(c["dir"] / f"{name}.dat",
                              ["refclk", "fb", "tank", "isupply", "vctrl"])
-    return t, v, cpu
 
 
 def main():
@@ -211,28 +239,36 @@ def main():
     target = n * F_REF
     half = c["vdd"] / 2
     log(f"corner {c['name']}, N = {n}, target {target / 1e9:.3f} GHz")
-    cpu_total = 0.0
 
     # preset band and vctrl from the oscillator
-    band, kvco, vlock, cpu = choose_band(c, target)
-    cpu_total += cpu
+    band, kvco, vlock, preset = choose_band(c, target)
 
-    # trim vctrl open loop, with the pump off
-    open_stop = 25e-9
-    for attempt in range(2):
-        t, v, cpu = run_loop(c, band, c["nsel"], vlock, 1e-9, None, open_stop, f"open{attempt}")
-        cpu_total += cpu
-        f_osc = waves.frequency(t, v["tank"], 0.0, t_from=open_stop - 8e-9)
-        log(f"open loop at vctrl {vlock:.4f} V: {f_osc / 1e9:.5f} GHz")
-        if abs(f_osc - target) < 2e6 and attempt:
+    # trim vctrl: the open loop sets the offset from the oscillator alone,
+    # whose settled runs then find the vctrl that cancels it
+    preset, f_alone = settle(c, band, vlock, preset)
+    open_stop = 20e-9
+    t, v = run_loop(c, band, c["nsel"], vlock, preset, 1e-9, None, open_stop, "open0")
+    offset = waves.frequency(t, v["tank"], 0.0, t_from=open_stop - 8e-9) - f_alone
+    log(f"open loop runs {offset / 1e6:+.2f} MHz from the oscillator alone")
+    slope = kvco
+    for attempt in range(4):
+        error = target - offset - f_alone
+        if abs(error) < 0.3e6:
             break
-        vlock += (target - f_osc) / kvco
+        v_next = vlock + error / slope
+        preset, f_next = settle(c, band, v_next, preset)
+        if abs(v_next - vlock) > 1e-4:
+            slope = (f_next - f_alone) / (v_next - vlock)
+        vlock, f_alone = v_next, f_next
+    t, v = run_loop(c, band, c["nsel"], vlock, preset, 1e-9, None, open_stop, "open1")
+    f_osc = waves.frequency(t, v["tank"], 0.0, t_from=open_stop - 8e-9)
+    log(f"open loop at vctrl {vlock:.4f} V: {f_osc / 1e9:.5f} GHz")
 
-    # align the reference 30 ps ahead of a settled fb edge
+    # align the reference 30 ps ahead of a steady fb edge
     fb_rises = waves.crossings(t, v["fb"], half, "rise")
     ref_rises = waves.crossings(t, v["refclk"], half, "rise")
     refbuf_delay = (ref_rises[0] - (1e-9 + EDGE / 2)) % T_REF
-    period = n / target
+    period = n / f_osc
     start = None
     for k in range(2, len(fb_rises)):
         steady = all(abs(fb_rises[j] - fb_rises[j - 1] - period) < 0.01 * period
@@ -248,8 +284,7 @@ def main():
     log(f"first compared fb edge {start * 1e9:.4f} ns, refbuf delay {refbuf_delay * 1e12:.1f} ps")
 
     # closed loop
-    t, v, cpu = run_loop(c, band, c["nsel"], vlock, ref_delay, cp_en_at, stop, "closed")
-    cpu_total += cpu
+    t, v = run_loop(c, band, c["nsel"], vlock, preset, ref_delay, cp_en_at, stop, "closed")
     ref_edges = [x for x in waves.crossings(t, v["refclk"], half, "rise") if x > start - 1e-9]
     fb_edges = waves.crossings(t, v["fb"], half, "rise")
     errors = waves.phase_errors(ref_edges, fb_edges)[:CYCLES]
@@ -262,13 +297,15 @@ def main():
     log(f"oscillator cycles per fb period, last cycles: {counts}")
     locked = waves.is_locked(errors) and all(count == n for count in counts)
     power = waves.average_power(t, v["isupply"], c["vdd"], stop - 8 * T_REF, stop - 1e-9)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     print(f"locked = {int(locked)}")
+    print(f"first_phase_error_ps = {errors[0] * 1e12:.3f}")
     print(f"final_phase_error_ps = {errors[-1] * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"band = {band}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    print(f"cpu_s = {cpu_total:.1f}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

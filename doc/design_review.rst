@@ -90,3 +90,63 @@ First review
      - qdiv starts near its settled state, the loop fits only the bands it
        needs, faults aim at short benches.
      - CI prints the CPU time of every bench.
+
+Second review
+-------------
+
+A second reading of the plan found five more cases. None was simulated by the
+reviewers. Each case below held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - SETTLE starts from an arbitrary phase. A 3 ns lag drives 200 uA into
+       the filter and lifts vctrl by about 0.3 V, past ``vc_hi``, so a good
+       band is abandoned and a second trip ends in FAIL.
+     - high
+     - The sequencer ignores ``vc_lo`` and ``vc_hi`` for the first 1.5 us of
+       SETTLE.
+     - Model runs from starting phases across a whole reference period. Not
+       run yet, because the logic and the model are not built.
+   * - 12
+     - The qdiv bench measured 50 ns after a start near the settled value,
+       about 0.7 of the corrector's time constant, so half of a sensor offset
+       went unseen.
+     - high
+     - Every mismatch sample runs the corrector at least 300 ns before it
+       measures and fails while ``dcc_ctl`` still drifts.
+     - The schematic ``quad`` bench starts the corrector parked and prints
+       ``dcc_drift_mv``. The mismatch bench on the extracted divider is not
+       built yet.
+   * - 13
+     - ``ref_lost`` held the register block in reset, so a short loss of the
+       reference returned ``nsel`` to its default and the PLL relocked at the
+       wrong frequency.
+     - high
+     - ``ref_lost`` resets the sequencer only. Registers and ``lol`` are
+       reset by ``rst_n``.
+     - Logic bench case that stops the reference at the non-default N. Not
+       run yet, because the logic is not built.
+   * - 14
+     - A band that spans only 1.5 steps leaves about 0.25 step of reach after
+       the search, and the coil's loss alone moves the oscillator by about
+       0.55% from −40 to 125 °C, so lock is lost as the die heats.
+     - high
+     - VCO_CASE_FIX
+     - VCO_CASE_RUN
+   * - 15
+     - One enable latch per output pair, transparent while the true clock is
+       low, opens exactly when ``i_n`` rises on disable and leaves a runt of
+       about a quarter of a half period on ``i_n`` and ``q_n``.
+     - high
+     - Each output has its own enable latch, transparent while its own clock
+       phase is low.
+     - Row ``runt_free`` on all four outputs. Not run yet, because the
+       enable-phase sweep bench is not built.

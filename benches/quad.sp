@@ -1,0 +1,199 @@
+Quadrature path at 5.2 GHz
+
+* supplies, one a block for the power figures
+vdd_bias vdd_bias 0 {vdd}
+vdd_buf vdd_buf 0 {vdd}
+vdd_qdiv vdd_qdiv 0 {vdd}
+vdd_out vdd_out 0 {vdd}
+vdd_dcc vdd_dcc 0 {vdd}
+
+* oscillator tank through its source impedance
+.param fosc=5.2g
+vtankp srcp 0 dc {vdd/2} sin({vdd/2} 0.5 {fosc} 0 0 0)
+vtankn srcn 0 dc {vdd/2} sin({vdd/2} 0.5 {fosc} 0 0 180)
+rtankp srcp tankp 100
+rtankn srcn tankn 100
+
+* bias, buffers, divider, corrector, outputs
+xbias ib_cp ib_dcc vcml vmid vmid_lo vmid_hi vdd_bias 0 bias
+xvcobuf tankp tankn prp prn clkp clkn vcml vdd_buf 0 vcobuf
+xqdiv clkp clkn dcc_ctl vmid ip in qp qn vcml vdd_qdiv 0 qdiv
+xout_i ip in out_en hold i_p i_n vdd_out 0 outbuf
+xout_q qp qn out_en hold q_p q_n vdd_out 0 outbuf
+xdcc i_p q_p dcc_en dcc_ctl vmid ib_dcc vdd_dcc 0 dcc
+
+* loads of the blocks left out
+* The pump's diode takes ib_cp, and the prescaler clock pairs load prp and prn.
+xmcp ib_cp ib_cp 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+cpresp prp 0 25f
+cpresn prn 0 25f
+cload_ip i_p 0 30f
+cload_in i_n 0 30f
+cload_qp q_p 0 30f
+cload_qn q_n 0 30f
+
+* wire loads between blocks, as at the top level
+cw_tankp tankp 0 9f
+cw_tankn tankn 0 9f
+cw_prp prp 0 12f
+cw_prn prn 0 12f
+cw_clkp clkp 0 18f
+cw_clkn clkn 0 18f
+cw_ip ip 0 15f
+cw_in in 0 15f
+cw_qp qp 0 15f
+cw_qn qn 0 15f
+cw_dcc_ctl dcc_ctl 0 15f
+cw_vcml vcml 0 120f
+cw_ib_cp ib_cp 0 20f
+cw_ib_dcc ib_dcc 0 20f
+cw_vmid vmid 0 30f
+cw_vmid_lo vmid_lo 0 15f
+cw_vmid_hi vmid_hi 0 15f
+
+* control levels
+* hold falls at 2 ns and out_en rises at 3 ns. The corrector leaves its parked state at
+* 8 ns, once both outputs run, and the 20 output cycles are measured from 310 ns.
+.param ten=8n tmeas=310n tstop=320n
+vhold hold 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
+ven out_en 0 pwl(0 0 3n 0 3.05n {vdd})
+vdccen dcc_en 0 pwl(0 0 {ten} 0 {ten+50p} {vdd})
+
+* start-up kick
+* The divider is symmetric and without a kick can rest at its balance point.
+ikick 0 xqdiv.mp pwl(0 0 20p 100u 500p 100u 520p 0)
+
+* Force 1 ps steps over the measurement window
+vtick tick 0 pulse(0 1 {tmeas-1n} 1p 1p 0 2p)
+rtick tick 0 1k
+
+.control
+let sentinel = 1e99
+let fout = 2.6e9
+let tper = 1 / fout
+let tmeas = 310e-9
+let tstop = 320e-9
+
+* run the corrector from its parked start
+tran 3.8p 320n
+if vecmax(time) < 0.999 * tstop
+  echo "quad bench: run stopped early"
+  quit 1
+end
+let vhalf = v(vdd_out)[0] / 2
+
+* time 21 rising and 20 falling edges of each output
+let ri = vector(21)
+let rq = vector(21)
+let fi = vector(20)
+let fq = vector(20)
+let k = 1
+while k <= 21
+  let t = sentinel
+  meas tran t when v(i_p)=$&vhalf rise=$&k from=$&tmeas
+  if t = sentinel
+    echo "quad bench: i_p rising edge $&k not timed"
+    quit 1
+  end
+  let ri[k - 1] = t
+  let ti = ri[k - 1]
+  let t = sentinel
+  meas tran t when v(q_p)=$&vhalf rise=1 from=$&ti
+  if t = sentinel
+    echo "quad bench: q_p rising edge after i_p edge $&k not timed"
+    quit 1
+  end
+  let rq[k - 1] = t
+  if k <= 20
+    let ti = ri[k - 1]
+    let tq = rq[k - 1]
+    let t = sentinel
+    meas tran t when v(i_p)=$&vhalf fall=1 from=$&ti
+    if t = sentinel
+      echo "quad bench: i_p falling edge $&k not timed"
+      quit 1
+    end
+    let fi[k - 1] = t
+    let t = sentinel
+    meas tran t when v(q_p)=$&vhalf fall=1 from=$&tq
+    if t = sentinel
+      echo "quad bench: q_p falling edge $&k not timed"
+      quit 1
+    end
+    let fq[k - 1] = t
+  end
+  let k = k + 1
+end
+
+* average the phase error and the duty cycles
+let tend = ri[20]
+let tbeg = ri[0]
+let per = (tend - tbeg) / 20
+if abs(per - tper) > 0.01 * tper
+  echo "quad bench: output period is not 1/2.6 GHz"
+  quit 1
+end
+let lag = 0
+let hi_i = 0
+let hi_q = 0
+let k = 0
+while k < 20
+  let lag = lag + rq[k] - ri[k]
+  let hi_i = hi_i + fi[k] - ri[k]
+  let hi_q = hi_q + fq[k] - rq[k]
+  let k = k + 1
+end
+let phase_error_deg = lag / 20 / per * 360 - 90
+let duty_i_pct = hi_i / 20 / per * 100
+let duty_q_pct = hi_q / 20 / per * 100
+
+* measure the drift of dcc_ctl and the supply power over the window
+let c0 = sentinel
+let c1 = sentinel
+meas tran c0 find v(dcc_ctl) at=$&tbeg
+meas tran c1 find v(dcc_ctl) at=$&tend
+if c0 = sentinel
+  echo "quad bench: dcc_ctl not read"
+  quit 1
+end
+if c1 = sentinel
+  echo "quad bench: dcc_ctl not read"
+  quit 1
+end
+let dcc_drift_mv = (c1 - c0) * 1000
+let iq = sentinel
+let io = sentinel
+let id = sentinel
+meas tran iq avg i(vdd_qdiv) from=$&tbeg to=$&tend
+meas tran io avg i(vdd_out) from=$&tbeg to=$&tend
+meas tran id avg i(vdd_dcc) from=$&tbeg to=$&tend
+if iq = sentinel
+  echo "quad bench: supply current not measured"
+  quit 1
+end
+if io = sentinel
+  echo "quad bench: supply current not measured"
+  quit 1
+end
+if id = sentinel
+  echo "quad bench: supply current not measured"
+  quit 1
+end
+let vs = v(vdd_out)[0]
+let power_qdiv_mw = -iq * vs * 1000
+let power_outbuf_mw = -io * vs * 1000
+let power_dcc_mw = -id * vs * 1000
+let power_mw = power_qdiv_mw + power_outbuf_mw + power_dcc_mw
+let dcc_ctl_v = c1
+
+echo "phase_error_deg = $&phase_error_deg"
+echo "duty_i_pct = $&duty_i_pct"
+echo "duty_q_pct = $&duty_q_pct"
+echo "dcc_drift_mv = $&dcc_drift_mv"
+echo "dcc_ctl_v = $&dcc_ctl_v"
+echo "power_qdiv_mw = $&power_qdiv_mw"
+echo "power_outbuf_mw = $&power_outbuf_mw"
+echo "power_dcc_mw = $&power_dcc_mw"
+echo "power_mw = $&power_mw"
+.endc
+.end
