@@ -139,8 +139,16 @@ reviewers. Each case below held for the plan as written.
        the search, and the coil's loss alone moves the oscillator by about
        0.55% from −40 to 125 °C, so lock is lost as the die heats.
      - high
-     - VCO_CASE_FIX
-     - VCO_CASE_RUN
+     - Every band spans about 2.5 to 3 steps inside the pump window at every
+       corner. The varactor channels sit on an rppd divider instead of a
+       threshold-tracking follower, and the varactor is 20% wider, which
+       halved the drift. The coil model carries the metal's temperature
+       coefficient, so Q falls from 14.6 at −40 °C to 8.1 at 125 °C.
+     - Scratch transients with the band fixed, heated from −40 to 125 °C:
+       the drift is 0.42 step at tt, 0.96 step at ff and 0.09 step at ss,
+       and the window still reaches the locked frequency (0.72 V at tt,
+       0.88 V of 0.96 V at ff). No bench row holds this yet, so it stays in
+       ``signoff/pending``.
    * - 15
      - One enable latch per output pair, transparent while the true clock is
        low, opens exactly when ``i_n`` rises on disable and leaves a runt of

@@ -24,7 +24,32 @@ is a pi model in `spice/coil.sp`, loaded like a device model.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistor netlists with junction areas
+and estimated wire loads), simulated in ngspice by `signoff run signoff/pll.toml` in
+CI. The closed-loop figures come from the `loop` bench, the others from the block
+benches named in the table. Nothing has been laid out or extracted yet, and nothing
+here comes from the behavioural model.
+
+| row | bench | limit | tt | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|---|
+| vco_low (GHz) | vco | ≤ 4.98 | 4.667 | 4.590 | 4.706 | met |
+| vco_high (GHz) | vco | ≥ 5.22 | 5.631 | 5.634 | 5.578 | met |
+| vco_overlap (% of step) | vco | ≥ 30 | 167 | 135 | 209 | met |
+| lock_typical (N = 25) | loop | 1 | LOCK_TT25 | | | LOCK_TT25_STATUS |
+| lock_corners (N = 26) | loop | 1 | LOCK_TT26 | LOCK_SS26 | LOCK_FF26 | pending |
+| power_analog (mW, N = 26) | loop | ≤ 40 | POWER_TT26 | | | POWER_STATUS |
+| pump_match (%) | cp | ≤ 5 | 1.75 | 2.16 | 1.84 | met |
+| divider_n25 (cycles at 5.74 GHz) | divider | 25 | 25 | no count | 25 | pending |
+| divider_n26 (cycles at 5.74 GHz) | divider | 26 | 26 | no count | 26 | pending |
+| outbuf_hold (V) | outbuf_hold | ±0.06 | 0.004 | 0.003 | 0.004 | met |
+
+The last four rows are the project's own, from the design review (pump match over
+the vctrl window, divider count at 5.74 GHz, outputs held low at power-up). The
+other figures that the benches print at the same time are in the datasheet
+(`doc/datasheet.md`). The bandwidth, phase margin, jitter, lock time, spur, model
+agreement, quadrature and runt-pulse rows have no bench yet.
+
+LOOP_CPU
 
 ## Commands
 
@@ -44,7 +69,19 @@ then the whole sign-off.
 
 ## Pending
 
-PENDING_SECTION
+`signoff/pending` lists every row that is not met or not built, with its reason,
+and `.ci/run` prints it. In short:
+
+- The prescaler does not divide at ss_hot, so the divider rows and the loop at
+  N = 26 over corners are not met there.
+- The logic (`pll_ctrl`), the fitted model with its noise budget, the quadrature
+  divider's layout and the logic's flow are not built, and neither are the rows that
+  they measure: bandwidth, phase margin, jitter, lock time, model agreement, logic
+  bench, reset test, slack, route violations and the logic's power.
+- The detector-and-pump spur bench, the qdiv mismatch bench on the extracted divider
+  and the output enable-phase sweep are not built, so the spur, quadrature, duty and
+  runt-pulse rows are open.
+- No fault is planted yet. The four faults come with the parts that they test.
 
 ## Layout of the repository
 

@@ -48,11 +48,57 @@ The oscillator gain is negative (frequency falls as vctrl rises), so `fb` drives
 detector's up input and the reference its down input. A late feedback edge then
 makes the pump sink current, vctrl falls and the oscillator speeds up.
 
-LOOP_SECTION
+The filter is R1 = 9.1 kΩ (rppd) in series with C1 = 27 pF, with C2 = 1.8 pF
+across both (cap_cmim). The pump runs at 204 uA at tt with trim 01 (183 uA at
+ff_cold, 240 uA at ss_hot, `cp` bench). Its current comes from a weak-inversion
+constant-gm reference, so Icp·R1 follows absolute temperature. The product of the
+pump reference and an rppd resistor was 1.307 times its tt value at ss_hot and
+0.801 times at ff_cold (`bias` bench with a scratch resistor run), against 1.327 and
+0.777 for absolute temperature.
+
+The closed-loop bench (`loop`) runs the whole transistor PLL. It chooses the band
+by a binary search on the oscillator alone at vmid, settles the oscillator for 60 ns
+and averages every oscillator and buffer node over its last 2 ns, so that the
+loop starts from that state instead of spending tens of nanoseconds on the
+oscillator's bias. It then trims vctrl until the open loop, with the pump off, runs
+within 0.3 MHz of N × 200 MHz, places the reference 30 ps ahead of a steady fb
+edge, enables the pump half a reference period earlier and runs 40 reference
+cycles. `locked` is 1 when the last 8 phase errors lie within ±5 ps of their mean
+and every one of the last 8 fb periods holds N oscillator cycles.
+
+LOOP_RESULT
 
 ## Blocks
 
-BLOCK_TABLE
+Power is at tt from each block's own bench, which also loads it with its next
+stage. The total in the last row is the whole loop's supply in lock.
+
+| block | function | power at tt | bench figures |
+|---|---|---|---|
+| refbuf | squares the reference, divides it by 2 for the logic | 0.04 mW | refclk duty 50.1%, delay 69 ps (54 to 94 ps over corners) |
+| bias | weak-inversion constant-gm core, PTAT currents, CML replica (`vcml`), vmid taps | 0.42 mW | ib_cp 25.0 uA, CML swing 0.351 V (0.335 V at ss_hot, 0.367 V at ff_cold) |
+| pfd | tri-state detector with reset delay and lock-window latch | 0.13 mW | reset pulse 194 ps (256 ps at ss_hot, 149 ps at ff_cold), no dead zone |
+| cp | cascoded pump with replica dump, 2-bit trim, vctrl comparators | 0.50 mW | match within 2.2% over 0.30 V to vdd − 0.30 V at every corner, trim ratio 2.0 |
+| lf | second-order passive filter with preset switches | none | |
+| vco | stacked Colpitts core, 4-bit cap_cmim bank, nmos varactor | 4.0 mW | 4.67 to 5.63 GHz, −279 MHz/V near 5.2 GHz |
+| vcobuf | two CML buffers, AC-coupled input | 2.7 mW | |
+| presc | CML divide-by-2/3 with CML-to-CMOS output | 2.6 mW | counts 25 and 26 at 5.74 GHz at tt and ff_cold, swing 0.29 V |
+| swallow | TSPC program and swallow counters | 0.20 mW | |
+| fcount | gated 11-bit ripple counter | 0.23 mW | count error 0 at tt and ff_cold |
+| qdiv | 5 GHz buffer with crossing adjustment, CML divide-by-2 | see total | |
+| dcc | rising-edge quadrature sensor and integrator | see total | |
+| outbuf | CML-to-CMOS buffer with retimed enable and static hold | see total | outputs held below 5 mV at power-up at every corner |
+| total | whole loop in lock | POWER_TOTAL | |
+
+The oscillator bench reads each frequency 3.8 ns after a start-up kick, while the
+oscillator's bias still settles for about 40 ns. Its frequencies therefore read
+about 11 MHz low at tt, 29 MHz low at ss_hot and 16 MHz high at ff_cold. The
+overlap and gain compare points taken the same way and move much less, and the
+range rows hold with over 240 MHz of margin.
+
+The `outbuf_hold` bench also prints `hold_release_ok`, which is 1 at tt and ff_cold
+and 0 at ss_hot. At ss_hot the outputs do not reach full swing within the bench's
+window after hold is released, so the output buffer still needs work there.
 
 ## Rules for the parts not built yet
 
