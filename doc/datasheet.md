@@ -77,7 +77,7 @@ stage. The total in the last row is the whole loop's supply in lock.
 |---|---|---|---|
 | refbuf | squares the reference, divides it by 2 for the logic | 0.04 mW | refclk duty 50.1%, delay 69 ps (54 to 94 ps over corners) |
 | bias | weak-inversion constant-gm core, PTAT currents, CML replica (`vcml`), vmid taps | 0.42 mW | ib_cp 25.0 uA, CML swing 0.351 V (0.335 V at ss_hot, 0.367 V at ff_cold) |
-| pfd | tri-state detector with reset delay and lock-window latch | 0.13 mW | reset pulse 194 ps (256 ps at ss_hot, 149 ps at ff_cold), no dead zone |
+| pfd | tri-state detector with reset delay and lock-window latch | 0.12 mW | reset pulse 199 ps, no dead zone, lock-window flag sets and clears as specified (tt only) |
 | cp | cascoded pump with replica dump, 2-bit trim, vctrl comparators | 0.50 mW | match within 2.2% over 0.30 V to vdd − 0.30 V at every corner, trim ratio 2.0 |
 | lf | second-order passive filter with preset switches | none | |
 | vco | stacked Colpitts core, 4-bit cap_cmim bank, nmos varactor | 4.0 mW | 4.67 to 5.63 GHz, −279 MHz/V near 5.2 GHz |
