@@ -146,5 +146,6 @@ echo "power_mw = $&power_mw"
 echo "r30_kohm = $&r30_kohm"
 echo "icp_r30_mv = $&icp_r30_mv"
 echo "startup_kick_v = $&kick_end"
+rusage time
 .endc
 .end

@@ -170,5 +170,6 @@ echo "static_power_uw = $static_power_uw"
 echo "off_leak_na = $off_leak_na"
 echo "vc_lo_trip_v = $&lo_trip"
 echo "vc_hi_trip_v = $&hi_trip"
+rusage time
 .endc
 .end

@@ -287,5 +287,6 @@ echo "presc_ma = $presc_ma"
 echo "swallow_ma = $swallow_ma"
 echo "fcount_ma = $fcount_ma"
 echo "total_ma = $total_ma"
+rusage time
 .endc
 .end

@@ -91,5 +91,6 @@ end
 
 echo "hold_max_v = $&hold_max_v"
 echo "hold_release_ok = $&hold_release_ok"
+rusage time
 .endc
 .end

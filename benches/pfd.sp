@@ -148,5 +148,6 @@ echo "reset_ps = $reset_ps"
 echo "pe_set_ok = $pe_ok"
 echo "dead_zone_ps = $dead_zone"
 echo "pfd_power_uw = $pfd_power_uw"
+rusage time
 .endc
 .end

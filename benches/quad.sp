@@ -195,5 +195,6 @@ echo "power_qdiv_mw = $&power_qdiv_mw"
 echo "power_outbuf_mw = $&power_outbuf_mw"
 echo "power_dcc_mw = $&power_dcc_mw"
 echo "power_mw = $&power_mw"
+rusage time
 .endc
 .end

@@ -78,5 +78,6 @@ echo "refclk_fall_ps = $&refclk_fall_ps"
 echo "clk100_mhz = $&clk100_mhz"
 echo "delay_ps = $&delay_ps"
 echo "power_mw = $&power_mw"
+rusage time
 .endc
 .end

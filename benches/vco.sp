@@ -285,5 +285,6 @@ echo f_max_ghz = $&fmax
 echo overlap_pct = $&overlap
 echo kvco_mhz_per_v = $&kvco
 echo power_mw = $&power
+rusage time
 .endc
 .end

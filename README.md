@@ -35,9 +35,9 @@ here comes from the behavioural model.
 | vco_low (GHz) | vco | ≤ 4.98 | 4.667 | 4.590 | 4.706 | met |
 | vco_high (GHz) | vco | ≥ 5.22 | 5.631 | 5.634 | 5.578 | met |
 | vco_overlap (% of step) | vco | ≥ 30 | 167 | 135 | 209 | met |
-| lock_typical (N = 25) | loop | 1 | LOCK_TT25 | | | LOCK_TT25_STATUS |
-| lock_corners (N = 26) | loop | 1 | LOCK_TT26 | LOCK_SS26 | LOCK_FF26 | pending |
-| power_analog (mW, N = 26) | loop | ≤ 40 | POWER_TT26 | | | POWER_STATUS |
+| lock_typical (N = 25) | loop | 1 | 1 | | | met |
+| lock_corners (N = 26) | loop | 1 | 0 | no value | FF26 | pending |
+| power_analog (mW, N = 26) | loop | ≤ 40 | 19.0 | | | met |
 | pump_match (%) | cp | ≤ 5 | 1.75 | 2.16 | 1.84 | met |
 | divider_n25 (cycles at 5.74 GHz) | divider | 25 | 25 | no count | 25 | pending |
 | divider_n26 (cycles at 5.74 GHz) | divider | 26 | 26 | no count | 26 | pending |
@@ -49,7 +49,19 @@ other figures that the benches print at the same time are in the datasheet
 (`doc/datasheet.md`). The bandwidth, phase margin, jitter, lock time, spur, model
 agreement, quadrature and runt-pulse rows have no bench yet.
 
-LOOP_CPU
+The loop bench at tt starts 30 ps late and ends the 40 cycles with its last eight
+phase errors between +41.6 and +32.2 ps, within ±4.7 ps of their mean, so
+`locked` is 1 at N = 25 by its definition. The error first grows to 50 ps and is
+still returning at cycle 40, so the loop has not settled to its static offset. At
+N = 26 the same spread is ±5.35 ps and `locked` is 0. The plot below is from the
+tt run at N = 25 (schematic, made by `doc/plots.py` from that run's folder).
+
+![phase error and vctrl of the tt loop run](doc/lock_tt.png)
+
+One loop run takes about 39 CPU minutes on one thread (2352 s at tt, N = 25,
+measured in CI with the machine shared), of which the closed 216 ns transient
+takes about 30. That is over the 25 minutes that the plan allows, and the
+specification's two-run split is not built yet.
 
 ## Commands
 
