@@ -36,7 +36,7 @@ here comes from the behavioural model.
 | vco_high (GHz) | vco | ≥ 5.22 | 5.631 | 5.634 | 5.578 | met |
 | vco_overlap (% of step) | vco | ≥ 30 | 167 | 135 | 209 | met |
 | lock_typical (N = 25) | loop | 1 | 1 | | | met |
-| lock_corners (N = 26) | loop | 1 | 0 | no value | FF26 | pending |
+| lock_corners (N = 26) | loop | 1 | 0 | no value | 1 | pending |
 | power_analog (mW, N = 26) | loop | ≤ 40 | 19.0 | | | met |
 | pump_match (%) | cp | ≤ 5 | 1.75 | 2.16 | 1.84 | met |
 | divider_n25 (cycles at 5.74 GHz) | divider | 25 | 25 | no count | 25 | pending |
@@ -53,7 +53,9 @@ The loop bench at tt starts 30 ps late and ends the 40 cycles with its last eigh
 phase errors between +41.6 and +32.2 ps, within ±4.7 ps of their mean, so
 `locked` is 1 at N = 25 by its definition. The error first grows to 50 ps and is
 still returning at cycle 40, so the loop has not settled to its static offset. At
-N = 26 the same spread is ±5.35 ps and `locked` is 0. The plot below is from the
+N = 26 the same spread is ±5.35 ps at tt and `locked` is 0. At ff_cold (N = 26)
+`locked` is 1, but the error is still near +66 ps at cycle 40. At ss_hot the
+prescaler does not divide, so the run finds no steady fb edge and gives no value. The plot below is from the
 tt run at N = 25 (schematic, made by `doc/plots.py` from that run's folder).
 
 ![phase error and vctrl of the tt loop run](doc/lock_tt.png)
