@@ -66,7 +66,15 @@ edge, enables the pump half a reference period earlier and runs 40 reference
 cycles. `locked` is 1 when the last 8 phase errors lie within ±5 ps of their mean
 and every one of the last 8 fb periods holds N oscillator cycles.
 
-LOOP_RESULT
+In the CI run of `signoff run signoff/pll.toml` (schematic), the loop at tt with
+N = 25 chose band 5, started 29.9 ps late and ended at +32.2 ps with its last
+eight errors within ±4.7 ps of their mean, so `locked` is 1. The same run at
+N = 26 chose band 9 and spread ±5.35 ps (`locked` 0), and ff_cold at N = 26 chose
+band 10 and ended near +66 ps within ±4.3 ps (`locked` 1). In every run the
+error first grows by 20 to 45 ps and is still returning at cycle 40, so none has
+settled to its static offset within the 40 cycles. At ss_hot the prescaler does
+not divide and the run times out. Supply power in lock was 18.96 mW at tt with
+N = 25, 19.04 mW at tt with N = 26 and 22.84 mW at ff_cold.
 
 ## Blocks
 
@@ -88,7 +96,7 @@ stage. The total in the last row is the whole loop's supply in lock.
 | qdiv | 5 GHz buffer with crossing adjustment, CML divide-by-2 | see total | |
 | dcc | rising-edge quadrature sensor and integrator | see total | |
 | outbuf | CML-to-CMOS buffer with retimed enable and static hold | see total | outputs held below 5 mV at power-up at every corner |
-| total | whole loop in lock | POWER_TOTAL | |
+| total | whole loop in lock, N = 26 (`loop` bench) | 19.0 mW | 22.8 mW at ff_cold |
 
 The oscillator bench reads each frequency 3.8 ns after a start-up kick, while the
 oscillator's bias still settles for about 40 ns. Its frequencies therefore read
