@@ -55,8 +55,9 @@ phase errors between +41.6 and +32.2 ps, within ±4.7 ps of their mean, so
 still returning at cycle 40, so the loop has not settled to its static offset. At
 N = 26 the same spread is ±5.35 ps at tt and `locked` is 0. At ff_cold (N = 26)
 `locked` is 1, but the error is still near +66 ps at cycle 40. At ss_hot the
-prescaler does not divide, so the run finds no steady fb edge and gives no value. The plot below is from the
-tt run at N = 25 (schematic, made by `doc/plots.py` from that run's folder).
+prescaler does not divide, and the run does not finish within the bench's
+60-minute limit, so it gives no value. The plot below is from the tt run at
+N = 25 (schematic, made by `doc/plots.py` from that run's folder).
 
 ![phase error and vctrl of the tt loop run](doc/lock_tt.png)
 

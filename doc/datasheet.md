@@ -73,7 +73,7 @@ N = 26 chose band 9 and spread ±5.35 ps (`locked` 0), and ff_cold at N = 26 cho
 band 10 and ended near +66 ps within ±4.3 ps (`locked` 1). In every run the
 error first grows by 20 to 45 ps and is still returning at cycle 40, so none has
 settled to its static offset within the 40 cycles. At ss_hot the prescaler does
-not divide and the run times out. Supply power in lock was 18.96 mW at tt with
+not divide and the run does not finish within the 60-minute limit. Supply power in lock was 18.96 mW at tt with
 N = 25, 19.04 mW at tt with N = 26 and 22.84 mW at ff_cold.
 
 ## Blocks
