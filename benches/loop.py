@@ -63,8 +63,8 @@ def run_ngspice(folder, name, deck):
                             capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     text = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(text)
     if result.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)|simulation\(s\) aborted|timestep too small", text):
         raise BenchError(f"ngspice failed on {name} (see {folder / (name + '.log')})")
     log(f"{name}: {cpu:.1f} s CPU, {time.time() - start:.1f} s wall")
@@ -148,11 +148,10 @@ def settle(c, band, vctrl, preset, stop=30e-9):
     for name, value in average.items():
         if not re.fullmatch(r"(xvco|xvcobuf)\.[\w.]+", name):
             continue
-        node = name
         # skip the coil's inner node and the kit's own inner nodes
-        if ".xl." in node or node.split(".")[-1] in ("1", "dt"):
+        if ".xl." in name or name.split(".")[-1] in ("1", "dt"):
             continue
-        nodes[node] = value
+        nodes[name] = value
     tank = [row[names.index("tankp")] - row[names.index("tankn")] for row in values]
     times = [row[0] for row in values]
     frequency = waves.frequency(times, tank, 0.0)
