@@ -1,74 +1,29 @@
 #!/usr/bin/env python3
 """Closed transistor loop from preset codes and a phase error."""
 
-import os
 import re
 import resource
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import waves  # noqa: E402
 
-F_REF = 200e6
-T_REF = 1 / F_REF
-PHASE_ERROR = 30e-12
-CYCLES = 40
-EDGE = 50e-12
-
-
-class BenchError(Exception):
-    pass
+sys.path.insert(0, str(ROOT))
+from model.sim import BenchError, corner, run_ngspice, write_spiceinit  # noqa: E402
 
 
 def log(message):
     print(f"loop: {message}", flush=True)
 
 
-def corner():
-    try:
-        return {
-            "name": os.environ["SIGNOFF_CORNER"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "dir": Path(os.environ["SIGNOFF_DIR"]),
-            "header": Path(os.environ["SIGNOFF_HEADER"]),
-            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-            "nsel": int(float(os.environ.get("SIGNOFF_NSEL", "1"))),
-        }
-    except KeyError as missing:
-        raise BenchError(f"environment variable {missing} is not set") from None
 
-
-def write_spiceinit(folder):
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    for model in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
-        path = pdk / model
-        if not path.exists():
-            raise BenchError(f"missing device model {path}")
-        lines.append(f"osdi {path}")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def run_ngspice(folder, name, deck):
-    """Run one deck in the corner's folder and return its log."""
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    start = time.time()
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                            capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(text)
-    if result.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)|simulation\(s\) aborted|timestep too small", text):
-        raise BenchError(f"ngspice failed on {name} (see {folder / (name + '.log')})")
-    log(f"{name}: {cpu:.1f} s CPU, {time.time() - start:.1f} s wall")
-    return text
+F_REF = 200e6
+T_REF = 1 / F_REF
+PHASE_ERROR = 30e-12
+CYCLES = 40
+EDGE = 50e-12
 
 
 def held_levels(c, band, nsel, cp_en_at=None):

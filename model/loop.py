@@ -2,8 +2,6 @@
 """Behavioural loop run"""
 
 import argparse
-import cmath
-import math
 import os
 import re
 import resource
@@ -17,6 +15,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import waves  # noqa: E402
+
+sys.path.insert(0, str(ROOT))
+from model.linear import crossover  # noqa: E402
 
 DECK = ROOT / "model" / "loop.sp"
 VECTORS = ["v(ref)", "v(fb)", "v(osc)", "v(vctrl)"]
@@ -34,30 +35,6 @@ def deck_params(deck):
         if match:
             params[match.group(1).lower()] = float(match.group(2))
     return params
-
-
-def open_loop_gain(frequency, p):
-    """Third-order type-II loop gain; the pump polarity absorbs the sign of Kvco."""
-    s = 2j * math.pi * frequency
-    c_series = p["c1"] * p["c2"] / (p["c1"] + p["c2"])
-    impedance = (1 + s * p["r1"] * p["c1"]) / (s * (p["c1"] + p["c2"]) * (1 + s * p["r1"] * c_series))
-    return p["icp"] * abs(p["kvco"]) * impedance / (p["ndiv"] * s)
-
-
-def crossover(p):
-    """Unity-gain frequency by bisection on a log scale, and the phase margin there."""
-    low, high = 1e3, 1e10
-    if not abs(open_loop_gain(low, p)) > 1 > abs(open_loop_gain(high, p)):
-        raise RuntimeError("loop gain does not cross unity between 1 kHz and 10 GHz")
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if abs(open_loop_gain(middle, p)) > 1:
-            low = middle
-        else:
-            high = middle
-    frequency = math.sqrt(low * high)
-    margin = 180 + math.degrees(cmath.phase(open_loop_gain(frequency, p)))
-    return frequency, margin
 
 
 def simulate(folder):
