@@ -2,25 +2,52 @@
 
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
+APT_PACKAGES := make rsync python3 python3-pip
+STAMP := build/.setup
 
-.PHONY: all build test signoff table model clean
+.PHONY: all setup test signoff table model loop-whole plots clean
 
 all: signoff table
 
-build:
-	@echo "nothing to compile yet: every block is a SPICE netlist"
+# Install what is missing
+# Debian packages go in only where dpkg lacks them, so a machine that has them
+# needs no root.
+setup: $(STAMP)
 
-test:
+$(STAMP): requirements.txt
+	@missing=$$(for package in $(APT_PACKAGES); do \
+	  dpkg -s $$package >/dev/null 2>&1 || echo $$package; done); \
+	if [ -n "$$missing" ]; then \
+	  echo "installing $$missing"; \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
+	fi
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@for tool in ngspice openvaf signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@[ -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "missing kit ihp-sg13g2 under $${PDK_ROOT:-/opt/pdk}" >&2; exit 1; }
+	@mkdir -p build && touch $@
+
+test: setup
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: setup
 	signoff run $(CONFIG)
 
 table:
 	@cat build/signoff/pll/spec/table.md
 
-model:
-	$(PYTHON) model/loop.py
+# Run one bench at tt outside the sign-off
+model: setup
+	signoff sim $(CONFIG) model --corner tt --out build/model
+
+# The whole 40-cycle transistor loop takes 30 to 40 CPU minutes, so it stays
+# out of the sign-off.
+loop-whole: setup
+	LOOP_RUN=whole signoff sim $(CONFIG) loop --corner tt --at nsel=0 --out build/loop-whole
+
+plots: setup
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r doc/requirements.txt
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build
