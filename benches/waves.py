@@ -170,6 +170,90 @@ def is_locked(errors, window=8, tolerance=5e-12):
     return int(np.all(np.abs(last - last.mean()) <= tolerance))
 
 
+def trend(errors):
+    """Least-squares slope of the errors against their cycle number, per cycle."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) < 2:
+        raise ValueError("need at least two phase errors")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("non-finite phase error")
+    cycles = np.arange(len(errors), dtype=float)
+    cycles -= cycles.mean()
+    return float(np.sum(cycles * (errors - errors.mean())) / np.sum(cycles * cycles))
+
+
+def high_in_windows(t, v, level, edges):
+    """1 for each window [edges_k, edges_k+1) in which v reaches level, else 0.
+
+    Both window ends are interpolated, so a flag that is high at an edge
+    counts in the windows on both sides of it.
+    """
+    t, v = _check_trace(t, v)
+    edges = _edge_times(edges, "window")
+    if len(edges) < 2:
+        raise ValueError("need 2 window edges")
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise ValueError("windows reach outside the trace")
+    flags = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = v[(t > start) & (t < stop)]
+        ends = np.interp([start, stop], t, v)
+        flags.append(int(max(np.max(ends), np.max(inside, initial=-np.inf)) >= level))
+    return flags
+
+
+def _whole_numbers(values, label):
+    try:
+        numbers = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{label} must be numbers") from None
+    if numbers.ndim != 1 or not np.all(np.isfinite(numbers)) or np.any(numbers != np.round(numbers)):
+        raise ValueError(f"{label} must be whole numbers")
+    return [int(number) for number in numbers]
+
+
+def lock_conditions(errors, counts, ndiv, flags, window=8, spread=5e-12, slope=0.5e-12):
+    """The four lock conditions over the last `window` reference cycles.
+
+    errors are the phase errors by cycle, counts the oscillator cycles in
+    each fb period and flags 1 for each cycle in which pe_flag was high.
+    Only the last `window` of each are judged.  Returns the figures and a
+    flag for each condition, and `locked` = 1 when all four hold.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) < window:
+        raise ValueError(f"{errors.size} phase errors, need {window}")
+    if len(counts) < window or len(flags) < window:
+        raise ValueError(f"{len(counts)} counts and {len(flags)} flags, need {window} of each")
+    if int(ndiv) != ndiv or ndiv < 1:
+        raise ValueError(f"division ratio {ndiv} is not a positive whole number")
+    last_counts = _whole_numbers(counts[-window:], "cycle counts")
+    last_flags = _whole_numbers(flags[-window:], "pe_flag levels")
+    if any(flag not in (0, 1) for flag in last_flags):
+        raise ValueError("pe_flag levels must be 0 or 1")
+
+    last = errors[-window:]
+    slope_found = trend(last)
+    offset = float(last.mean())
+    deviation = float(np.max(np.abs(last - offset)))
+    result = {
+        "offset": offset,
+        "deviation": deviation,
+        "trend": slope_found,
+        "spread_ok": deviation <= spread,
+        "trend_ok": abs(slope_found) < slope,
+        "counts_ok": all(count == ndiv for count in last_counts),
+        "flag_ok": not any(last_flags),
+    }
+    result["locked"] = int(all(result[key] for key in ("spread_ok", "trend_ok", "counts_ok", "flag_ok")))
+    return result
+
+
+def locked(errors, counts, ndiv, flags, window=8):
+    """1 when the loop meets all four lock conditions, else 0."""
+    return lock_conditions(errors, counts, ndiv, flags, window)["locked"]
+
+
 def count_cycles(t_osc_rises, t_fb_rises):
     """Oscillator rising edges in [fb_k, fb_k+1) for each successive fb pair."""
     t_osc = _edge_times(t_osc_rises, "oscillator")

@@ -259,3 +259,105 @@ def test_average_power_bad_window_fails():
         waves.average_power(time, drawn, 1.2, 5 * NS, 5 * NS)
     with pytest.raises(ValueError):
         waves.average_power(time, drawn, 1.2, 1 * NS, 11 * NS)
+
+
+# lock criterion
+
+SETTLED = np.concatenate((30 * np.exp(-np.arange(32) / 6), 2 + 3 * (-1.0) ** np.arange(8))) * PS
+RIGHT = [25] * 10
+CLEAR = [0] * 10
+
+
+def test_trend_known_slope_both_signs():
+    ramp = (3 + 0.7 * np.arange(8)) * PS
+    rising, falling = waves.trend(ramp), waves.trend(ramp[::-1])
+    print(f"trend {rising / PS:+.4f} and {falling / PS:+.4f} ps a cycle")
+    assert rising == pytest.approx(0.7 * PS, rel=1e-9)
+    assert falling == pytest.approx(-0.7 * PS, rel=1e-9)
+
+
+def test_locked_settled_trajectory():
+    conditions = waves.lock_conditions(SETTLED, RIGHT, 25, CLEAR)
+    print(f"settled: offset {conditions['offset'] / PS:.3f} ps, "
+          f"deviation {conditions['deviation'] / PS:.3f} ps, trend {conditions['trend'] / PS:+.3f} ps")
+    assert conditions["locked"] == 1
+    assert conditions["offset"] == pytest.approx(2 * PS, abs=1e-3 * PS)
+    assert waves.locked(SETTLED, RIGHT, 25, CLEAR) == 1
+
+
+@pytest.mark.parametrize("slope", [0.7, -0.7])
+def test_locked_ramp_fails_either_sign(slope):
+    errors = np.concatenate((np.full(32, 30.0), 10 + slope * np.arange(8))) * PS
+    conditions = waves.lock_conditions(errors, RIGHT, 25, CLEAR)
+    print(f"ramp {slope:+.1f} ps a cycle: deviation {conditions['deviation'] / PS:.2f} ps, "
+          f"locked {conditions['locked']}")
+    assert conditions["spread_ok"] and not conditions["trend_ok"]
+    assert conditions["locked"] == 0
+
+
+@pytest.mark.parametrize("slope", [0.4, -0.4])
+def test_locked_slow_ramp_passes_either_sign(slope):
+    errors = np.concatenate((np.full(32, 30.0), 10 + slope * np.arange(8))) * PS
+    assert waves.locked(errors, RIGHT, 25, CLEAR) == 1
+
+
+def test_locked_wide_spread_fails():
+    errors = np.concatenate((np.full(32, 30.0), 2 + 6 * (-1.0) ** np.arange(8))) * PS
+    conditions = waves.lock_conditions(errors, RIGHT, 25, CLEAR)
+    print(f"+-6 ps: deviation {conditions['deviation'] / PS:.2f} ps, trend {conditions['trend'] / PS:+.3f}")
+    assert not conditions["spread_ok"]
+    assert conditions["locked"] == 0
+
+
+def test_locked_wrong_count_fails_anywhere_in_window():
+    for position, expected in ((-8, 0), (-1, 0), (-9, 1)):
+        counts = list(RIGHT)
+        counts[position] = 24
+        print(f"count 24 at {position}: locked = {waves.locked(SETTLED, counts, 25, CLEAR)}")
+        assert waves.locked(SETTLED, counts, 25, CLEAR) == expected
+    assert waves.locked(SETTLED, [26] * 8, 25, CLEAR) == 0
+    assert waves.locked(SETTLED, [26] * 8, 26, CLEAR) == 1
+
+
+def test_locked_flag_pulse_fails_anywhere_in_window():
+    for position, expected in ((-8, 0), (-1, 0), (-9, 1)):
+        flags = list(CLEAR)
+        flags[position] = 1
+        print(f"pe_flag at {position}: locked = {waves.locked(SETTLED, RIGHT, 25, flags)}")
+        assert waves.locked(SETTLED, RIGHT, 25, flags) == expected
+
+
+@pytest.mark.parametrize("errors, counts, ndiv, flags", [
+    (SETTLED[-7:], RIGHT, 25, CLEAR),
+    (np.where(np.arange(40) == 37, np.nan, SETTLED), RIGHT, 25, CLEAR),
+    (SETTLED, RIGHT[:7], 25, CLEAR),
+    (SETTLED, RIGHT, 25, CLEAR[:7]),
+    (SETTLED, [25.5] * 8, 25, CLEAR),
+    (SETTLED, ["25"] * 7 + ["x"], 25, CLEAR),
+    (SETTLED, RIGHT, 25, [2] * 8),
+    (SETTLED, RIGHT, 25.5, CLEAR),
+    (["garbled"] * 8, RIGHT, 25, CLEAR),
+])
+def test_locked_bad_input_fails(errors, counts, ndiv, flags):
+    with pytest.raises(ValueError):
+        waves.locked(errors, counts, ndiv, flags)
+
+
+# flag per window
+
+def test_high_in_windows():
+    time = np.linspace(0, 10 * NS, 1001)
+    flag = np.where((time > 4.3 * NS) & (time < 4.4 * NS), 1.2, 0.0)
+    edges = np.arange(1, 10) * NS
+    found = waves.high_in_windows(time, flag, 0.6, edges)
+    print(f"pulse at 4.3 ns found in windows {found}")
+    assert found == [0, 0, 0, 1, 0, 0, 0, 0]
+    assert waves.high_in_windows(time, 1.2 - flag, 0.6, edges) == [1] * 8
+
+
+def test_high_in_windows_outside_trace_fails():
+    time = np.linspace(0, 10 * NS, 1001)
+    with pytest.raises(ValueError):
+        waves.high_in_windows(time, np.zeros_like(time), 0.6, [5 * NS, 11 * NS])
+    with pytest.raises(ValueError):
+        waves.high_in_windows(time, np.zeros_like(time), 0.6, [5 * NS])
