@@ -72,3 +72,15 @@ def cpu_seconds():
     """CPU time of every finished child process of this script."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def compile_osdi(source, folder, logger=log):
+    """Compile a Verilog-A file with OpenVAF into folder and return the .osdi path."""
+    source = Path(source)
+    target = Path(folder) / (source.stem + ".osdi")
+    result = subprocess.run(["openvaf", str(source), "-o", str(target)],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not target.exists():
+        raise BenchError(f"openvaf failed on {source.name}: {(result.stdout + result.stderr).strip()}")
+    logger(f"compiled {source.name} into {target}")
+    return target
