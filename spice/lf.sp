@@ -1,5 +1,5 @@
 * loop filter with preset
-.subckt lf vctrl preset ptap0 ptap1 vmid vmid_lo vmid_hi vdd vss
+.subckt lf vctrl preset ptap0 ptap1 ib_cp vmid vmid_lo vmid_hi vdd vss
 
 * zero resistor, about 9 kohm
 xr1 vctrl n1 vss rppd w=1u l=35u b=0
@@ -26,20 +26,97 @@ xihi enhib enhi vdd vss lf_inv
 xdmid presetb enlo enhi enmid vdd vss lf_nor3
 ximid enmid enmidb vdd vss lf_inv
 
-* tap switches
-* 2 um / 4 um gives about 1 kohm, small against R1
-xtmn vctrl enmid vmid vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtmp vctrl enmidb vmid vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtln vctrl enlo vmid_lo vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtlp vctrl enlob vmid_lo vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xthn vctrl enhi vmid_hi vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xthp vctrl enhib vmid_hi vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* buffer enable and output switch drive
+* The buffer turns on ahead of the output switches and off after them, so
+* the switches never connect the filter to an unpowered output.
+xdl1 presetb late vdd vss lf_slow
+xdl2 late onb vdd vss lf_slow
+xdl3 onb on vdd vss lf_inv
+xdcl preset on closeb vdd vss lf_nand2
+xicl closeb close vdd vss lf_inv
+
+* tap select
+* The taps see only the buffer's gate, and with preset low every switch is open.
+xtmn target enmid vmid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, keeps the charge kicked onto the ladder low
+xtmp target enmidb vmid vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtln target enlo vmid_lo vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtlp target enlob vmid_lo vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xthn target enhi vmid_hi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xthp target enhib vmid_hi vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* buffer tail, two pump units from ib_cp
+* The gate stays on ib_cp and a drain switch turns the tail off, so the pump's
+* bias line sees no step when preset changes.
+xbt tail_source ib_cp vss vss sg13_lv_nmos w=40u l=1u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u $ twice the pump's unit device, 50 uA at tt
+xbts tail on tail_source vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ a few mV at 50 uA
+
+* input pair, feedback from C1's plate
+* Sensing n1 rather than the output puts the output switch inside the loop, so
+* its resistance adds no time constant on C1.
+xb1 fold_a n1 tail vss sg13_lv_nmos w=64u l=0.35u ng=16 as=12.24p ad=10.88p ps=78.12u pd=69.44u $ weak inversion at 25 uA, most gm per current
+xb2 fold_b target tail vss sg13_lv_nmos w=64u l=0.35u ng=16 as=12.24p ad=10.88p ps=78.12u pd=69.44u
+
+* output mirrors, 1 : 4, low-voltage cascodes on both sides
+* The diodes are cascoded like the outputs, so every mirror device sees the
+* same drain voltage and the ratio holds even when the device leaves saturation.
+xb3 fold_a_c fold_a vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
+xb3c fold_a vbp fold_a_c vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
+xb4 fold_b_c fold_b vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
+xb4c fold_b vbp fold_b_c vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
+xb5 sink_p fold_a vdd vdd sg13_lv_pmos w=64u l=1u ng=16 as=12.24p ad=10.88p ps=78.12u pd=69.44u $ 100 uA, 200 uA when the pair is fully switched
+xb5c sink vbp sink_p vdd sg13_lv_pmos w=64u l=0.5u ng=16 as=12.24p ad=10.88p ps=78.12u pd=69.44u $ wide, lets the output reach vdd - 0.4 V
+xb6 drive_p fold_b vdd vdd sg13_lv_pmos w=64u l=1u ng=16 as=12.24p ad=10.88p ps=78.12u pd=69.44u
+xb6c drive vbp drive_p vdd sg13_lv_pmos w=64u l=0.5u ng=16 as=12.24p ad=10.88p ps=78.12u pd=69.44u
+xb7c sink vbn sink_n vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
+xb7 sink_n sink vss vss sg13_lv_nmos w=16u l=1u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
+xb8c drive vbn drive_n vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
+xb8 drive_n sink vss vss sg13_lv_nmos w=16u l=1u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
+
+* cascode bias, 12.5 uA a branch
+* Without the cascodes the output mirrors' drain voltages follow the output,
+* and the offset reaches 6 mV at the top tap.
+xbn1 vbp_src ib_cp vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ half a pump unit
+xbn1s vbp on vbp_src vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbp1 vbp vbp vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ a thirty-second of the cascode, one vdsat of headroom
+xbp2 vbn vbp vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbn2 vbn vbn vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, leaves about 0.2 V on the mirror
+
+* park the mirrors while off
+xbpa fold_a on vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbpb fold_b on vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbpc vbp on vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbpn sink onb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbpd vbn onb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* output park
+* While off, a follower holds the output near vdd - 0.6 V. Left floating, the
+* output stack's leakage pulls it near vss, and the nmos switches then leak
+* up to 80 nA onto the filter when fast and hot.
+xpark vdd onb drive vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* output switches
+xsnn n1 close drive vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u $ wider switches add output capacitance and slowed settling at ss_hot
+xsnp n1 closeb drive vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
+xsvn vctrl close drive vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ vctrl carries a tenth of C1
+xsvp vctrl closeb drive vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 .ends lf
 
 .subckt lf_inv a y vdd vss
 xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends lf_inv
+
+.subckt lf_slow a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, about 100 ps a stage
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends lf_slow
+
+.subckt lf_nand2 a b y vdd vss
+xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xna y a m1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnb m1 b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends lf_nand2
 
 .subckt lf_nand3 a b c y vdd vss
 xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

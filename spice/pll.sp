@@ -12,7 +12,7 @@ xrefbuf ref refclk clk100 vdd vss refbuf
 * reference gives up pulses, vctrl rises and the oscillator slows down.
 xpfd fb refclk up upb dn dnb pe_flag pe_clear vdd vss pfd
 xcp up upb dn dnb vctrl icp0 icp1 cp_en ib_cp vc_lo vc_hi vdd vss cp
-xlf vctrl preset ptap0 ptap1 vmid vmid_lo vmid_hi vdd vss lf
+xlf vctrl preset ptap0 ptap1 ib_cp vmid vmid_lo vmid_hi vdd vss lf
 
 * oscillator and its buffers
 xvco tankp tankn vctrl b0 b1 b2 b3 vdd vss vco
