@@ -35,16 +35,17 @@ ikick outn outp pulse(0 2m 10p 10p 10p 40p)
 .options method=trap klu
 
 .control
-* Each point runs 6.6 ns at a 3.5 ps step, at least 50 steps a cycle up to
-* 5.7 GHz, and times 10 cycles from 3.8 ns. The oscillator's bias takes about
-* 40 ns to settle after start-up, so a reading is off the settled frequency by
-* up to 30 MHz (low at tt and ss_hot, high at ff_cold). Overlaps and gain
-* compare points taken alike and move far less.
+* Each point starts from rest, runs 12 ns at a 3.5 ps step (50 steps a cycle up
+* to 5.7 GHz) and times 16 cycles from 8 ns. The frequency is within 0.1% of its
+* settled value about 4 ns after the kick and within 0.05% by 8 ns. The two
+* halves of the window must agree within drift_limit, or the bench stops.
 let vlow = 0.30
 let vhigh = vdd_value - 0.30
 let vmid = vdd_value/2
 let fwin_low = 4.98
 let fwin_high = 5.22
+let drift_limit = 0.003
+let step_gain = 0.05
 let sentinel = -1
 
 * results per band, sentinel until simulated
@@ -54,19 +55,26 @@ let fcen = vector(16)*0 + sentinel
 let pcen = vector(16)*0 + sentinel
 let fmin = sentinel
 let fmax = sentinel
-let fgain_low = sentinel
-let fgain_high = sentinel
+
+* lock points for N = 26 and N = 25
+let target = vector(2)
+let target[0] = 5.2
+let target[1] = 5.0
+let lock_band = vector(2)*0 + sentinel
+let lock_v = vector(2)*0 + sentinel
+let fgain_low = vector(2)*0 + sentinel
+let fgain_high = vector(2)*0 + sentinel
+let kvco = vector(2)*0
 
 * Phases: 0 the f_min point, 1 the f_max point, 2 walk down from the start
 * band and 3 walk up from the band above it while bands reach the window,
-* 4 and 5 the gain points, 6 done. A walking band runs the edge that faces the
-* window first (slot 0), then its other edge and vmid. Band 9 sits near
-* 5.2 GHz at tt.
+* 4 to 7 the gain points around each lock point, 8 done. A walking band runs
+* the edge that faces the window first (slot 0), then its other edge and vmid.
+* Band 9 sits near 5.2 GHz at tt.
 let phase = 0
 let start_band = 9
 let band = 0
 let slot = 0
-let gain_band = -1
 
 * Loop variables live in the const plot, so they must exist before the first
 * run. The measured values must not, or a failed meas would find them there.
@@ -78,10 +86,20 @@ let bit3 = 0
 let fnow = 0
 let pnow = 0
 let vpp = 0
+let drift = 0
+let drift_max = 0
 let walk_done = 0
 let best = 0
+let code = 0
 let k = 0
 let k1 = 0
+let point = 0
+let half_span = vmid - vlow
+let offset = 0
+let slope = 0
+let curve = 0
+let discriminant = 0
+let shift = 0
 let reach_low = 0
 let reach_high = 0
 let pair = 0
@@ -90,7 +108,7 @@ let pairs = 0
 save v(outp) v(outn) i(vvco)
 echo pt band vctrl_v f_ghz vpp_diff_v p_vco_mw
 
-while phase < 6
+while phase < 8
   * pick the point
   if phase = 0
     let band = 0
@@ -115,13 +133,13 @@ while phase < 6
   if (phase = 2 or phase = 3) and slot = 2
     let vset = vmid
   end
-  if phase = 4
-    let band = gain_band
-    let vset = vmid - 0.1
-  end
-  if phase = 5
-    let band = gain_band
-    let vset = vmid + 0.1
+  if phase > 3
+    let point = floor((phase - 4)/2)
+    let band = lock_band[point]
+    let vset = lock_v[point] - step_gain
+    if phase = 5 or phase = 7
+      let vset = lock_v[point] + step_gain
+    end
   end
 
   * apply the band code and control voltage
@@ -137,16 +155,18 @@ while phase < 6
 
   * run and measure the point
   * Each meas writes to /dev/null, so the log carries no stray name = number.
-  tran 3.5p 6.6n 0 3.5p
+  tran 3.5p 12n 0 3.5p
   let vdiff = v(outp) - v(outn)
   let tfirst = sentinel
+  let thalf = sentinel
   let tlast = sentinel
   let vdmax = sentinel
   let vdmin = 1
   let ivco = 1
-  meas tran tfirst when vdiff=0 rise=1 td=3.8n > /dev/null
-  meas tran tlast when vdiff=0 rise=11 td=3.8n > /dev/null
-  if tfirst <= 0 or tlast <= tfirst
+  meas tran tfirst when vdiff=0 rise=1 td=8n > /dev/null
+  meas tran thalf when vdiff=0 rise=9 td=8n > /dev/null
+  meas tran tlast when vdiff=0 rise=17 td=8n > /dev/null
+  if tfirst <= 0 or thalf <= tfirst or tlast <= thalf
     echo vco bench error: no oscillation at band $&band and vctrl $&vset
     quit 1
   end
@@ -157,7 +177,15 @@ while phase < 6
     echo vco bench error: no oscillation at band $&band and vctrl $&vset
     quit 1
   end
-  let fnow = 10/(tlast - tfirst)/1e9
+  let fnow = 16/(tlast - tfirst)/1e9
+  let drift = abs(8/(tlast - thalf) - 8/(thalf - tfirst))/1e9
+  if drift > drift_max
+    let drift_max = drift
+  end
+  if drift > drift_limit
+    echo vco bench error: band $&band at vctrl $&vset still drifts $&drift GHz
+    quit 1
+  end
   let pnow = -ivco*vdd_value*1000
   let vpp = vdmax - vdmin
   echo pt $&band $&vset $&fnow $&vpp $&pnow
@@ -170,11 +198,11 @@ while phase < 6
   if phase = 1
     let fmax = fnow
   end
-  if phase = 4
-    let fgain_low = fnow
+  if phase = 4 or phase = 6
+    let fgain_low[point] = fnow
   end
-  if phase = 5
-    let fgain_high = fnow
+  if phase = 5 or phase = 7
+    let fgain_high[point] = fnow
   end
   if phase = 2 or phase = 3
     if vset = vlow
@@ -230,20 +258,43 @@ while phase < 6
     end
   end
 
-  * the gain band has its vmid frequency nearest 5.2 GHz
-  if phase = 4 and gain_band < 0
-    let best = 1e9
-    let k = 0
-    while k < 16
-      if fcen[k] > 0 and abs(fcen[k] - 5.2) < best
-        let best = abs(fcen[k] - 5.2)
-        let gain_band = k
+  * find each lock point once the walk is done
+  * The band is the one whose vmid frequency lies nearest the target, as the
+  * logic picks it, and vctrl comes from a parabola through its three points.
+  if phase = 4 and lock_band[0] < 0
+    let point = 0
+    while point < 2
+      let best = 1e9
+      let code = 0
+      while code < 16
+        if fcen[code] > 0 and abs(fcen[code] - target[point]) < best
+          let best = abs(fcen[code] - target[point])
+          let lock_band[point] = code
+        end
+        let code = code + 1
       end
-      let k = k + 1
-    end
-    if gain_band < 0
-      echo vco bench error: no band reaches the window
-      quit 1
+      if lock_band[point] < 0
+        echo vco bench error: no band reaches the window
+        quit 1
+      end
+      let code = lock_band[point]
+      let offset = fcen[code] - target[point]
+      let slope = (fbot[code] - ftop[code])/(2*half_span)
+      let curve = (fbot[code] + ftop[code] - 2*fcen[code])/(2*half_span*half_span)
+      if slope >= 0
+        echo vco bench error: band $&code tunes the wrong way
+        quit 1
+      end
+      let discriminant = slope*slope - 4*curve*offset
+      let shift = -offset/slope
+      if discriminant >= 0
+        let shift = 2*offset/(sqrt(discriminant) - slope)
+      end
+      let lock_v[point] = vmid + shift
+      let k = lock_v[point]
+      let k1 = target[point]
+      echo band $&code holds $&k1 GHz at vctrl $&k V
+      let point = point + 1
     end
   end
 end
@@ -276,14 +327,17 @@ if pairs = 0
 end
 
 * print the figures
-let kvco = (fgain_high - fgain_low)/0.2*1000
-let power = pcen[gain_band]
-let fgain = fcen[gain_band]
-echo gain band $&gain_band at $&fgain GHz
+let kvco = (fgain_high - fgain_low)/(2*step_gain)*1000
+let k = lock_band[0]
+let power = pcen[k]
+let kvco_n26 = kvco[0]
+let kvco_n25 = kvco[1]
+echo largest drift within a window $&drift_max GHz
 echo f_min_ghz = $&fmin
 echo f_max_ghz = $&fmax
 echo overlap_pct = $&overlap
-echo kvco_mhz_per_v = $&kvco
+echo kvco_n26_mhz_per_v = $&kvco_n26
+echo kvco_n25_mhz_per_v = $&kvco_n25
 echo power_mw = $&power
 rusage time
 .endc

@@ -2,9 +2,9 @@
 .subckt vco outp outn vctrl b0 b1 b2 b3 vdd vss
 
 * tank coil
-* The coil has no centre tap, so the tank sits between the Colpitts pair and the
-* gm cell and both carry the same DC current.
-xl outp outn coil
+* The tank sits between the Colpitts pair and the gm cell, so both carry the same
+* current. The centre tap carries none and only sets the gm cell's gate level.
+xl outp outn tap coil
 
 * Colpitts core
 * Gates cross-couple to the opposite tank node. Minimum length keeps the pair's
@@ -19,29 +19,16 @@ xrsa vdd sa vss rppd w=10u l=6u b=0 $ about 160 ohm, limits the current at full 
 xrsb vdd sb vss rppd w=10u l=6u b=0
 
 * gm cell
-xm2a outp xa vss vss sg13_lv_nmos w=100u l=0.26u ng=20 as=18.7p ad=17p ps=117.5u pd=106.8u $ 1.3 mA at rest, moderate inversion
+* The gate resistors return to the coil's centre tap, so the gates sit at the
+* tank's own DC level and follow it at once when the pairs start to rectify.
+* Gates biased from a fixed node kept the old level on the coupling capacitors
+* and the frequency crept for about 40 ns after every start or band change.
+xm2a outp xa vss vss sg13_lv_nmos w=100u l=0.26u ng=20 as=18.7p ad=17p ps=117.5u pd=106.8u $ 1.15 mA at rest at tt, moderate inversion
 xm2b outn xb vss vss sg13_lv_nmos w=100u l=0.26u ng=20 as=18.7p ad=17p ps=117.5u pd=106.8u
 xcca outn xa cap_cmim w=34u l=34u $ 1.7 pF, 13 times the gate
 xccb outp xb cap_cmim w=34u l=34u
-xrga xa vb2 vss rppd w=0.5u l=8u b=0 $ level shift, 4.4 kohm
-xrgb xb vb2 vss rppd w=0.5u l=8u b=0
-
-* gate bias of the gm cell
-* A weak-inversion 1:8 pair gives a current that rises with temperature and
-* xmd copies it into vb2 at 1:17 of the gm cell.
-xma vn vn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ weak inversion at 18 uA
-xmb pg vn rb vss sg13_lv_nmos w=64u l=1u ng=16 as=12.24p ad=10.88p ps=78.12u pd=69.44u $ eight units
-xrb rb vss vss rppd w=1u l=22u b=0
-xmp1 vn pg vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
-xmp2 pg pg vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
-xmp3 vb2 pg vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u $ four units
-xmd vb2 vb2 vss vss sg13_lv_nmos w=6u l=0.26u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u $ gm cell width over 17
-xcb vb2 vss cap_cmim w=20u l=20u
-
-* bias start-up
-xsp st vb2 vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, trips near 0.35 V
-xsn st vb2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xss pg st vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrga xa tap vss rppd w=0.5u l=4u b=0 $ 2.2 kohm, the gate's own rectified charge clears in about 4 ns
+xrgb xb tap vss rppd w=0.5u l=4u b=0
 
 * varactor
 * Gates follow vctrl through xrva/xrvb, so capacitance rises and frequency falls
@@ -49,8 +36,8 @@ xss pg st vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 * vmid.
 xcva outp va cap_cmim w=27u l=27u $ 1.1 pF, 3 times the varactor
 xcvb outn vb cap_cmim w=27u l=27u
-xrva va vctrl vss rppd w=0.5u l=8u b=0
-xrvb vb vctrl vss rppd w=0.5u l=8u b=0
+xrva va vctrl vss rppd w=0.5u l=4u b=0 $ 2.2 kohm, 3.3 ns with the coupling capacitor and varactor
+xrvb vb vctrl vss rppd w=0.5u l=4u b=0
 xva0 va vvar vss vco_var
 xva1 va vvar vss vco_var
 xvb0 vb vvar vss vco_var
@@ -58,10 +45,11 @@ xvb1 vb vvar vss vco_var
 
 * varactor channel bias
 * A fixed share of vdd, 0.16, lets the frequency drift less with temperature
-* than a bias that tracked the threshold.
-xrm1 vdd vvar vss rppd w=0.5u l=60u b=0
-xrm2 vvar vss vss rppd w=0.5u l=11.1u b=0 $ about 6 kohm, 0.19 V at tt
-xcf vvar vss cap_cmim w=15u l=15u
+* than a bias that tracked the threshold. The varactors pump about 40 fC into
+* vvar as the swing builds up, so xcf holds that to a few millivolts.
+xrm1 vdd vvar vss rppd w=0.5u l=20u b=0
+xrm2 vvar vss vss rppd w=0.5u l=3.55u b=0 $ 1.9 kohm, 0.19 V at tt with 0.1 mA in the divider
+xcf vvar vss cap_cmim w=70u l=70u $ 7.4 pF
 
 * band bank
 * A cell adds capacitance while its bit is low, so a higher code is a higher
