@@ -8,11 +8,18 @@ def open_loop_gain(frequency, p):
     """Loop gain at frequency for icp, kvco, r1, c1, c2 and ndiv in p.
 
     The pump polarity absorbs the sign of Kvco, so only its size enters.
+    The other loads on vctrl enter when p has them: c_node in parallel with
+    C2, and the varactor path as varactor_r in series with varactor_c, whose
+    node the oscillator follows.
     """
     s = 2j * math.pi * frequency
-    c_series = p["c1"] * p["c2"] / (p["c1"] + p["c2"])
-    impedance = (1 + s * p["r1"] * p["c1"]) / (s * (p["c1"] + p["c2"]) * (1 + s * p["r1"] * c_series))
-    return p["icp"] * abs(p["kvco"]) * impedance / (p["ndiv"] * s)
+    admittance = s * p["c2"] + s * p["c1"] / (1 + s * p["r1"] * p["c1"]) + s * p.get("c_node", 0.0)
+    follow = 1.0
+    if p.get("varactor_c", 0.0) > 0:
+        lag = 1 + s * p["varactor_r"] * p["varactor_c"]
+        admittance += s * p["varactor_c"] / lag
+        follow = 1 / lag
+    return p["icp"] * abs(p["kvco"]) * follow / (admittance * p["ndiv"] * s)
 
 
 def crossover(p):

@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+"""Fitted behavioural loop benches"""
+
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import waves  # noqa: E402
+from model import deck, linear, sim  # noqa: E402
+from model.fit import fit as fit_blocks  # noqa: E402
+from model.sim import BenchError  # noqa: E402
+
+STEP = 30e-12
+STEP_CYCLES = 40
+SHORT_CYCLES = 12
+WINDOW = 8
+
+
+def log(message):
+    print(f"pll: {message}", flush=True)
+
+
+def figure(name, value, digits=3):
+    print(f"{name} = {value:.{digits}f}", flush=True)
+
+
+def fitted(run):
+    """Fit the blocks and print the fitted figures."""
+    cpu_before = sim.cpu_seconds()
+    fit = fit_blocks(run)
+    log(f"fit: {sim.cpu_seconds() - cpu_before:.1f} s CPU")
+    figure("band", fit["band"], 0)
+    figure("kvco_mhz_per_v", fit["kvco"] / 1e6, 2)
+    figure("vlock_v", fit["vlock"], 4)
+    figure("icp_code", fit["icp_code"], 0)
+    figure("icp_ua", fit["icp"] * 1e6, 2)
+    figure("r1_kohm", fit["r1"] / 1e3, 3)
+    figure("c1_pf", fit["c1"] * 1e12, 3)
+    figure("c2_pf", fit["c2"] * 1e12, 3)
+    figure("varactor_pf", fit["varactor_c"] * 1e12, 3)
+    figure("div_delay_ps", fit["div_delay"] * 1e12, 1)
+    return fit
+
+
+def phase_step(run, fit, cycles, name):
+    """The model deck from fb STEP late, with its trajectory and lock conditions."""
+    result = deck.run(fit, STEP, 0.0, cycles, Path(run["dir"]) / name, name)
+    for cycle, (error, level) in enumerate(zip(result["errors"], result["vctrl"])):
+        log(f"{name} cycle {cycle:2d}: phase error {error * 1e12:+8.2f} ps, vctrl {level:.5f} V")
+    window = min(WINDOW, cycles)
+    conditions = waves.lock_conditions(result["errors"], result["counts"], fit["ndiv"],
+                                       result["flags"], window=window)
+    log(f"{name}: last {window} errors {conditions['offset'] * 1e12:+.2f} ps "
+        f"+-{conditions['deviation'] * 1e12:.2f} ps, trend {conditions['trend'] * 1e12:+.3f} ps a cycle, "
+        f"counts {result['counts'][-window:]}, lock-window flags {result['flags'][-window:]}, "
+        f"locked {conditions['locked']}")
+    return result, conditions
+
+
+def noise_estimate(run, fit):
+    """jitter_ps and flicker_corner_khz from model/noise.py, or None while it is not there."""
+    if not (ROOT / "model" / "noise.py").exists():
+        log("model/noise.py is not built yet, so jitter_ps and flicker_corner_khz are not given")
+        return None
+    from model import noise
+    return noise.estimate(run, fit)
+
+
+def model_bench(run):
+    cpu_before = sim.cpu_seconds()
+    fit = fitted(run)
+
+    # linear loop with every load on vctrl, and with the filter alone
+    bandwidth, margin = linear.crossover(fit)
+    alone = {key: fit[key] for key in ("icp", "kvco", "r1", "c1", "c2", "ndiv")}
+    bandwidth_alone, margin_alone = linear.crossover(alone)
+    log(f"linear loop with the pump, wire and varactor loads on vctrl: {bandwidth / 1e6:.3f} MHz, "
+        f"{margin:.2f} deg; with the filter alone: {bandwidth_alone / 1e6:.3f} MHz, {margin_alone:.2f} deg")
+
+    # phase step in the model deck
+    result, conditions = phase_step(run, fit, STEP_CYCLES, "model_step")
+
+    # noise budget
+    noise = noise_estimate(run, fit)
+
+    figure("bandwidth_mhz", bandwidth / 1e6)
+    figure("phase_margin_deg", margin, 2)
+    figure("filter_only_bandwidth_mhz", bandwidth_alone / 1e6)
+    figure("filter_only_phase_margin_deg", margin_alone, 2)
+    figure("model_locked", conditions["locked"], 0)
+    figure("model_final_error_ps", result["errors"][-1] * 1e12, 2)
+    figure("model_offset_ps", conditions["offset"] * 1e12, 2)
+    if noise is not None:
+        figure("jitter_ps", noise["jitter_ps"], 4)
+        figure("flicker_corner_khz", noise["flicker_corner_khz"], 2)
+    figure("cpu_s", sim.cpu_seconds() - cpu_before, 1)
+
+
+def loop_bench(run):
+    import loop
+
+    cpu_before = sim.cpu_seconds()
+    fit = fitted(run)
+    _, short = phase_step(run, fit, SHORT_CYCLES, "model_short")
+    log(f"short model step: locked {short['locked']} after {SHORT_CYCLES} cycles")
+
+    settled = loop.settling_run(run, fit, deck)
+    in_lock = loop.in_lock_run(run, fit, settled, deck)
+    locked = int(settled["locked"] and in_lock["passed"])
+    log(f"locked {locked}: settling run {settled['locked']}, in-lock run {in_lock['passed']}")
+    log("step_error_pct is from the settling run, power_mw from the in-lock run")
+
+    figure("locked", locked, 0)
+    figure("settling_locked", settled["locked"], 0)
+    figure("in_lock_passed", in_lock["passed"], 0)
+    figure("step_error_pct", settled["step_error_pct"], 2)
+    figure("settling_offset_ps", settled["static_offset"] * 1e12, 2)
+    figure("in_lock_final_error_ps", in_lock["final_error"] * 1e12, 2)
+    figure("in_lock_predicted_error_ps", in_lock["predicted_error"] * 1e12, 2)
+    figure("power_mw", in_lock["power_mw"], 3)
+    figure("settling_cpu_s", settled["cpu_s"], 1)
+    figure("in_lock_cpu_s", in_lock["cpu_s"], 1)
+    figure("cpu_s", sim.cpu_seconds() - cpu_before, 1)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=("model", "loop"))
+    args = parser.parse_args()
+    try:
+        run = sim.corner()
+        Path(run["dir"]).mkdir(parents=True, exist_ok=True)
+        log(f"bench {args.bench} at {run['name']} in {run['dir']}")
+        if args.bench == "model":
+            model_bench(run)
+        else:
+            loop_bench(run)
+    except (BenchError, ValueError, OSError, KeyError) as failure:
+        print(f"pll: FAILED: {failure}", file=sys.stderr, flush=True)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
