@@ -81,19 +81,20 @@ def model_bench(run):
     log(f"linear loop with the pump, wire and varactor loads on vctrl: {bandwidth / 1e6:.3f} MHz, "
         f"{margin:.2f} deg; with the filter alone: {bandwidth_alone / 1e6:.3f} MHz, {margin_alone:.2f} deg")
 
-    # phase step in the model deck
-    result, conditions = phase_step(run, fit, STEP_CYCLES, "model_step")
-
-    # noise budget
-    noise = noise_estimate(run, fit)
-
     figure("bandwidth_mhz", bandwidth / 1e6)
     figure("phase_margin_deg", margin, 2)
     figure("filter_only_bandwidth_mhz", bandwidth_alone / 1e6)
     figure("filter_only_phase_margin_deg", margin_alone, 2)
+
+    # phase step in the model deck
+    result, conditions = phase_step(run, fit, STEP_CYCLES, "model_step")
     figure("model_locked", conditions["locked"], 0)
     figure("model_final_error_ps", result["errors"][-1] * 1e12, 2)
     figure("model_offset_ps", conditions["offset"] * 1e12, 2)
+    log(f"fit and model deck: {sim.cpu_seconds() - cpu_before:.1f} s CPU")
+
+    # noise budget
+    noise = noise_estimate(run, fit)
     if noise is not None:
         figure("jitter_ps", noise["jitter_ps"], 4)
         figure("flicker_corner_khz", noise["flicker_corner_khz"], 2)
