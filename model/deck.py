@@ -221,6 +221,14 @@ def run(fit, start_error, freq_offset, cycles, folder, name="model"):
     }
 
 
+def static_offset(fit):
+    """Phase error (s) at which the model deck settles: the pump charges balance
+    when the leading pulse is wider by the reset width times the current mismatch,
+    and the detector's own skew adds to that."""
+    up_lead = fit["pfd_reset"] * (fit["icp_dn"] - fit["icp_up"]) / fit["icp_up"]
+    return fit["pfd_delay_dn"] - fit["pfd_delay_up"] - up_lead
+
+
 def predict(fit, start_error_s, freq_offset_hz, cycles, folder=None):
     """Phase errors (s, positive when fb lags) at each of `cycles` reference edges
     of the model deck, the first being start_error_s."""

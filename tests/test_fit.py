@@ -222,3 +222,11 @@ def test_lock_flags_follow_the_window():
     assert deck.lock_flags(up, dn, reference) == [0, 1, 1, 0, 0]
     with pytest.raises(BenchError):
         deck.lock_flags(up[:-1], dn, reference)
+
+
+def test_static_offset_of_the_deck():
+    fit_values = {"pfd_reset": 200e-12, "icp_up": 200e-6, "icp_dn": 210e-6,
+                  "pfd_delay_up": 240e-12, "pfd_delay_dn": 230e-12}
+    assert deck.static_offset(fit_values) == pytest.approx(-20e-12, abs=1e-18)
+    fit_values["icp_dn"] = 190e-6
+    assert deck.static_offset(fit_values) == pytest.approx(0, abs=1e-18)

@@ -110,3 +110,9 @@ def test_frequency_offset_moves_fb(tmp_path):
     result = deck.run(FIT, 0.0, offset, 3, tmp_path)
     slip = -offset / (FIT["ndiv"] * FIT["fref"]) / FIT["fref"]
     assert result["errors"][1] - result["errors"][0] == pytest.approx(slip, abs=0.4e-12)
+
+
+def test_deck_holds_its_static_offset(tmp_path):
+    offset = deck.static_offset(FIT)
+    result = deck.run(FIT, offset, 0.0, 4, tmp_path)
+    assert np.max(np.abs(np.array(result["errors"]) - offset)) < 0.4e-12
