@@ -1,270 +1,631 @@
 #!/usr/bin/env python3
-"""Closed transistor loop from preset codes and a phase error."""
+"""Closed transistor loop runs"""
 
 import re
-import resource
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import waves  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
-from model.sim import BenchError, corner, run_ngspice, write_spiceinit  # noqa: E402
+from model import sim  # noqa: E402
+from model import fit as fitting  # noqa: E402
+from model.sim import BenchError, run_ngspice, write_spiceinit  # noqa: E402
+
+F_REF = 200e6
+T_REF = 1 / F_REF
+EDGE = 50e-12
+WINDOW = 8
+TRIM_TOLERANCE = 0.3e6
+
+# Both runs start with fb late, the sign of a positive phase error.
+SETTLING_START = 30e-12
+SETTLING_CYCLES = 40
+IN_LOCK_START = 20e-12
+IN_LOCK_CYCLES = 10
+IN_LOCK_TOLERANCE = 0.2
+
+FIRST_EDGE = 1.5e-9
+CLEAR_CYCLE = SETTLING_CYCLES - WINDOW - 2
+
+# Keep the settling run's step at 10 ps, because longer steps move the
+# interpolated fb edge and the oscillator's phase integral by picoseconds.
+SETTLING_MAX_STEP = 10e-12
+
+# 50 steps a 5.2 GHz cycle on the whole loop
+WHOLE_MAX_STEP = 4e-12
+OPEN_STOP = 20e-9
+STEADY_FROM = 12e-9
+
+LOOP_BLOCKS = ("bias", "refbuf", "pfd", "cp", "lf")
+TOP = ROOT / "spice" / "pll.sp"
 
 
 def log(message):
     print(f"loop: {message}", flush=True)
 
 
+# netlist reading
 
-F_REF = 200e6
-T_REF = 1 / F_REF
-PHASE_ERROR = 30e-12
-CYCLES = 40
-EDGE = 50e-12
+def statements(text):
+    """Lines of a SPICE text with continuations joined and comments dropped."""
+    joined = []
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise BenchError("continuation line with nothing to continue")
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.strip())
+    return joined
 
 
-def held_levels(c, band, nsel, cp_en_at=None):
-    """Logic outputs held at their locked values; cp_en may rise once."""
-    vdd = c["vdd"]
-    levels = {f"b{bit}": (band >> bit) & 1 for bit in range(4)}
-    levels.update(icp0=1, icp1=0, nsel=nsel, preset=0, ptap0=0, ptap1=0,
-                  gate=0, clr=1, out_en=1, hold=0, dcc_en=1, pe_clear=0)
-    lines = [f"v{net} {net} 0 {vdd * value:g}" for net, value in levels.items()]
-    if cp_en_at is None:
-        lines.append("vcp_en cp_en 0 0")
-    else:
-        lines.append(f"vcp_en cp_en 0 pwl 0 0 {cp_en_at:.6g} 0 {cp_en_at + EDGE:.6g} {vdd:g}")
-    return "\n".join(lines)
+def subckt(text, name):
+    """Port list and body statements of one subcircuit."""
+    lines = statements(text)
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == name:
+            body = []
+            for inner in lines[index + 1:]:
+                if inner.split()[0].lower() == ".ends":
+                    return words[2:], body
+                body.append(inner)
+            raise BenchError(f"subcircuit {name} has no .ends")
+    raise BenchError(f"no subcircuit {name}")
 
+
+def instance(line):
+    """Name, nodes and model of an instance line (parameters dropped)."""
+    words = [word for word in line.split() if "=" not in word]
+    if len(words) < 3:
+        raise BenchError(f"cannot read instance line: {line}")
+    return words[0], words[1:-1], words[-1]
+
+
+def block_instances(c, blocks):
+    """Instance lines of blocks, connected as spice/pll.sp connects them.
+
+    An instance whose port count no longer matches its block is connected by
+    port name, which is the top level's own convention.  Ground is renamed
+    to node 0.
+    """
+    cells = Path(c["netlist"]).read_text()
+    _, top = subckt(TOP.read_text(), "pll")
+    ports = {block: subckt(cells, block)[0] for block in blocks}
+    lines, nets, found = [], set(), set()
+    for line in top:
+        if not line.lower().startswith("x"):
+            continue
+        name, nodes, model = instance(line)
+        if model not in ports:
+            continue
+        if len(nodes) != len(ports[model]):
+            log(f"{name} has {len(nodes)} nodes in spice/pll.sp but {model} has ports "
+                f"{' '.join(ports[model])}; connected by name")
+            nodes = ports[model]
+        nodes = ["0" if node == "vss" else node for node in nodes]
+        lines.append(f"{name} {' '.join(nodes)} {model}")
+        nets.update(nodes)
+        found.add(model)
+    if found != set(blocks):
+        raise BenchError(f"spice/pll.sp places no {' '.join(sorted(set(blocks) - found))}")
+    return lines, nets
+
+
+def wire_loads(nets):
+    """The cw_* capacitors of spice/pll.sp on the given nets."""
+    _, top = subckt(TOP.read_text(), "pll")
+    lines = []
+    for line in top:
+        words = line.split()
+        if words[0].startswith("cw_") and words[1] in nets:
+            lines.append(f"{words[0]} {words[1]} 0 {words[3]}")
+    return lines
+
+
+def varactor_load(c):
+    """The oscillator's varactor input network as subcircuit varactor_load.
+
+    Every device reached from vctrl without crossing another port of the vco
+    is kept, and the tank ports go to ground.  Ports: vctrl, the varactor
+    gate node that the tank follows, vdd, vss.
+    """
+    ports, body = subckt(Path(c["netlist"]).read_text(), "vco")
+    if "vctrl" not in ports:
+        raise BenchError("the vco has no vctrl port")
+    stops = set(ports) - {"vctrl"}
+    devices = [instance(line) + (line,) for line in body if line.lower().startswith("x")]
+    reached, frontier, kept = {"vctrl"}, ["vctrl"], []
+    while frontier:
+        node = frontier.pop()
+        for name, nodes, model, line in devices:
+            if node in nodes and line not in kept:
+                kept.append(line)
+                for other in nodes:
+                    if other not in stops and other not in reached:
+                        reached.add(other)
+                        frontier.append(other)
+    gates = [nodes for _, nodes, _, line in devices if line in kept and "vctrl" in nodes]
+    gate = next((node for nodes in gates for node in nodes if node not in stops | {"vctrl"}), None)
+    if gate is None:
+        raise BenchError("no varactor gate node behind vctrl in the vco")
+
+    tank = {"outp", "outn"} & set(ports) or set(ports[:2])
+    renamed = []
+    for line in kept:
+        words = line.split()
+        renamed.append(" ".join("vss" if word in tank else word for word in words))
+    log(f"varactor load: {len(kept)} devices from the vco, oscillator follows node {gate}")
+    return (f".subckt varactor_load vctrl {gate} vdd vss\n" + "\n".join(renamed)
+            + "\n.ends varactor_load"), gate
+
+
+def filter_plate(c):
+    """C1's plate inside the lf: the far end of the rppd zero resistor on vctrl."""
+    _, body = subckt(Path(c["netlist"]).read_text(), "lf")
+    plates = []
+    for line in body:
+        if line.lower().startswith("x"):
+            _, nodes, model = instance(line)
+            if model == "rppd" and "vctrl" in nodes[:2]:
+                plates.append(nodes[1] if nodes[0] == "vctrl" else nodes[0])
+    if len(plates) != 1:
+        raise BenchError(f"expected one zero resistor on vctrl in lf, found {len(plates)}")
+    return plates[0]
+
+
+# stimulus
 
 def includes(c):
-    return (f".include {c['header']}\n.include {c['netlist']}\n"
-            f".include {ROOT / 'spice/pll.sp'}\n")
+    return f".include {c['header']}\n.include {c['netlist']}\n"
 
 
-# oscillator alone, for the band, the locking vctrl and its settled state
+def reference(vdd, first_rise):
+    """200 MHz source through 50 ohm whose first edge is mid-swing at first_rise."""
+    delay = first_rise - EDGE / 2
+    if delay < 0:
+        raise BenchError(f"reference edge at {first_rise * 1e9:.3f} ns is too early")
+    return (f"vref src 0 pulse(0 {vdd:g} {delay:.6g} {EDGE:g} {EDGE:g} "
+            f"{T_REF / 2 - EDGE:.6g} {T_REF:.6g})\nrref src ref 50\ncpad ref 0 200f")
 
-def vco_deck(c, band, vctrl, stop, preset, record):
-    vdd = c["vdd"]
-    bits = "\n".join(f"vb{bit} b{bit} 0 {vdd * ((band >> bit) & 1):g}" for bit in range(4))
-    return f"""* oscillator sweep point
+
+def step(net, vdd, at, high_to=None):
+    """A logic level that rises at `at` and may fall again, or stays low."""
+    if at is None:
+        return f"v{net} {net} 0 0"
+    points = [(0, 0), (at, 0), (at + EDGE, vdd)]
+    if high_to is not None:
+        points += [(high_to, vdd), (high_to + EDGE, 0)]
+    return f"v{net} {net} 0 pwl " + " ".join(f"{t:.6g} {v:g}" for t, v in points)
+
+
+def held_levels(vdd, levels):
+    return "\n".join(f"v{net} {net} 0 {vdd * value:g}" for net, value in levels.items())
+
+
+def icp_levels(fit):
+    code = int(fit["icp_code"])
+    if not 0 <= code <= 3:
+        raise BenchError(f"pump code {code} outside 0 to 3")
+    return {"icp0": code & 1, "icp1": code >> 1}
+
+
+# measurement
+
+def trajectory(t, v, half, first, cycles):
+    """Phase errors of the reference edges from `first` on, and vctrl at them."""
+    ref_edges = waves.crossings(t, v["refclk"], half, "rise")
+    ref_edges = ref_edges[ref_edges > first - T_REF / 4][:cycles]
+    fb_edges = waves.crossings(t, v["fb"], half, "rise")
+    if len(ref_edges) < cycles:
+        raise BenchError(f"only {len(ref_edges)} of {cycles} reference edges")
+    errors = waves.phase_errors(ref_edges, fb_edges)
+    if len(errors) != cycles:
+        raise BenchError(f"{len(errors)} of {cycles} reference edges have an fb edge")
+    return ref_edges, errors, np.interp(ref_edges, t, v["vctrl"])
+
+
+def log_trajectory(errors, vctrl, model_errors=None):
+    for cycle, (error, level) in enumerate(zip(errors, vctrl)):
+        model = "" if model_errors is None else f", model {model_errors[cycle] * 1e12:+8.2f} ps"
+        log(f"cycle {cycle:2d}: phase error {error * 1e12:+8.2f} ps{model}, vctrl {level:.5f} V")
+
+
+def step_error(errors, model_errors, window=WINDOW):
+    """Largest difference of the two step responses, each less its own static
+    offset and divided by its own initial step, in %."""
+    responses = []
+    for label, trajectory in (("measured", errors), ("model", model_errors)):
+        trajectory = np.asarray(trajectory, dtype=float)
+        if trajectory.ndim != 1 or len(trajectory) < window + 1 or not np.all(np.isfinite(trajectory)):
+            raise BenchError(f"the {label} trajectory is short or has non-finite errors")
+        settled = trajectory - trajectory[-window:].mean()
+        if abs(settled[0]) < 5e-12:
+            raise BenchError(f"the {label} initial step of {settled[0] * 1e12:.2f} ps is too small "
+                             f"to compare")
+        responses.append(settled / settled[0])
+    if len(responses[0]) != len(responses[1]):
+        raise BenchError(f"{len(responses[1])} model errors against {len(responses[0])} measured")
+    return float(100 * np.max(np.abs(responses[0] - responses[1])))
+
+
+def write_trajectory(folder, errors, vctrl, model_errors=None):
+    rows = ["cycle,error_ps,vctrl_v" + ("" if model_errors is None else ",model_ps")]
+    for cycle, (error, level) in enumerate(zip(errors, vctrl)):
+        row = f"{cycle},{error * 1e12:.4f},{level:.6f}"
+        if model_errors is not None:
+            row += f",{model_errors[cycle] * 1e12:.4f}"
+        rows.append(row)
+    (folder / "trajectory.csv").write_text("\n".join(rows) + "\n")
+
+
+def subfolder(run, name):
+    folder = Path(run["dir"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+# settling run
+
+def settling_deck(c, fit, plate, varactor, gate, ref_first, stop, clear_at):
+    vdd = fit["vdd"]
+    lines, nets = block_instances(c, LOOP_BLOCKS)
+    loads = wire_loads(nets | {"fb"})
+    a0, a1, a2 = fit["vco_poly"]
+    levels = {"preset": 0, "ptap0": 0, "ptap1": 0, "cp_en": 1, **icp_levels(fit)}
+    return f"""* narrow-quad settling run
 {includes(c)}
+{varactor}
+
 vdd vdd 0 {vdd:g}
-vctrl vctrl 0 {vctrl:.6g}
-{bits}
-xbias ib_cp ib_dcc vcml vmid vmid_lo vmid_hi vdd 0 bias
-xvco tankp tankn vctrl b0 b1 b2 b3 vdd 0 vco
-xvcobuf tankp tankn prp prn clkp clkn vcml vdd 0 vcobuf
-cw_prp prp 0 30f
-cw_prn prn 0 30f
-cw_clkp clkp 0 30f
-cw_clkn clkn 0 30f
-rload_cp ib_cp 0 20k
-rload_dcc ib_dcc 0 50k
-{initial_state(preset, "")}
+{reference(vdd, ref_first)}
+
+* transistor detector, pump and filter with their bias and reference
+{chr(10).join(lines)}
+{chr(10).join(loads)}
+
+* the corrector's bias input
+xdcc_in ib_dcc ib_dcc 0 0 sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* oscillator and its divider
+* The oscillator follows the varactor gate node, as the tank does, so the
+* gate resistors' lag stays in the loop.
+xvar vctrl {gate} vdd 0 varactor_load
+nosc {gate} osc fb theta nq_vco_fit
+.model nq_vco_fit nq_vco a0={a0:.9g} a1={a1:.9g} a2={a2:.9g} vmid={fit['vmid']:.6g}
++ fref={fit['fref']:.6g} ndiv={int(fit['ndiv'])} div_delay={fit['div_delay']:.6g}
++ fb_rise={FIRST_EDGE:.6g} vdd={vdd:g}
+
+* logic levels and loads
+{held_levels(vdd, levels)}
+{step("pe_clear", vdd, clear_at, clear_at + 2e-9)}
+cload_clk100 clk100 0 20f
+cload_pe_flag pe_flag 0 5f
+cload_vc_lo vc_lo 0 5f
+cload_vc_hi vc_hi 0 5f
+
+.ic v(vctrl)={fit['vlock']:.6g} v(xlf.{plate})={fit['vlock']:.6g}
 .option method=trap
 .control
-{record}
+save v(refclk) v(fb) v(osc) v(vctrl) v(pe_flag) i(vdd) v(theta)
+tran 5p {stop:.6g} 0 {SETTLING_MAX_STEP:g}
+wrdata settling.dat v(refclk) v(fb) v(osc) v(vctrl) v(pe_flag) i(vdd) v(theta)
 .endc
 .end
 """
 
 
-def initial_state(preset, prefix):
-    """.ic lines from a settled state, with a differential kick on the tank."""
-    lines = [f"v({prefix}tankp)={preset['cm'] + 0.06:.5g} v({prefix}tankn)={preset['cm'] - 0.06:.5g}"]
-    lines += [f"v({prefix}{node})={value:.5g}" for node, value in preset["nodes"].items()]
-    return ".ic " + "\n+ ".join(lines)
+def settling_run(run, fit, model):
+    """Transistor detector, pump and filter around the fitted oscillator.
 
+    The loop starts with fb 30 ps late at its first compared edge and runs
+    40 reference cycles.  pe_clear is pulsed in cycle 30, after the error
+    has settled, and `locked` follows waves.lock_conditions over the last 8
+    cycles.  The static offset is the mean of those 8 errors.
 
-def vco_frequency(c, band, vctrl, preset, stop=12e-9):
-    record = f"save v(tankp) v(tankn)\ntran 4p {stop:.4g} 0 4p\nwrdata vco.dat v(tankp)-v(tankn)"
-    run_ngspice(c["dir"], f"vco_b{band}_{vctrl:.3f}", vco_deck(c, band, vctrl, stop, preset, record))
-    t, vectors = waves.read_wrdata(c["dir"] / "vco.dat", ["tank"])
-    return waves.frequency(t, vectors["tank"], 0.0, t_from=stop / 2)
+    step_error_pct compares the phase-error trajectory with the model's
+    from the same first error (model.predict with no frequency offset).
+    Each trajectory less its own static offset is divided by its own
+    initial step (first error less offset), and the figure is the largest
+    difference between the two over the 40 cycles, in %.  The two loops may
+    settle to different offsets, so each is judged on its own step.
+    """
+    c = run
+    folder = subfolder(run, "settling")
+    vdd, ndiv = fit["vdd"], int(fit["ndiv"])
+    cpu_before = sim.cpu_seconds()
+    osdi = sim.compile_osdi(ROOT / "model" / "vco.va", folder)
+    write_spiceinit(folder, osdi=[osdi])
+    varactor, gate = varactor_load(c)
+    plate = filter_plate(c)
 
+    ref_first = FIRST_EDGE - fit["refbuf_delay"] - SETTLING_START
+    stop = FIRST_EDGE + SETTLING_CYCLES * T_REF
+    clear_at = FIRST_EDGE + (CLEAR_CYCLE + 0.3) * T_REF
+    log(f"settling run: band {fit['band']}, icp code {fit['icp_code']}, vctrl {fit['vlock']:.4f} V, "
+        f"fb {SETTLING_START * 1e12:.0f} ps late, {SETTLING_CYCLES} cycles, "
+        f"pe_clear in cycle {CLEAR_CYCLE}")
+    deck = settling_deck(c, fit, plate, varactor, gate, ref_first, stop, clear_at)
+    run_ngspice(folder, "settling", deck, logger=log)
+    t, v = waves.read_wrdata(folder / "settling.dat",
+                             ["refclk", "fb", "osc", "vctrl", "pe_flag", "isupply", "theta"])
 
-def settle(c, band, vctrl, preset, stop=30e-9):
-    """Run the oscillator until its bias has settled and average every node
-    over the last 2 ns, so that later runs start from that state."""
-    record = (f"tran 4p {stop:.4g} {stop - 2e-9:.4g} 4p\nlinearize\n"
-              "set wr_vecnames\nset wr_singlescale\nwrdata settled.txt all")
-    run_ngspice(c["dir"], f"settle_b{band}_{vctrl:.3f}", vco_deck(c, band, vctrl, stop, preset, record))
-    rows = [line.split() for line in (c["dir"] / "settled.txt").read_text().splitlines()]
-    if len(rows) < 10 or any(len(row) != len(rows[0]) for row in rows):
-        raise BenchError("settled state file is short or ragged")
-    names = rows[0]
-    values = [[float(x) for x in row] for row in rows[1:]]
-    average = {name: sum(row[k] for row in values) / len(values) for k, name in enumerate(names)}
-    nodes = {}
-    for name, value in average.items():
-        if not re.fullmatch(r"(xvco|xvcobuf)\.[\w.]+", name):
-            continue
-        # skip the coil's inner node and the kit's own inner nodes
-        if ".xl." in name or name.split(".")[-1] in ("1", "dt"):
-            continue
-        nodes[name] = value
-    tank = [row[names.index("tankp")] - row[names.index("tankn")] for row in values]
-    times = [row[0] for row in values]
-    frequency = waves.frequency(times, tank, 0.0)
-    cm = (average["tankp"] + average["tankn"]) / 2
-    log(f"settled state of band {band} at {vctrl:.4f} V: {frequency / 1e9:.5f} GHz, "
-        f"{len(nodes)} nodes, tank at {cm:.4f} V")
-    return {"cm": cm, "nodes": nodes}, frequency
+    # judge the trajectory
+    half = vdd / 2
+    edges, errors, vctrl = trajectory(t, v, half, FIRST_EDGE, SETTLING_CYCLES)
+    fb_edges = waves.crossings(t, v["fb"], half, "rise")
+    window_fb = fb_edges[fb_edges > edges[-WINDOW] - T_REF / 2]
+    counts = waves.count_cycles(waves.crossings(t, v["osc"], half, "rise"), window_fb)
+    flags = waves.high_in_windows(t, v["pe_flag"], half, np.append(edges[-WINDOW:], t[-1]))
+    conditions = waves.lock_conditions(errors, counts, ndiv, flags)
 
+    # compare with the model deck
+    model_errors = np.asarray(model.predict(fit, float(errors[0]), 0.0, SETTLING_CYCLES), dtype=float)
+    step_error_pct = step_error(errors, model_errors)
+    log_trajectory(errors, vctrl, model_errors)
+    write_trajectory(folder, errors, vctrl, model_errors)
+    cpu = sim.cpu_seconds() - cpu_before
 
-def choose_band(c, target):
-    """Binary search on the band code at vmid, then the nearer neighbour."""
-    vmid = c["vdd"] / 2
-    preset, _ = settle(c, 8, vmid, {"cm": vmid, "nodes": {}}, stop=60e-9)
-    low, high = 0, 15
-    seen = {}
-    while low < high:
-        middle = (low + high) // 2
-        seen[middle] = vco_frequency(c, middle, vmid, preset)
-        log(f"band {middle}: {seen[middle] / 1e9:.4f} GHz at vmid")
-        if seen[middle] < target:
-            low = middle + 1
-        else:
-            high = middle
-    for band in (low - 1, low):
-        if 0 <= band <= 15 and band not in seen:
-            seen[band] = vco_frequency(c, band, vmid, preset)
-            log(f"band {band}: {seen[band] / 1e9:.4f} GHz at vmid")
-    band = min(seen, key=lambda b: abs(seen[b] - target))
-    kvco = (vco_frequency(c, band, vmid + 0.1, preset)
-            - vco_frequency(c, band, vmid - 0.1, preset)) / 0.2
-    if kvco >= 0:
-        raise BenchError(f"oscillator gain {kvco / 1e6:.1f} MHz/V has the wrong sign")
-    vlock = vmid + (target - seen[band]) / kvco
-    log(f"band {band}, Kvco {kvco / 1e6:.1f} MHz/V, vctrl {vlock:.4f} V for {target / 1e9:.3f} GHz")
-    return band, kvco, vlock, preset
+    log(f"settling run: static offset {conditions['offset'] * 1e12:+.2f} ps, last {WINDOW} within "
+        f"+-{conditions['deviation'] * 1e12:.2f} ps, trend {conditions['trend'] * 1e12:+.3f} ps a cycle")
+    log(f"settling run: counts {counts}, pe_flag by cycle {flags}, locked {conditions['locked']}")
+    model_offset = float(np.mean(model_errors[-WINDOW:]))
+    log(f"settling run: step_error_pct {step_error_pct:.2f} is the largest difference between the "
+        f"transistor and model step responses, each less its own static offset "
+        f"({conditions['offset'] * 1e12:+.2f} and {model_offset * 1e12:+.2f} ps) and divided by its "
+        f"own initial step, in %")
+    log(f"settling run: {cpu:.1f} s CPU in {folder}")
+    return {
+        "locked": conditions["locked"],
+        "conditions": conditions,
+        "static_offset": conditions["offset"],
+        "errors": [float(error) for error in errors],
+        "vctrl": [float(level) for level in vctrl],
+        "model_errors": [float(error) for error in model_errors],
+        "step_error_pct": step_error_pct,
+        "counts": counts,
+        "flags": flags,
+        "cpu_s": cpu,
+        "folder": folder,
+    }
 
 
 # whole loop
 
-def loop_deck(c, band, nsel, vlock, preset, ref_delay, cp_en_at, stop, name):
+INPUTS = ("b0", "b1", "b2", "b3", "icp0", "icp1", "nsel", "cp_en", "preset", "ptap0", "ptap1",
+          "gate", "clr", "out_en", "hold", "dcc_en", "pe_clear")
+OUTPUT_LOADS = {"i_p": "30f", "i_n": "30f", "q_p": "30f", "q_n": "30f", "clk100": "20f",
+                "fb": "10f", "pe_flag": "5f", "vc_lo": "5f", "vc_hi": "5f"}
+
+
+def whole_deck(c, fit, vctrl, preset, plate, ref_first, cp_en_at, clear_at, stop, name):
     vdd = c["vdd"]
-    pins = ("ref i_p i_n q_p q_n clk100 fb pe_flag pe_clear vc_lo vc_hi b0 b1 b2 b3 icp0 icp1 "
-            "nsel cp_en preset ptap0 ptap1 gate clr " + " ".join(f"c{k}" for k in range(11)) +
-            " out_en hold dcc_en vdd 0")
-    return f"""* narrow-quad closed loop
+    ports, body = subckt(TOP.read_text(), "pll")
+    counts = [port for port in ports if re.fullmatch(r"c\d+", port)]
+    unknown = set(ports) - set(INPUTS) - set(OUTPUT_LOADS) - set(counts) - {"ref", "vdd", "vss"}
+    missing = set(INPUTS) - set(ports)
+    if unknown or missing:
+        raise BenchError(f"the pll ports changed: {' '.join(sorted(unknown | missing))}")
+
+    # The top level is written out flat, so that the settled oscillator's
+    # tank can take the charge kick that restarts it at full swing.
+    blocks = [instance(line)[2] for line in body if line.lower().startswith("x")]
+    lines, nets = block_instances(c, blocks)
+    levels = {f"b{bit}": (fit["band"] >> bit) & 1 for bit in range(4)}
+    levels.update(icp_levels(fit), nsel=fit["nsel"], preset=0, ptap0=0, ptap1=0,
+                  gate=0, clr=1, out_en=1, hold=0, dcc_en=1)
+    loads = "\n".join(f"cload_{net} {net} 0 {value}" for net, value in OUTPUT_LOADS.items())
+    clear = step("pe_clear", vdd, clear_at, None if clear_at is None else clear_at + 2e-9)
+    return f"""* narrow-quad whole loop
 {includes(c)}
 vdd vdd 0 {vdd:g}
-vref src 0 pulse(0 {vdd:g} {ref_delay:.6g} {EDGE:g} {EDGE:g} {T_REF / 2 - EDGE:.6g} {T_REF:.6g})
-rref src ref 50
-cpad ref 0 200f
-{held_levels(c, band, nsel, cp_en_at)}
-xpll {pins} pll
-cload_ip i_p 0 30f
-cload_in i_n 0 30f
-cload_qp q_p 0 30f
-cload_qn q_n 0 30f
-cload_clk100 clk100 0 20f
-cload_fb fb 0 10f
-{initial_state(preset, "xpll.")}
-+ v(xpll.vctrl)={vlock:.6g} v(xpll.xlf.n1)={vlock:.6g}
+{reference(vdd, ref_first)}
+{held_levels(vdd, levels)}
+{step("cp_en", vdd, cp_en_at)}
+{clear}
+
+{chr(10).join(lines)}
+{chr(10).join(wire_loads(nets))}
+{loads}
+
+{fitting.preset_lines(preset, vctrl)}
+.ic v(vctrl)={vctrl:.6g} v(xlf.{plate})={vctrl:.6g}
 .option method=trap
 .control
-save v(xpll.refclk) v(fb) v(xpll.tankp) v(xpll.tankn) i(vdd) v(xpll.vctrl)
-tran 4p {stop:.6g} 0 4p
-wrdata {name}.dat v(xpll.refclk) v(fb) v(xpll.tankp)-v(xpll.tankn) i(vdd) v(xpll.vctrl)
+save v(refclk) v(fb) v(tankp) v(tankn) i(vdd) v(vctrl) v(pe_flag)
+tran 4p {stop:.6g} 0 {WHOLE_MAX_STEP:g}
+wrdata {name}.dat v(refclk) v(fb) v(tankp)-v(tankn) i(vdd) v(vctrl) v(pe_flag)
 .endc
 .end
 """
 
 
-def run_loop(c, band, nsel, vlock, preset, ref_delay, cp_en_at, stop, name):
-    run_ngspice(c["dir"], name,
-                loop_deck(c, band, nsel, vlock, preset, ref_delay, cp_en_at, stop, name))
-    return waves.read_wrdata(c["dir"] / f"{name}.dat",
-                             ["refclk", "fb", "tank", "isupply", "vctrl"])
+def run_whole(c, folder, fit, vlock, preset, plate, ref_first, cp_en_at, clear_at, stop, name):
+    deck = whole_deck(c, fit, vlock, preset, plate, ref_first, cp_en_at, clear_at, stop, name)
+    run_ngspice(folder, name, deck, logger=log)
+    return waves.read_wrdata(folder / f"{name}.dat",
+                             ["refclk", "fb", "tank", "isupply", "vctrl", "pe_flag"])
+
+
+def trim(c, folder, fit, plate):
+    """Settle the oscillator at the fitted vctrl, then move vctrl until the
+    open loop, with the pump off, runs within 0.3 MHz of N x 200 MHz.
+
+    The open loop runs off the oscillator alone by its loads, so each step
+    corrects the settled oscillator by that offset.  Returns vctrl, the
+    settled state, the frequency offset left and the last open run.
+    """
+    target = fit["ndiv"] * F_REF
+    vctrl, slope = fit["vlock"], fit["kvco"]
+    alone, preset = fitting.settled_frequency(c, folder, fit["band"], vctrl, None)
+    for attempt in range(4):
+        t, v = run_whole(c, folder, fit, vctrl, preset, plate, 1e-9, None, None, OPEN_STOP,
+                         f"open{attempt}")
+        frequency = waves.frequency(t, v["tank"], 0.0, t_from=OPEN_STOP - 8e-9)
+        log(f"open loop at vctrl {vctrl:.4f} V: {frequency / 1e9:.5f} GHz, "
+            f"{(frequency - target) / 1e6:+.3f} MHz from target, {(frequency - alone) / 1e6:+.2f} MHz "
+            f"from the oscillator alone")
+        if abs(frequency - target) < TRIM_TOLERANCE:
+            return vctrl, preset, frequency - target, (t, v)
+        step_to = vctrl + (target - frequency) / slope
+        moved, preset = fitting.settled_frequency(c, folder, fit["band"], step_to, preset)
+        if abs(step_to - vctrl) > 1e-4:
+            slope = (moved - alone) / (step_to - vctrl)
+        vctrl, alone = step_to, moved
+    raise BenchError("open loop did not come within 0.3 MHz of the target in 4 trims")
+
+
+def first_steady_edge(t, v, half, period):
+    """First fb edge after STEADY_FROM whose two periods before it are steady."""
+    rises = waves.crossings(t, v["fb"], half, "rise")
+    for k in range(2, len(rises)):
+        steady = all(abs(rises[j] - rises[j - 1] - period) < 0.01 * period for j in (k - 1, k))
+        if rises[k] > STEADY_FROM and steady:
+            return rises[k]
+    raise BenchError("fb never settled open loop")
+
+
+def closed_run(c, folder, fit, start_error, cycles, clear_cycle, name):
+    """Trim open loop, place the reference start_error ahead of a steady fb
+    edge, close the loop half a period before that edge and run `cycles`."""
+    half = c["vdd"] / 2
+    plate = filter_plate(c)
+    vctrl, preset, offset, (t, v) = trim(c, folder, fit, plate)
+
+    # align the reference to a steady fb edge
+    refbuf_delay = waves.crossings(t, v["refclk"], half, "rise")[0] - 1e-9
+    start = first_steady_edge(t, v, half, fit["ndiv"] / (fit["ndiv"] * F_REF + offset))
+    ref_first = (start - start_error - refbuf_delay) % T_REF
+    cp_en_at = start - T_REF / 2
+    stop = start + (cycles - 0.5) * T_REF
+    clear_at = None if clear_cycle is None else start + (clear_cycle + 0.3) * T_REF
+    log(f"first compared fb edge {start * 1e9:.4f} ns, refbuf delay {refbuf_delay * 1e12:.1f} ps, "
+        f"fb {start_error * 1e12:.2f} ps late")
+
+    t, v = run_whole(c, folder, fit, vctrl, preset, plate, ref_first, cp_en_at, clear_at, stop, name)
+    edges, errors, levels = trajectory(t, v, half, start, cycles)
+    fb_edges = waves.crossings(t, v["fb"], half, "rise")
+    fb_edges = fb_edges[fb_edges > start - T_REF / 2]
+    counts = waves.count_cycles(waves.crossings(t, v["tank"], 0.0, "rise"), fb_edges)
+    return {"t": t, "v": v, "edges": edges, "errors": errors, "vctrl": levels, "counts": counts,
+            "offset_hz": offset, "vlock": vctrl, "stop": stop}
+
+
+def in_lock_run(run, fit, settled, model):
+    """Every block on transistors, starting 20 ps from the settled phase.
+
+    vctrl is trimmed open loop at the fitted band, the reference is placed
+    so that fb is 20 ps later than the settling run's static offset, and
+    the loop runs 10 reference cycles.  It passes when every fb period holds
+    N oscillator cycles and the error after 10 cycles, less the static
+    offset, lies within 20% of the model's prediction from the same start
+    and the trim's residual frequency offset.  The model starts the same
+    distance from its own static offset (the mean of the last 8 errors of
+    its settling trajectory) and its prediction is taken less that offset,
+    so each loop is judged from its own settled phase.  power_mw is the
+    supply power over the last 8 cycles.
+    """
+    c = run
+    folder = subfolder(run, "in_lock")
+    write_spiceinit(folder)
+    cpu_before = sim.cpu_seconds()
+    offset = settled["static_offset"]
+    log(f"in-lock run: band {fit['band']}, icp code {fit['icp_code']}, fb {IN_LOCK_START * 1e12:.0f} ps "
+        f"late of the static offset {offset * 1e12:+.2f} ps, {IN_LOCK_CYCLES} cycles")
+    result = closed_run(c, folder, fit, offset + IN_LOCK_START, IN_LOCK_CYCLES + 1, None, "in_lock")
+
+    errors = result["errors"] - offset
+    start, final = float(errors[0]), float(errors[-1])
+    model_offset = float(np.mean(settled["model_errors"][-WINDOW:]))
+    prediction = np.asarray(model.predict(fit, model_offset + start, float(result["offset_hz"]),
+                                          IN_LOCK_CYCLES + 1), dtype=float) - model_offset
+    if len(prediction) != IN_LOCK_CYCLES + 1 or not np.all(np.isfinite(prediction)):
+        raise BenchError(f"model gave {len(prediction)} errors, expected {IN_LOCK_CYCLES + 1}")
+    predicted = float(prediction[-1])
+    counts_right = all(count == fit["ndiv"] for count in result["counts"])
+    agrees = abs(final - predicted) <= IN_LOCK_TOLERANCE * abs(predicted)
+    edges = result["edges"]
+    power = waves.average_power(result["t"], result["v"]["isupply"], c["vdd"],
+                                edges[-1 - WINDOW], edges[-1])
+    log_trajectory(result["errors"], result["vctrl"], [p + offset for p in prediction])
+    write_trajectory(folder, result["errors"], result["vctrl"], [p + offset for p in prediction])
+    cpu = sim.cpu_seconds() - cpu_before
+
+    log(f"in-lock run: counts {result['counts']}, residual offset {result['offset_hz'] / 1e6:+.3f} MHz")
+    log(f"in-lock run: error after {IN_LOCK_CYCLES} cycles {final * 1e12:+.2f} ps from a "
+        f"{start * 1e12:+.2f} ps start, model {predicted * 1e12:+.2f} ps from its own offset "
+        f"{model_offset * 1e12:+.2f} ps, {'within' if agrees else 'outside'} {IN_LOCK_TOLERANCE:.0%}")
+    log(f"in-lock run: power {power * 1e3:.3f} mW, {cpu:.1f} s CPU in {folder}")
+    return {
+        "passed": int(counts_right and agrees),
+        "counts": result["counts"],
+        "errors": [float(error) for error in result["errors"]],
+        "start_error": start,
+        "final_error": final,
+        "predicted_error": predicted,
+        "prediction": [float(p) for p in prediction],
+        "offset_hz": float(result["offset_hz"]),
+        "power_mw": float(power * 1e3),
+        "cpu_s": cpu,
+        "folder": folder,
+    }
+
+
+def whole_run(run, fit):
+    """The 40-cycle loop on transistors from fb 30 ps late, judged like the settling run."""
+    c = run
+    folder = subfolder(run, "whole")
+    write_spiceinit(folder)
+    cpu_before = sim.cpu_seconds()
+    log(f"whole run: band {fit['band']}, icp code {fit['icp_code']}, fb {SETTLING_START * 1e12:.0f} ps "
+        f"late, {SETTLING_CYCLES} cycles, pe_clear in cycle {CLEAR_CYCLE}")
+    result = closed_run(c, folder, fit, SETTLING_START, SETTLING_CYCLES, CLEAR_CYCLE, "whole")
+    t, v, edges = result["t"], result["v"], result["edges"]
+    half = c["vdd"] / 2
+    flags = waves.high_in_windows(t, v["pe_flag"], half, np.append(edges[-WINDOW:], t[-1]))
+    conditions = waves.lock_conditions(result["errors"], result["counts"], int(fit["ndiv"]), flags)
+    power = waves.average_power(t, v["isupply"], c["vdd"], edges[-WINDOW], t[-1])
+    log_trajectory(result["errors"], result["vctrl"])
+    write_trajectory(folder, result["errors"], result["vctrl"])
+    cpu = sim.cpu_seconds() - cpu_before
+    log(f"whole run: static offset {conditions['offset'] * 1e12:+.2f} ps, last {WINDOW} within "
+        f"+-{conditions['deviation'] * 1e12:.2f} ps, trend {conditions['trend'] * 1e12:+.3f} ps a cycle")
+    log(f"whole run: counts {result['counts'][-WINDOW:]}, pe_flag by cycle {flags}")
+    return {"locked": conditions["locked"], "conditions": conditions, "power_mw": float(power * 1e3),
+            "errors": result["errors"], "cpu_s": cpu, "folder": folder}
 
 
 def main():
-    c = corner()
-    folder = c["dir"]
-    folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
-    n = 25 + c["nsel"]
-    target = n * F_REF
-    half = c["vdd"] / 2
-    log(f"corner {c['name']}, N = {n}, target {target / 1e9:.3f} GHz")
-
-    # preset band and vctrl from the oscillator
-    band, kvco, vlock, preset = choose_band(c, target)
-
-    # trim vctrl: the open loop sets the offset from the oscillator alone,
-    # whose settled runs then find the vctrl that cancels it
-    preset, f_alone = settle(c, band, vlock, preset)
-    open_stop = 20e-9
-    t, v = run_loop(c, band, c["nsel"], vlock, preset, 1e-9, None, open_stop, "open0")
-    offset = waves.frequency(t, v["tank"], 0.0, t_from=open_stop - 8e-9) - f_alone
-    log(f"open loop runs {offset / 1e6:+.2f} MHz from the oscillator alone")
-    slope = kvco
-    for attempt in range(4):
-        error = target - offset - f_alone
-        if abs(error) < 0.3e6:
-            break
-        v_next = vlock + error / slope
-        preset, f_next = settle(c, band, v_next, preset)
-        if abs(v_next - vlock) > 1e-4:
-            slope = (f_next - f_alone) / (v_next - vlock)
-        vlock, f_alone = v_next, f_next
-    t, v = run_loop(c, band, c["nsel"], vlock, preset, 1e-9, None, open_stop, "open1")
-    f_osc = waves.frequency(t, v["tank"], 0.0, t_from=open_stop - 8e-9)
-    log(f"open loop at vctrl {vlock:.4f} V: {f_osc / 1e9:.5f} GHz")
-
-    # align the reference 30 ps ahead of a steady fb edge
-    fb_rises = waves.crossings(t, v["fb"], half, "rise")
-    ref_rises = waves.crossings(t, v["refclk"], half, "rise")
-    refbuf_delay = (ref_rises[0] - (1e-9 + EDGE / 2)) % T_REF
-    period = n / f_osc
-    start = None
-    for k in range(2, len(fb_rises)):
-        steady = all(abs(fb_rises[j] - fb_rises[j - 1] - period) < 0.01 * period
-                     for j in (k - 1, k))
-        if fb_rises[k] > 12e-9 and steady:
-            start = fb_rises[k]
-            break
-    if start is None:
-        raise BenchError("fb never settled open loop")
-    ref_delay = (start - PHASE_ERROR - refbuf_delay - EDGE / 2) % T_REF
-    cp_en_at = start - T_REF / 2
-    stop = start + CYCLES * T_REF + 1e-9
-    log(f"first compared fb edge {start * 1e9:.4f} ns, refbuf delay {refbuf_delay * 1e12:.1f} ps")
-
-    # closed loop
-    t, v = run_loop(c, band, c["nsel"], vlock, preset, ref_delay, cp_en_at, stop, "closed")
-    ref_edges = [x for x in waves.crossings(t, v["refclk"], half, "rise") if x > start - 1e-9]
-    fb_edges = waves.crossings(t, v["fb"], half, "rise")
-    errors = waves.phase_errors(ref_edges, fb_edges)[:CYCLES]
-    for cycle, error in enumerate(errors):
-        log(f"cycle {cycle:2d}: phase error {error * 1e12:+8.2f} ps")
-    if len(errors) < CYCLES:
-        raise BenchError(f"only {len(errors)} compared cycles")
-    counts = waves.count_cycles(waves.crossings(t, v["tank"], 0.0, "rise"),
-                                [x for x in fb_edges if x > stop - 9 * T_REF])
-    log(f"oscillator cycles per fb period, last cycles: {counts}")
-    locked = waves.is_locked(errors) and all(count == n for count in counts)
-    power = waves.average_power(t, v["isupply"], c["vdd"], stop - 8 * T_REF, stop - 1e-9)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-
-    print(f"locked = {int(locked)}")
-    print(f"first_phase_error_ps = {errors[0] * 1e12:.3f}")
-    print(f"final_phase_error_ps = {errors[-1] * 1e12:.3f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"band = {band}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
-
-
-if __name__ == "__main__":
+    if sys.argv[1:] != ["whole"]:
+        print("usage: python3 benches/loop.py whole", file=sys.stderr)
+        sys.exit(2)
     try:
-        main()
+        run = sim.corner()
+        Path(run["dir"]).mkdir(parents=True, exist_ok=True)
+        fit = fitting.fit(run)
+        result = whole_run(run, fit)
     except (BenchError, ValueError, OSError) as failure:
         print(f"loop: FAILED: {failure}", file=sys.stderr)
         sys.exit(1)
+
+    conditions = result["conditions"]
+    print(f"locked = {result['locked']}")
+    print(f"static_offset_ps = {conditions['offset'] * 1e12:.3f}")
+    print(f"last_spread_ps = {conditions['deviation'] * 1e12:.3f}")
+    print(f"last_trend_ps = {conditions['trend'] * 1e12:.4f}")
+    print(f"power_mw = {result['power_mw']:.3f}")
+    print(f"band = {fit['band']}")
+    print(f"icp_code = {fit['icp_code']}")
+    print(f"cpu_s = {sim.cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a sign-off run's closed-loop folder."""
+"""Datasheet plots from a loop run folder"""
 
 import argparse
-import re
+import csv
 import sys
 from pathlib import Path
 
@@ -15,36 +15,66 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import waves  # noqa: E402
 
+TITLES = {
+    "settling": "transistor detector, pump and filter, fitted oscillator",
+    "in_lock": "every block on transistors",
+    "whole": "every block on transistors",
+}
 
-def lock_transient(run, output):
-    """Phase error per reference cycle and vctrl of one loop run."""
-    log = (run / "command.log").read_text()
-    errors = [float(x) for x in re.findall(r"cycle +\d+: phase error +([-+0-9.]+) ps", log)]
-    if not errors:
-        raise ValueError(f"no phase errors in {run / 'command.log'}")
-    t, v = waves.read_wrdata(run / "closed.dat", ["refclk", "fb", "tank", "isupply", "vctrl"])
+
+def read_trajectory(path):
+    """Cycle, transistor error and model error (ps) from a trajectory.csv."""
+    with path.open() as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise ValueError(f"{path}: no cycles")
+    try:
+        cycles = [int(row["cycle"]) for row in rows]
+        errors = [float(row["error_ps"]) for row in rows]
+        model = [float(row["model_ps"]) for row in rows] if "model_ps" in rows[0] else None
+    except (KeyError, TypeError, ValueError) as garbled:
+        raise ValueError(f"{path}: unreadable row ({garbled})") from None
+    return cycles, errors, model
+
+
+def lock_transient(run, part, output):
+    """Phase error per reference cycle and vctrl of one part of a loop run."""
+    folder = run / part
+    cycles, errors, model = read_trajectory(folder / "trajectory.csv")
+    names = ["refclk", "fb", "osc", "vctrl", "pe_flag", "isupply", "theta"]
+    if part != "settling":
+        names = ["refclk", "fb", "tank", "isupply", "vctrl", "pe_flag"]
+    t, v = waves.read_wrdata(folder / f"{part}.dat", names)
 
     # draw both panels
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=False)
-    top.plot(range(len(errors)), errors, marker="o", markersize=3)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5))
+    top.plot(cycles, errors, marker="o", markersize=3, label="transistors")
+    if model is not None:
+        top.plot(cycles, model, linestyle="--", label="model")
+        top.legend(fontsize=8)
     top.axhline(0, color="grey", linewidth=0.5)
     top.set_xlabel("reference cycle")
     top.set_ylabel("fb - ref (ps)")
-    top.set_title(f"Closed loop on transistors, {run.name} (schematic)")
+    top.set_title(f"{part.replace('_', '-')} run, {run.name}: {TITLES[part]} (schematic)", fontsize=9)
     bottom.plot(t * 1e9, v["vctrl"], linewidth=0.8)
     bottom.set_xlabel("time (ns)")
     bottom.set_ylabel("vctrl (V)")
     figure.tight_layout()
     figure.savefig(output, dpi=80)
-    print(f"plots: wrote {output}")
+    print(f"plots: wrote {output} from {folder}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="a loop run folder, e.g. build/signoff/pll/spec/loop/tt_nsel_0")
+    parser.add_argument("--part", choices=sorted(TITLES), default="settling")
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "lock_tt.png")
     arguments = parser.parse_args()
-    lock_transient(arguments.run, arguments.output)
+    try:
+        lock_transient(arguments.run, arguments.part, arguments.output)
+    except (OSError, ValueError) as failure:
+        print(f"plots: FAILED: {failure}", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,128 @@
+"""Loop deck builder and trajectory comparison tests"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import loop  # noqa: E402
+from model.sim import BenchError  # noqa: E402
+
+PS = 1e-12
+CELLS = {"netlist": CASES / "loop_cells.spice"}
+
+
+@pytest.fixture(autouse=True)
+def test_top(monkeypatch):
+    monkeypatch.setattr(loop, "TOP", CASES / "loop_top.sp")
+
+
+# netlist reading
+
+def test_statements_join_continuations_and_drop_comments():
+    lines = loop.statements("* title\nxa 1 2 m w=1u $ note\n+ l=2u\n\n* comment\nxb 3 4 m\n")
+    print(lines)
+    assert lines == ["xa 1 2 m w=1u l=2u", "xb 3 4 m"]
+
+
+def test_subckt_ports_and_body():
+    ports, body = loop.subckt(CELLS["netlist"].read_text(), "lf")
+    assert ports[:5] == ["vctrl", "preset", "ptap0", "ptap1", "ib_cp"]
+    assert body[-1].startswith("xsw vctrl close drive vss") and body[-1].endswith("pd=4.68u")
+
+
+def test_subckt_missing_or_open_fails():
+    with pytest.raises(BenchError):
+        loop.subckt(CELLS["netlist"].read_text(), "cp")
+    with pytest.raises(BenchError):
+        loop.subckt(".subckt lf a b\nxr a b rppd\n", "lf")
+
+
+# placing blocks as the top level does
+
+def test_block_instances_follow_top_level():
+    lines, nets = loop.block_instances(CELLS, ("bias", "pfd"))
+    print("\n".join(lines))
+    assert lines[1] == "xpfd fb refclk up upb dn dnb pe_flag pe_clear vdd 0 pfd"
+    assert "vss" not in nets and {"fb", "refclk", "ib_cp"} <= nets
+
+
+def test_block_instances_new_port_connects_by_name():
+    lines, _ = loop.block_instances(CELLS, ("lf",))
+    assert lines == ["xlf vctrl preset ptap0 ptap1 ib_cp vmid vmid_lo vmid_hi vdd 0 lf"]
+
+
+def test_block_instances_missing_block_fails():
+    with pytest.raises(BenchError):
+        loop.block_instances(CELLS, ("bias", "vco_var"))
+
+
+def test_wire_loads_only_on_given_nets():
+    assert loop.wire_loads({"fb", "up"}) == ["cw_fb fb 0 15f"]
+
+
+def test_varactor_load_stops_at_the_tank():
+    text, gate = loop.varactor_load(CELLS)
+    print(text)
+    lines = text.splitlines()
+    names = sorted(line.split()[0] for line in lines[1:-1])
+    assert lines[0] == f".subckt varactor_load vctrl {gate} vdd vss"
+    assert gate in ("va", "vb")
+    assert names == ["xcva", "xcvb", "xrm1", "xrm2", "xrva", "xrvb", "xva0", "xvb0"]
+    assert "xcva vss va cap_cmim w=27u l=27u" in lines
+
+
+def test_filter_plate():
+    assert loop.filter_plate(CELLS) == "n1"
+
+
+def test_filter_plate_needs_one_zero_resistor(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt lf vctrl vss\nxr1 vctrl n1 vss rppd\nxr2 n2 vctrl vss rppd\n.ends lf\n")
+    with pytest.raises(BenchError):
+        loop.filter_plate({"netlist": netlist})
+
+
+# trajectory comparison
+
+DECAY = 30 * np.exp(-np.arange(40) / 8)
+
+
+def test_step_error_ignores_offset_and_step_size():
+    measured = (DECAY + 12) * PS
+    model = (2 * DECAY - 3) * PS
+    assert loop.step_error(measured, model) == pytest.approx(0, abs=1e-6)
+
+
+def test_step_error_known_deviation_either_sign():
+    measured = (DECAY + 12) * PS
+    initial = 30 - np.mean(DECAY[-8:])
+    for sign in (1, -1):
+        model = DECAY.copy()
+        model[10] += sign * 3
+        error = loop.step_error(measured, model * PS)
+        print(f"3 ps at cycle 10 of a {initial:.2f} ps step: {error:.3f} %")
+        assert error == pytest.approx(100 * 3 / initial, rel=1e-6)
+
+    # the slower loop of the two, in either place
+    slow = 30 * np.exp(-np.arange(40) / 16)
+    forward = loop.step_error(slow * PS, DECAY * PS)
+    assert forward == pytest.approx(loop.step_error(DECAY * PS, slow * PS), rel=1e-9)
+    assert 15 < forward < 25
+
+
+def test_step_error_bad_input_fails():
+    with pytest.raises(BenchError):
+        loop.step_error(DECAY * PS, DECAY[:39] * PS)
+    with pytest.raises(BenchError):
+        loop.step_error(DECAY * PS, np.where(np.arange(40) == 5, np.nan, DECAY) * PS)
+    with pytest.raises(BenchError):
+        loop.step_error(np.full(40, 3 * PS), DECAY * PS)
+    with pytest.raises(BenchError):
+        loop.step_error(DECAY * PS, np.full(40, 3 * PS))
