@@ -67,11 +67,16 @@ def deck_text(fit, start_error, freq_offset, cycles, name):
     source_edge = FIRST_EDGE - fit["refbuf_delay"]
     stop = FIRST_EDGE + (cycles - 0.5) * period
 
+    # The pump runs at its pulse gain on both sides, and the up path is set so
+    # that the deck balances at the fitted offset, which holds the pump's
+    # injection and skew as well as the detector's.
+    up_delay = fit["pfd_delay_dn"] - fit["pump_offset"]
+
     # digital delays, each less what the element before it adds
     divider = fit["div_delay"] - BRIDGE_DELAY - MAX_STEP / 2
     reset_gate = fit["pfd_reset"] - RESET_DELAY - GATE_DELAY
     for label, value in (("divider", divider), ("reset gate", reset_gate),
-                         ("up", fit["pfd_delay_up"] - GATE_DELAY),
+                         ("up", up_delay - GATE_DELAY),
                          ("dn", fit["pfd_delay_dn"] - GATE_DELAY),
                          ("reference", fit["refbuf_delay"])):
         if not value > 0:
@@ -102,7 +107,7 @@ aone one high
 .model high d_pullup(load=0)
 aup one fbd null reset upd upbd up_flop
 adn one refd null reset dnd dnbd dn_flop
-.model up_flop d_dff(clk_delay={fit['pfd_delay_up'] - GATE_DELAY:.6g} set_delay={RESET_DELAY:g}
+.model up_flop d_dff(clk_delay={up_delay - GATE_DELAY:.6g} set_delay={RESET_DELAY:g}
 + reset_delay={RESET_DELAY:g} rise_delay={GATE_DELAY:g} fall_delay={GATE_DELAY:g} ic=0)
 .model dn_flop d_dff(clk_delay={fit['pfd_delay_dn'] - GATE_DELAY:.6g} set_delay={RESET_DELAY:g}
 + reset_delay={RESET_DELAY:g} rise_delay={GATE_DELAY:g} fall_delay={GATE_DELAY:g} ic=0)
@@ -112,7 +117,7 @@ aand [upd dnd] reset reset_gate
 * pump, up sources into vctrl and dn sinks
 aswitch [upd dnd] [up dn] switch_bridge
 .model switch_bridge dac_bridge(out_low=0 out_high=1 t_rise={PROBE_EDGE:g} t_fall={PROBE_EDGE:g})
-bpump 0 vctrl i = {fit['icp_up']:.6g}*v(up) - {fit['icp_dn']:.6g}*v(dn)
+bpump 0 vctrl i = {fit['pump_gain']:.6g}*(v(up) - v(dn))
 
 * filter, pump and wire capacitance, varactor path to the oscillator's input
 nfilter vctrl nq_filter_fit
@@ -219,14 +224,6 @@ def run(fit, start_error, freq_offset, cycles, folder, name="model"):
         "counts": waves.count_cycles(edges["oscd"], fb),
         "flags": lock_flags(edges["upd"], edges["dnd"], reference),
     }
-
-
-def static_offset(fit):
-    """Phase error (s) at which the model deck settles: the pump charges balance
-    when the leading pulse is wider by the reset width times the current mismatch,
-    and the detector's own skew adds to that."""
-    up_lead = fit["pfd_reset"] * (fit["icp_dn"] - fit["icp_up"]) / fit["icp_up"]
-    return fit["pfd_delay_dn"] - fit["pfd_delay_up"] - up_lead
 
 
 def predict(fit, start_error_s, freq_offset_hz, cycles, folder=None):

@@ -38,8 +38,12 @@ DIVIDER_STOP = 30e-9
 DIVIDER_FROM = 12e-9
 
 # detector run
-DETECTOR_CYCLES = 8
-DETECTOR_SKEW = 120e-12
+# fb offsets by cycle, alternating so that vctrl stays near vlock
+DETECTOR_OFFSETS = (0.0, 25e-12, -25e-12, 75e-12, -75e-12, 125e-12, -125e-12,
+                    175e-12, -175e-12, 225e-12, -225e-12)
+DETECTOR_CYCLES = len(DETECTOR_OFFSETS)
+BUFFER_GUESS = 80e-12
+LINEAR_ERROR = 100e-12
 
 
 def log(message):
@@ -471,13 +475,21 @@ def small_signal_loads(c, folder, band, vlock):
 
 # detector and reference buffer
 
-def detector_deck(c, vlock, code, first, skew):
-    """Reference through refbuf, fb from a source that starts leading and slips
-    by `skew` a cycle until it lags, detector loaded by the pump."""
+def detector_deck(c, vlock, code, loads, first):
+    """Reference through refbuf, fb from a source stepped through
+    DETECTOR_OFFSETS, detector loaded by the pump, and the pump by the filter
+    and the fitted varactor path.  vctrl carries its real load rather than a
+    source, because the switches' injection steps on vctrl change the charge
+    that the pump delivers."""
     vdd = c["vdd"]
     period = 1 / FREF
-    fb_first = first - (DETECTOR_CYCLES // 2 - 0.5) * skew
     stop = first + (DETECTOR_CYCLES + 0.5) * period
+    points = [(0.0, 0.0)]
+    for k, offset in enumerate(DETECTOR_OFFSETS):
+        rise = first + k * period + BUFFER_GUESS + offset
+        points += [(rise - 20e-12, 0.0), (rise + 20e-12, vdd),
+                   (rise + period / 2 - 20e-12, vdd), (rise + period / 2 + 20e-12, 0.0)]
+    fb_source = " ".join(f"{time:.6g} {level:g}" for time, level in points)
     return f"""* detector and reference buffer timing
 {includes(c)}
 vdd vdd 0 {vdd:g}
@@ -491,24 +503,32 @@ cpad ref 0 200f
 cload_clk100 clk100 0 20f
 
 * fb from a source as strong as the counter's output inverter
-vfb fb_source 0 pulse(0 {vdd:g} {fb_first - 20e-12:.6g} 40p 40p {period / 2 - 40e-12:.6g} {period + skew:.6g})
+vfb fb_source 0 pwl {fb_source}
 rfb fb_source fb 1k
 
 {place(c, "pfd", a="fb", b="refclk")}
 vpe_clear pe_clear 0 0
 cload_pe_flag pe_flag 0 5f
-{place(c, "cp")}
-{held(dict(cp_en=1, **icp_bits(code)), vdd)}
-vout vctrl 0 {vlock:.6g}
+{place(c, "cp", vctrl="pump")}
+{held(dict(cp_en=1, preset=0, ptap0=0, ptap1=0, **icp_bits(code)), vdd)}
 cload_vc_lo vc_lo 0 5f
 cload_vc_hi vc_hi 0 5f
-{wire_loads({"fb", "refclk", "up", "upb", "dn", "dnb"})}
+{wire_loads({"fb", "refclk", "up", "upb", "dn", "dnb", "vctrl"})}
+
+* pump into the filter and the varactor path through an ammeter
+vout pump vctrl 0
+{place(c, "lf")}
+rvaractor vctrl gate {loads['varactor_r']:.6g}
+cvaractor gate 0 {loads['varactor_c']:.6g}
+* 1 Gohm sets vctrl in the operating point and leaks under 0.1 mV over the run
+rhold vctrl hold 1g
+vhold hold 0 {vlock:.6g}
 
 .option method=trap
 .control
 tran 1p {stop:.6g} 0 5p
 set wr_singlescale
-wrdata detector.txt v(src) v(refclk) v(fb) v(up) v(dn)
+wrdata detector.txt v(src) v(refclk) v(fb) v(up) v(dn) i(vout) v(vctrl)
 .endc
 .end
 """
@@ -517,7 +537,7 @@ wrdata detector.txt v(src) v(refclk) v(fb) v(up) v(dn)
 def detector_timing(t, v, vdd, first, cycles=DETECTOR_CYCLES):
     """Reference buffer delay, detector delays and reset width from the detector run.
 
-    A cycle whose fb leads by more than a reset width gives the up delay and the
+    A cycle whose fb leads by more than 100 ps gives the up delay and the
     width of the trailing dn pulse, and one whose reference leads gives the dn
     delay and the up pulse width.
     """
@@ -568,15 +588,60 @@ def detector_timing(t, v, vdd, first, cycles=DETECTOR_CYCLES):
             "pfd_delay_dn": float(np.mean(dn_delays)), "pfd_reset": float(np.mean(widths))}
 
 
-def detector(c, folder, vlock, code):
+def pump_charge(t, v, vdd, first, cycles=DETECTOR_CYCLES):
+    """Pulse gain and static offset of the detector and pump from the charge of each cycle.
+
+    The charge into vctrl over each reference period is fitted as
+    -gain * (error - offset) over the cycles whose error lies within
+    LINEAR_ERROR, so gain is the charge per second of phase error and offset
+    the error at which a cycle delivers none (switch injection, skew and
+    leakage included).
+    """
+    half = vdd / 2
+    period = 1 / FREF
+    refclk = waves.crossings(t, v["refclk"], half, "rise")
+    fb = waves.crossings(t, v["fb"], half, "rise")
+    errors, charges = [], []
+    for k in range(1, cycles):
+        edge = refclk[np.argmin(np.abs(refclk - (first + k * period)))]
+        error = fb[np.argmin(np.abs(fb - edge))] - edge
+        if abs(error) > LINEAR_ERROR or edge + period / 2 > t[-1]:
+            continue
+        inside = (t >= edge - period / 2) & (t <= edge + period / 2)
+        errors.append(float(error))
+        charges.append(float(np.trapezoid(v["pump"][inside], t[inside])))
+    if len(errors) < 4 or min(errors) > 0 or max(errors) < 0:
+        raise BenchError(f"{len(errors)} detector cycles within {LINEAR_ERROR * 1e12:.0f} ps, "
+                         "need 4 spanning zero")
+    slope, intercept = np.polyfit(errors, charges, 1)
+    gain = -slope
+    if not gain > 0:
+        raise BenchError(f"the pump charge rises with the fb delay ({slope:.3g} C/s): "
+                         "detector or pump swapped")
+    residual = np.array(charges) - (slope * np.array(errors) + intercept)
+    if np.max(np.abs(residual)) > 0.05 * gain * LINEAR_ERROR:
+        raise BenchError(f"the pump charge is not linear in the phase error "
+                         f"(worst residual {np.max(np.abs(residual)) * 1e15:.2f} fC)")
+    return {"pump_gain": float(gain), "pump_offset": float(intercept / gain),
+            "pump_points": [[e, q] for e, q in zip(errors, charges)]}
+
+
+def detector(c, folder, vlock, code, loads):
     first = 1e-9
-    sim.run_ngspice(folder, "detector", detector_deck(c, vlock, code, first, DETECTOR_SKEW), logger=log)
-    t, v = waves.read_wrdata(folder / "detector.txt", ["src", "refclk", "fb", "up", "dn"])
+    sim.run_ngspice(folder, "detector", detector_deck(c, vlock, code, loads, first),
+                    logger=log)
+    t, v = waves.read_wrdata(folder / "detector.txt", ["src", "refclk", "fb", "up", "dn", "pump", "vctrl"])
+    log(f"detector: vctrl between {v['vctrl'].min():.4f} and {v['vctrl'].max():.4f} V")
     timing = detector_timing(t, v, c["vdd"], first)
     log(f"reference buffer {timing['refbuf_delay'] * 1e12:.1f} ps, detector up "
         f"{timing['pfd_delay_up'] * 1e12:.1f} ps, dn {timing['pfd_delay_dn'] * 1e12:.1f} ps, "
         f"reset pulse {timing['pfd_reset'] * 1e12:.1f} ps")
-    return timing
+    charge = pump_charge(t, v, c["vdd"], first)
+    for error, value in charge["pump_points"]:
+        log(f"detector and pump: fb {error * 1e12:+7.1f} ps late gives {value * 1e15:+8.3f} fC a cycle")
+    log(f"detector and pump: {charge['pump_gain'] * 1e6:.2f} uA of pulse gain, "
+        f"no charge at fb {charge['pump_offset'] * 1e12:+.2f} ps late")
+    return {**timing, **charge}
 
 
 # feedback divider
@@ -689,7 +754,7 @@ def fit(run):
 
     # filter, loads and timing
     loads = small_signal_loads(run, folder, band, vlock)
-    timing = detector(run, folder, vlock, code)
+    timing = detector(run, folder, vlock, code, loads)
     div_delay = divider_delay(run, folder, band, vlock, preset, ndiv)
 
     result = {

@@ -38,6 +38,8 @@ def fitted(run):
     figure("vlock_v", fit["vlock"], 4)
     figure("icp_code", fit["icp_code"], 0)
     figure("icp_ua", fit["icp"] * 1e6, 2)
+    figure("pump_gain_ua", fit["pump_gain"] * 1e6, 2)
+    figure("pump_offset_ps", fit["pump_offset"] * 1e12, 2)
     figure("r1_kohm", fit["r1"] / 1e3, 3)
     figure("c1_pf", fit["c1"] * 1e12, 3)
     figure("c2_pf", fit["c2"] * 1e12, 3)
@@ -75,8 +77,10 @@ def model_bench(run):
     fit = fitted(run)
 
     # linear loop with every load on vctrl, and with the filter alone
-    bandwidth, margin = linear.crossover(fit)
-    alone = {key: fit[key] for key in ("icp", "kvco", "r1", "c1", "c2", "ndiv")}
+    # The pump's pulse gain, not its DC current, sets the loop gain.
+    loaded = dict(fit, icp=fit["pump_gain"])
+    bandwidth, margin = linear.crossover(loaded)
+    alone = {key: loaded[key] for key in ("icp", "kvco", "r1", "c1", "c2", "ndiv")}
     bandwidth_alone, margin_alone = linear.crossover(alone)
     log(f"linear loop with the pump, wire and varactor loads on vctrl: {bandwidth / 1e6:.3f} MHz, "
         f"{margin:.2f} deg; with the filter alone: {bandwidth_alone / 1e6:.3f} MHz, {margin_alone:.2f} deg")

@@ -224,9 +224,38 @@ def test_lock_flags_follow_the_window():
         deck.lock_flags(up[:-1], dn, reference)
 
 
-def test_static_offset_of_the_deck():
-    fit_values = {"pfd_reset": 200e-12, "icp_up": 200e-6, "icp_dn": 210e-6,
-                  "pfd_delay_up": 240e-12, "pfd_delay_dn": 230e-12}
-    assert deck.static_offset(fit_values) == pytest.approx(-20e-12, abs=1e-18)
-    fit_values["icp_dn"] = 190e-6
-    assert deck.static_offset(fit_values) == pytest.approx(0, abs=1e-18)
+# pump charge by cycle
+
+def pump_waves(gain, offset, first=1e-9, period=5e-9, cycles=fit.DETECTOR_CYCLES):
+    """refclk and fb edges by DETECTOR_OFFSETS, and a pump current that delivers
+    -gain * (error - offset) in a 200 ps pulse after each reference edge."""
+    t = np.arange(0, first + (cycles + 0.5) * period, 1e-12)
+    refclk = [first + k * period + 80e-12 for k in range(cycles)]
+    fb = [edge + offset_k for edge, offset_k in zip(refclk, fit.DETECTOR_OFFSETS)]
+    current = np.zeros_like(t)
+    for edge, late in zip(refclk, fb):
+        pulse = (t >= edge + 300e-12) & (t < edge + 500e-12)
+        current[pulse] = -gain * ((late - edge) - offset) / 200e-12
+    return t, {"refclk": ramp(t, refclk, [e + 2.5e-9 for e in refclk]),
+               "fb": ramp(t, fb, [e + 2.5e-9 for e in fb]), "pump": current}
+
+
+def test_pump_charge_gain_and_offset():
+    t, v = pump_waves(197e-6, 16e-12)
+    charge = fit.pump_charge(t, v, 1.2, 1e-9)
+    assert charge["pump_gain"] == pytest.approx(197e-6, rel=1e-2)
+    assert charge["pump_offset"] == pytest.approx(16e-12, abs=0.2e-12)
+    assert len(charge["pump_points"]) == 4
+
+
+def test_pump_charge_with_the_wrong_sign_fails():
+    t, v = pump_waves(-197e-6, 16e-12)
+    with pytest.raises(BenchError):
+        fit.pump_charge(t, v, 1.2, 1e-9)
+
+
+def test_pump_charge_without_small_errors_fails():
+    t, v = pump_waves(197e-6, 16e-12)
+    v["fb"] = np.roll(v["fb"], 400)
+    with pytest.raises(BenchError):
+        fit.pump_charge(t, v, 1.2, 1e-9)
