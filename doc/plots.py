@@ -6,11 +6,6 @@ import csv
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import waves  # noqa: E402
@@ -37,6 +32,15 @@ def read_trajectory(path):
     return cycles, errors, model
 
 
+def aligned(errors, model, window=8):
+    """The model trajectory moved onto the measured offset and scaled to its step,
+    as the step error compares them."""
+    measured_offset = sum(errors[-window:]) / window
+    model_offset = sum(model[-window:]) / window
+    scale = (errors[0] - measured_offset) / (model[0] - model_offset)
+    return [measured_offset + (value - model_offset) * scale for value in model]
+
+
 def lock_transient(run, part, output):
     """Phase error per reference cycle and vctrl of one part of a loop run."""
     folder = run / part
@@ -46,16 +50,24 @@ def lock_transient(run, part, output):
         names = ["refclk", "fb", "tank", "isupply", "vctrl", "pe_flag"]
     t, v = waves.read_wrdata(folder / f"{part}.dat", names)
 
+    # Import matplotlib only here, so that the readers above run without it.
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
     # draw both panels
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5))
     top.plot(cycles, errors, marker="o", markersize=3, label="transistors")
-    if model is not None:
-        top.plot(cycles, model, linestyle="--", label="model")
+    if model is not None and part == "settling":
+        top.plot(cycles, aligned(errors, model), linestyle="--", label="model, on this offset and step")
+        top.legend(fontsize=8)
+    elif model is not None:
+        top.plot(cycles, model, linestyle="--", label="model, from this offset")
         top.legend(fontsize=8)
     top.axhline(0, color="grey", linewidth=0.5)
     top.set_xlabel("reference cycle")
     top.set_ylabel("fb - ref (ps)")
-    top.set_title(f"{part.replace('_', '-')} run, {run.name}: {TITLES[part]} (schematic)", fontsize=9)
+    top.set_title(f"{part.replace('_', '-')} run, {run.name}\n{TITLES[part]} (schematic)", fontsize=9)
     bottom.plot(t * 1e9, v["vctrl"], linewidth=0.8)
     bottom.set_xlabel("time (ns)")
     bottom.set_ylabel("vctrl (V)")
