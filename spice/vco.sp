@@ -9,14 +9,17 @@ xl outp outn tap coil
 * Colpitts core
 * Gates cross-couple to the opposite tank node. Minimum length keeps the pair's
 * capacitance within the tank budget at the gm that ss_hot start-up needs.
+* The source resistors are rhigh, which falls by about 30% from -40 to 125 C.
+* The stack current then rises with temperature, and the extra current offsets
+* most of the rise in frequency that the rest of the tank shows as it heats.
 xm1a outp outn sa vdd sg13_lv_pmos w=200u l=0.13u ng=40 as=35.7p ad=34p ps=224.3u pd=213.6u $ shares the gm cell current
 xm1b outn outp sb vdd sg13_lv_pmos w=200u l=0.13u ng=40 as=35.7p ad=34p ps=224.3u pd=213.6u
 xc1a outp sa cap_cmim w=14u l=14u $ C1, drain to source, 0.29 pF
 xc1b outn sb cap_cmim w=14u l=14u
 xc2a sa vdd cap_cmim w=26u l=26u $ C2, about 3.4 C1
 xc2b sb vdd cap_cmim w=26u l=26u
-xrsa vdd sa vss rppd w=10u l=6u b=0 $ about 160 ohm, limits the current at full swing
-xrsb vdd sb vss rppd w=10u l=6u b=0
+xrsa vdd sa vss rhigh w=10u l=1.3u b=0 $ 195 ohm at tt, limits the current at full swing
+xrsb vdd sb vss rhigh w=10u l=1.3u b=0
 
 * gm cell
 * The gate resistors return to the coil's centre tap, so the gates sit at the
