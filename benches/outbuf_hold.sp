@@ -21,7 +21,8 @@ cw_inp inp 0 15f
 cw_inn inn 0 15f
 
 * buffer under test with its sampler loads
-xdut inp inn out_en hold outp outn vdd 0 outbuf
+vsense vdd vdd_dut 0
+xdut inp inn out_en hold outp outn vdd_dut 0 outbuf
 cload_p outp 0 30f
 cload_n outn 0 30f
 
@@ -30,7 +31,7 @@ let sentinel = 1e99
 let tramp = 200e-9
 let ten = 270e-9
 let tper = 1 / 2.6e9
-let tstop = ten + 12 * tper
+let tstop = ten + 24 * tper
 tran 5p $&tstop
 if vecmax(time) < 0.999 * tstop
   echo "outbuf_hold bench: run stopped early"
@@ -57,11 +58,16 @@ if mn > mp
 end
 
 * both outputs must swing fully within two flip-flop periods plus four clock periods
+* From out_en rising, each then gives one pulse a period, none narrower than 90% of a half
+* period, and the last six pulses hold a duty cycle between 48% and 52%.
 let tdead = ten + 6 * tper
-let tend = tdead + 4 * tper
+let tend = tdead + 6 * tper
 let vhi = 0.9 * vfull
 let vlo = 0.1 * vfull
+let vhalf = vfull / 2
 let hold_release_ok = 1
+let duty = vector(2)
+let side = 0
 foreach out outp outn
   let tr = sentinel
   meas tran tr when v($out)=$&vhi rise=1 from=$&ten
@@ -87,10 +93,63 @@ foreach out outp outn
   if lo > vlo
     let hold_release_ok = 0
   end
+
+  * time the first twelve pulses and the rising edge after them
+  let rises = vector(13)
+  let widths = vector(12)
+  let k = 1
+  while k <= 13
+    let t = sentinel
+    meas tran t when v($out)=$&vhalf rise=$&k from=$&ten
+    if t = sentinel
+      echo "outbuf_hold bench: $out rising edge $&k after out_en not found"
+      quit 1
+    end
+    let rises[k - 1] = t
+    if k <= 12
+      let tf = sentinel
+      meas tran tf when v($out)=$&vhalf fall=1 from=$&t
+      if tf = sentinel
+        echo "outbuf_hold bench: $out falling edge $&k after out_en not found"
+        quit 1
+      end
+      let widths[k - 1] = tf - t
+    end
+    let k = k + 1
+  end
+  if abs(rises[12] - rises[0] - 12 * tper) > 0.01 * tper
+    echo "outbuf_hold bench: $out does not give one pulse a period after out_en"
+    let hold_release_ok = 0
+  end
+  if vecmin(widths) < 0.45 * tper
+    echo "outbuf_hold bench: $out gives a pulse narrower than 90% of a half period"
+    let hold_release_ok = 0
+  end
+  let high = widths[6] + widths[7] + widths[8] + widths[9] + widths[10] + widths[11]
+  let duty[side] = high / (rises[12] - rises[6]) * 100
+  if abs(duty[side] - 50) > 2
+    echo "outbuf_hold bench: $out duty cycle outside 48% to 52%"
+    let hold_release_ok = 0
+  end
+  let side = side + 1
 end
+let duty_p_pct = duty[0]
+let duty_n_pct = duty[1]
+
+* supply power of the buffer over the measured periods
+let isup = sentinel
+meas tran isup avg i(vsense) from=$&tdead to=$&tend
+if isup = sentinel
+  echo "outbuf_hold bench: supply current not measured"
+  quit 1
+end
+let power_mw = isup * vfull * 1000
 
 echo "hold_max_v = $&hold_max_v"
 echo "hold_release_ok = $&hold_release_ok"
+echo "duty_p_pct = $&duty_p_pct"
+echo "duty_n_pct = $&duty_n_pct"
+echo "power_mw = $&power_mw"
 rusage time
 .endc
 .end
