@@ -85,7 +85,8 @@ xdcc_in ib_dcc ib_dcc 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u
 
 
 def includes(c):
-    return f".include {c['header']}\n.include {c['netlist']}"
+    # Pin the Sparse solver in every deck, because .noise refuses to run under KLU.
+    return f".include {c['header']}\n.include {c['netlist']}\n.option sparse"
 
 
 def copy_lines(copy):
@@ -1178,7 +1179,7 @@ def edge_floor(c, fit, folder, state):
 
 # estimate
 
-LOOP_KEYS = ("icp", "kvco", "r1", "c1", "c2", "ndiv", "c_node", "varactor_r", "varactor_c")
+LOOP_KEYS = ("icp", "kvco", "r1", "c1", "c2", "ndiv", "c_node", "varactor_r", "varactor_c", "pump_gain")
 FIT_KEYS = ("band", "vlock", "kvco", "icp", "icp_code", "r1", "c1", "c2", "ndiv", "fref",
             "pfd_reset", "div_delay", "nsel")
 
@@ -1260,13 +1261,16 @@ def estimate(run, fit):
     corner_khz = corner_frequency(OFFSETS, thermal, flicker) / 1e3
 
     # loop sources at their transfers
+    # The pump's pulse gain, where the fit measured it, sets the loop gain and refers
+    # the pump's current noise to phase.
     p = {key: fit[key] for key in LOOP_KEYS if key in fit}
+    p["icp"] = fit.get("pump_gain", fit["icp"])
     high, low_pass = loop_shaping(OFFSETS, p)
     crossover, margin = linear.crossover(p)
     closed_loop = {name: (part[0] + part[1]) * np.abs(high) ** 2 for name, part in oscillator.items()}
     closed_loop["filter resistor R1"] = resistor_noise(OFFSETS, p, c["temp"]) * np.abs(high) ** 2
     pump_thermal, pump_flicker = pump_noise(c, fit, folder)
-    to_phase = (2 * np.pi / fit["icp"] * fit["ndiv"]) ** 2 * np.abs(low_pass) ** 2
+    to_phase = (2 * np.pi / p["icp"] * fit["ndiv"]) ** 2 * np.abs(low_pass) ** 2
     closed_loop["charge pump"] = (pump_thermal + pump_flicker) * to_phase
     densities, _ = edge_floor(c, fit, folder, state)
     for path, density in densities.items():

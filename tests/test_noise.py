@@ -224,7 +224,7 @@ def test_flicker_corner_from_known_slopes():
 
 @pytest.mark.parametrize("change", [{"kvco": None}, {"icp": "250u"}, {"r1": float("nan")},
                                     {"band": 17}, {"c1": -27e-12}, {"ndiv": True},
-                                    {"varactor_c": "1p"}, {"c_node": -1e-15}])
+                                    {"varactor_c": "1p"}, {"c_node": -1e-15}, {"pump_gain": float("inf")}])
 def test_garbled_fit_fails(change):
     fit = dict(FIT)
     for key, value in change.items():
