@@ -26,7 +26,7 @@ SPAN = 0.1
 # oscillator runs
 OSC_STEP = 3.5e-12
 FIRST_SETTLE = 45e-9
-POINT_STOP = 28e-9
+POINT_STOP = 24e-9
 WINDOW = 4e-9
 DRIFT_LIMIT = 0.5e6
 KICK_CAPACITANCE = 1e-12
@@ -34,13 +34,12 @@ KICK_WIDTH = 30e-12
 SETTLE_ATTEMPTS = 3
 
 # divider run
-DIVIDER_STOP = 30e-9
-DIVIDER_FROM = 12e-9
+DIVIDER_STOP = 27e-9
+DIVIDER_FROM = 10e-9
 
 # detector run
 # fb offsets by cycle, alternating so that vctrl stays near vlock
-DETECTOR_OFFSETS = (0.0, 25e-12, -25e-12, 75e-12, -75e-12, 125e-12, -125e-12,
-                    175e-12, -175e-12, 225e-12, -225e-12)
+DETECTOR_OFFSETS = (0.0, 25e-12, -25e-12, 75e-12, -75e-12, 125e-12, -125e-12, 175e-12, -175e-12)
 DETECTOR_CYCLES = len(DETECTOR_OFFSETS)
 BUFFER_GUESS = 80e-12
 LINEAR_ERROR = 100e-12
