@@ -24,13 +24,16 @@ TRIM_TOLERANCE = 0.3e6
 
 # Both runs start with fb late, the sign of a positive phase error.
 SETTLING_START = 30e-12
-SETTLING_CYCLES = 40
+SETTLING_CYCLES = 60
 IN_LOCK_START = 20e-12
 IN_LOCK_CYCLES = 10
 IN_LOCK_TOLERANCE = 0.2
 
+WHOLE_CYCLES = 40
+
 FIRST_EDGE = 1.5e-9
 CLEAR_CYCLE = SETTLING_CYCLES - WINDOW - 2
+WHOLE_CLEAR_CYCLE = WHOLE_CYCLES - WINDOW - 2
 
 # Keep the settling run's step at 10 ps, because longer steps move the
 # interpolated fb edge and the oscillator's phase integral by picoseconds.
@@ -166,6 +169,17 @@ def varactor_load(c):
     log(f"varactor load: {len(kept)} devices from the vco, oscillator follows node {gate}")
     return (f".subckt varactor_load vctrl {gate} vdd vss\n" + "\n".join(renamed)
             + "\n.ends varactor_load"), gate
+
+
+def coil_taps(c):
+    """Nodes of the vco's coil besides its two ends, as xvco.<node>."""
+    _, body = subckt(Path(c["netlist"]).read_text(), "vco")
+    for line in body:
+        if line.lower().startswith("x"):
+            _, nodes, model = instance(line)
+            if model == "coil":
+                return {f"xvco.{node}" for node in nodes[2:]}
+    raise BenchError("no coil in the vco")
 
 
 def filter_plate(c):
@@ -327,7 +341,7 @@ def settling_run(run, fit, model):
     """Transistor detector, pump and filter around the fitted oscillator.
 
     The loop starts with fb 30 ps late at its first compared edge and runs
-    40 reference cycles.  pe_clear is pulsed in cycle 30, after the error
+    60 reference cycles.  pe_clear is pulsed in cycle 50, after the error
     has settled, and `locked` follows waves.lock_conditions over the last 8
     cycles.  The static offset is the mean of those 8 errors.
 
@@ -335,7 +349,7 @@ def settling_run(run, fit, model):
     from the same first error (model.predict with no frequency offset).
     Each trajectory less its own static offset is divided by its own
     initial step (first error less offset), and the figure is the largest
-    difference between the two over the 40 cycles, in %.  The two loops may
+    difference between the two over the 60 cycles, in %.  The two loops may
     settle to different offsets, so each is judged on its own step.
     """
     c = run
@@ -419,6 +433,12 @@ def whole_deck(c, fit, vctrl, preset, plate, ref_first, cp_en_at, clear_at, stop
     # tank can take the charge kick that restarts it at full swing.
     blocks = [instance(line)[2] for line in body if line.lower().startswith("x")]
     lines, nets = block_instances(c, blocks)
+
+    # Leave the coil's centre tap to the operating point, which often fails
+    # to converge when the tap is held as well as both tank ends.
+    taps = coil_taps(c)
+    preset = {**preset, "nodes": {node: value for node, value in preset["nodes"].items()
+                                  if node not in taps}}
     levels = {f"b{bit}": (fit["band"] >> bit) & 1 for bit in range(4)}
     levels.update(icp_levels(fit), nsel=fit["nsel"], preset=0, ptap0=0, ptap1=0,
                   gate=0, clr=1, out_en=1, hold=0, dcc_en=1)
@@ -586,8 +606,8 @@ def whole_run(run, fit):
     write_spiceinit(folder)
     cpu_before = sim.cpu_seconds()
     log(f"whole run: band {fit['band']}, icp code {fit['icp_code']}, fb {SETTLING_START * 1e12:.0f} ps "
-        f"late, {SETTLING_CYCLES} cycles, pe_clear in cycle {CLEAR_CYCLE}")
-    result = closed_run(c, folder, fit, SETTLING_START, SETTLING_CYCLES, CLEAR_CYCLE, "whole")
+        f"late, {WHOLE_CYCLES} cycles, pe_clear in cycle {WHOLE_CLEAR_CYCLE}")
+    result = closed_run(c, folder, fit, SETTLING_START, WHOLE_CYCLES, WHOLE_CLEAR_CYCLE, "whole")
     t, v, edges = result["t"], result["v"], result["edges"]
     half = c["vdd"] / 2
     flags = waves.high_in_windows(t, v["pe_flag"], half, np.append(edges[-WINDOW:], t[-1]))

@@ -89,6 +89,10 @@ def test_filter_plate_needs_one_zero_resistor(tmp_path):
         loop.filter_plate({"netlist": netlist})
 
 
+def test_coil_taps():
+    assert loop.coil_taps(CELLS) == {"xvco.tap"}
+
+
 # trajectory comparison
 
 DECAY = 30 * np.exp(-np.arange(40) / 8)

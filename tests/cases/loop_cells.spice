@@ -20,7 +20,7 @@ xv0 sd g sd vss sg13_lv_nmos w=8u l=0.26u ng=4 rfmode=1
 .ends vco_var
 
 .subckt vco outp outn vctrl b0 vdd vss
-xl outp outn coil
+xl outp outn tap coil
 xm2a outp xa vss vss sg13_lv_nmos w=100u l=0.26u
 xrga xa vb2 vss rppd w=0.5u l=8u b=0
 xcva outp va cap_cmim w=27u l=27u
