@@ -1,7 +1,10 @@
 feedback divider chain at 5.74 GHz
 
-* help the bias cell operating point
-.option gminsteps=20
+* operating point aids
+* Use the dynamic gmin stepping and a 1 Tohm shunt on every node, which gives the
+* floating TSPC nodes a DC path. With 20 fixed gmin steps the operating point search
+* ended in NaN after small changes to the divider.
+.option gminsteps=1 rshunt=1e12
 
 .param fin = 5.74e9
 .param tcyc = {1/fin}
@@ -44,6 +47,12 @@ cw_pout pout 0 12f
 cw_mc mc 0 6f
 cw_fb fb 0 15f
 
+* start-up push on mc
+* The first run starts from the operating point as it falls. The 5.0 GHz run starts
+* with mc pushed high and the 5.2 GHz run with mc pushed low for its first 0.3 ns, so
+* the prescaler must start from balanced latches in either modulus.
+imc 0 mc pwl(0 0 1 0)
+
 * control levels
 * nsel steps to 1 after 115 input cycles. The counter is first counted up, cleared,
 * then gated for 150 input cycles and read 7 cycles after the gate closes.
@@ -65,15 +74,20 @@ foreach freq 5.74e9 5.0e9 5.2e9
   let fnow = $freq
   let ncyc = 225
   if $run > 0
+    * Reset the circuit first, so the operating point search starts afresh and not
+    * from the end of the previous run, where it failed to converge at tt.
+    reset
     let ncyc = 110
     let vcm = vdd_dc / 2
     alter @vtankp[sin] = [ $&vcm 0.5 $freq 0 0 0 ]
     alter @vtankn[sin] = [ $&vcm 0.5 $freq 0 0 180 ]
     if $run = 1
       let ncyc = 100
+      alter @imc[pwl] = [ 0 0 0.02e-9 0.5e-3 0.3e-9 0.5e-3 0.35e-9 0 1 0 ]
     end
     if $run = 2
       alter @vnsel[pwl] = [ 0 $&vdd_dc 1 $&vdd_dc ]
+      alter @imc[pwl] = [ 0 0 0.02e-9 -0.5e-3 0.3e-9 -0.5e-3 0.35e-9 0 1 0 ]
     end
   end
   let tstep = 1 / (50 * fnow)
@@ -271,6 +285,34 @@ foreach freq 5.74e9 5.0e9 5.2e9
       set fmax_ok = 0
     end
   end
+
+  * trace the last fb edge back to the tank crossing that launched it
+  * Each step takes the latest edge of the stage's clock or input before the output edge,
+  * which holds because every stage is faster than its own input period.
+  if $run = 2
+    let tfb = sentinel
+    let tfbq = sentinel
+    let tx = sentinel
+    let tq1 = sentinel
+    let tpout = sentinel
+    let tqa = sentinel
+    let tclk = sentinel
+    let ttank = sentinel
+    meas tran tfb when v(fb)=$&vhalf rise=LAST
+    meas tran tfbq when v(xswallow.fbq)=$&vhalf fall=LAST to=$&tfb
+    meas tran tx when v(xswallow.x)=$&vhalf rise=LAST to=$&tfbq
+    meas tran tq1 when v(xswallow.q1)=$&vhalf rise=LAST to=$&tx
+    meas tran tpout when v(pout)=$&vhalf rise=LAST to=$&tq1
+    meas tran tqa when v(xpresc.qap)=v(xpresc.qan) rise=LAST to=$&tpout
+    meas tran tclk when v(prp)=v(prn) rise=LAST to=$&tqa
+    meas tran ttank when v(tankp)=v(tankn) rise=LAST to=$&tclk
+    if tfb + tfbq + tx + tq1 + tpout + tqa + tclk + ttank > 1e90
+      echo "divider bench: fb edge not traced back to the tank"
+      quit 1
+    end
+    let delay = (tfb - ttank) * 1e12
+    set fb_delay_ps = "$&delay"
+  end
   let runs = $run + 1
   set run = "$&runs"
 end
@@ -280,6 +322,7 @@ echo "count_n25 = $count_n25"
 echo "count_n26 = $count_n26"
 echo "swing_v = $swing_v"
 echo "fmax_ok = $fmax_ok"
+echo "fb_delay_ps = $fb_delay_ps"
 echo "fcount_error = $fcount_error"
 echo "fcount_expected = $fcount_expected"
 echo "vcobuf_ma = $vcobuf_ma"

@@ -1,15 +1,7 @@
 # Prescaler stalls at ss_hot
 
-Symptom: at ss_hot the prescaler in the divider bench does not divide at 5.74 GHz, and a
-debug transient of the same netlist at 5.0 GHz showed pout stuck high as well. The latch
-outputs sit near balance with about 0.05 V of swing and only clock feedthrough. The divider
-bench then finds no fb period and exits with an error (divider bench, ss_hot).
+Symptom: at ss_hot the prescaler in the divider bench did not divide at 5.74 GHz, and a debug transient of the same netlist at 5.0 GHz showed pout stuck high as well. The latch outputs sat near balance with about 0.05 V of swing and only clock feedthrough. The divider bench then found no fb period and exited with an error (divider bench, ss_hot).
 
-Cause: with the 0.35 V swing and 200 uA units, a latch pair reaches a gain of only about
-1.3 to 2 at ss_hot (wide devices, so slow), and the clock at the latch gates from the vcobuf
-driver is about 0.2 V a side at ss_hot instead of the 0.35 V that the prescaler needs. With
-an ideal 0.35 V square-ish clock the core alone divided by 2 and by 3 at 6.3 GHz at ss_hot,
-but divide-by-3 held with mc high did not start from the balanced state at 5.74 GHz.
+Cause: with the 0.35 V replica swing a latch pair reaches a loop gain of only about 1.4 at ss_hot. A hold device carried 160 uA at a gm of 1.6 mS, so gm/Id was about 10, and gain is gm/Id times half the swing whatever the width (operating point in plain ngspice, ss_hot, schematic). Wider devices raise gm/Id slowly and add the load that slows the latch, so the first latches (w=8u data, 12u hold, 8u clock) barely moved even with an ideal 0.35 V square clock. The clock at the latch gates is about 0.23 V a side at ss_hot.
 
-Fix: not found yet. Candidates are a faster clock driver (more current or a lighter clock
-load) and a latch whose hold pair regenerates faster at ss_hot.
+Fix: each latch keeps its 2 units of tail from vcml but has 1.75 units of load, so the swing is 0.61 V at tt and the loop gain scales with it. The data pairs are w=4u, the hold pairs w=8u and the clock pairs w=6u, which also lightens the vcobuf clock driver. The core then divides by 2 and by 3 from the balanced state at 5.0 to 6.3 GHz at ss_hot, with mc high or low from the start (plain ngspice, prescaler with vcobuf and bias, schematic). In the divider bench it counts 25 and 26 at all three corners, with a smallest latch swing of 0.41 V at ss_hot (divider bench, schematic).
