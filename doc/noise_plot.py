@@ -46,6 +46,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="a model run folder holding phase_noise.csv")
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "phase_noise.png")
+    parser.add_argument("--label", help="the run named in the title, the folder by default")
     arguments = parser.parse_args()
     table = arguments.run / "phase_noise.csv"
     print(f"noise_plot: reading {table}")
@@ -57,7 +58,7 @@ def main():
           "Free-running oscillator (estimate, schematic)")
     panel(right, offsets, columns, "I output ", "I output locked",
           "I output, loop locked (estimate, schematic)")
-    figure.suptitle(f"Phase noise by source, {arguments.run}", fontsize=8)
+    figure.suptitle(f"Phase noise by source, {arguments.label or arguments.run}", fontsize=8)
     figure.tight_layout()
     figure.savefig(arguments.output, dpi=80)
     print(f"noise_plot: wrote {arguments.output}")
