@@ -87,7 +87,7 @@ All three corners run at N = 26 (5.2 GHz) on the schematic. The specification's 
 
 At tt the estimate ran inside the `model` bench with the fit of that run. The fit stopped at ss_hot (pump charge not linear in the phase error) and at ff_cold (detector run without two cycles of each sign), so there `model/noise.py` ran on its own with a fit typed in from the values that the same bench had logged before it stopped: the pump current stands in for its pulse gain at both corners, and the divider delay (850 ps at ss_hot, 500 ps at ff_cold) and the ff_cold reset pulse (150 ps) are scaled from tt. Those values only set the pump's on-time and the window in which the divider path is traced. Each estimate took 265 to 312 s of CPU.
 
-The pump dominates at every corner. Its output noise with both branches on is near 48 pA/rtHz, mostly the reference branch (`xmref_s`, `xmpin_s`) mirrored ten-fold into the output, and the loop's 45 degrees of margin (with the varactor load on vctrl) lifts it near the crossover. At ff_cold the tank's DC sensitivity is three times its fast value and still moving at the end of the settling run, so its 1/f^3 corner is a lower bound (`doc/failures/noise-ff-cold-flicker-corner.md`).
+The pump dominates at every corner. Its output noise with both branches on is near 25 pA/rtHz above 1 MHz at tt and 390 pA/rtHz of flicker at 1 kHz, mostly the reference branch (`xmref_s`, `xmpin_s`) mirrored into the output, and the loop's 45 degrees of margin (with the varactor load on vctrl) lifts it near the crossover. At ff_cold the tank's DC sensitivity is three times its fast value and still moving at the end of the settling run, so its 1/f^3 corner is a lower bound (`doc/failures/noise-ff-cold-flicker-corner.md`).
 
 The plot below is from the tt run of the `model` bench in the table (estimate, schematic, made by `doc/noise_plot.py` from that run's folder).
 
