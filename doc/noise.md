@@ -12,7 +12,7 @@ The `model` bench calls `noise.estimate(run, fit)` after the fit, with `run` the
 python3 model/noise.py [fit.json]
 ```
 
-It reads `$SIGNOFF_DIR/fit.json` when no file is given, prints `jitter_ps` and `flicker_corner_khz`, and exits non-zero on any failed run or on a missing or garbled fit. The decks, logs and raw files go to `noise/` in the run folder, and the table of phase noise by source to `phase_noise.csv` beside it. One estimate takes about 5.5 CPU minutes on one thread.
+It reads `$SIGNOFF_DIR/fit.json` when no file is given, prints `jitter_ps` and `flicker_corner_khz`, and exits non-zero on any failed run or on a missing or garbled fit. The decks, logs and raw files go to `noise/` in the run folder, and the table of phase noise by source to `phase_noise.csv` beside it. One estimate takes about 5 CPU minutes on one thread.
 
 | output | meaning |
 |---|---|
@@ -33,7 +33,7 @@ One transient at 4 ps runs three copies of the oscillator, each loaded by `vcobu
 
 ### Impulse sensitivity
 
-A second transient at 100 steps a cycle runs three copies from that state: a reference, one kicked into the tank node `outp` and one kicked into the Colpitts source node `sa`. Each kicked copy takes 32 kicks of 20 fC, five cycles apart, at phases spread over the cycle in a scrambled order, then four kicks of 40 fC. The phase step of each kick is read from the zero crossings of the kicked copy against the reference, two cycles before the next kick. A Fourier series up to the 6th harmonic and one slow mode with the pushed copy's time constant are fitted to the single kicks, and the slow part is set so that the tank's DC sensitivity equals the pushed copy's. The double kicks check the linearity. At tt they land within 5% of twice the fit, and the same run at 200 steps a cycle moved the ISF's mean and rms by about 1%.
+A second transient at 100 steps a cycle runs three copies from that state: a reference, one kicked into the tank node `outp` and one kicked into the Colpitts source node `sa`. Each kicked copy takes 32 kicks of 20 fC, five cycles apart, at phases spread over the cycle in a scrambled order, then four kicks of 40 fC. The phase step of each kick is read from the zero crossings of the kicked copy against the reference, two cycles before the next kick. A Fourier series up to the 6th harmonic and one slow mode with the pushed copy's time constant are fitted to the single kicks, and the slow part is set so that the tank's DC sensitivity equals the pushed copy's. The double kicks check the linearity. At tt they land within 5% of twice the fit. The same run at 200 steps a cycle, made once at tt on the oscillator before its coil had a centre tap, moved the ISF's mean and rms by about 1%.
 
 The other side of the tank has the same ISF half a cycle later.
 
