@@ -519,8 +519,9 @@ vout pump vctrl 0
 {place(c, "lf")}
 rvaractor vctrl gate {loads['varactor_r']:.6g}
 cvaractor gate 0 {loads['varactor_c']:.6g}
-* 1 Gohm sets vctrl in the operating point and leaks under 0.1 mV over the run
-rhold vctrl hold 1g
+* 1 Mohm sets vctrl in the operating point against the leakage at 125 C and
+* takes under 0.01 fC a cycle
+rhold vctrl hold 1meg
 vhold hold 0 {vlock:.6g}
 
 .option method=trap
