@@ -27,11 +27,11 @@ xhi_p hi_in vc_hi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 vtank tank 0 {vdd/2}
 xcva tank va cap_cmim w=27u l=27u
 xcvb tank vb cap_cmim w=27u l=27u
-xrva va vctrl 0 rppd w=0.5u l=8u b=0
-xrvb vb vctrl 0 rppd w=0.5u l=8u b=0
-xrm1 vdd vvar 0 rppd w=0.5u l=60u b=0
-xrm2 vvar 0 0 rppd w=0.5u l=11.1u b=0
-xcf vvar 0 cap_cmim w=15u l=15u
+xrva va vctrl 0 rppd w=0.5u l=4u b=0
+xrvb vb vctrl 0 rppd w=0.5u l=4u b=0
+xrm1 vdd vvar 0 rppd w=0.5u l=20u b=0
+xrm2 vvar 0 0 rppd w=0.5u l=3.55u b=0
+xcf vvar 0 cap_cmim w=70u l=70u
 xva0 vvar va vvar 0 sg13_lv_nmos w=8u l=0.26u ng=4 rfmode=1 as=2.04p ad=1.36p ps=14.04u pd=9.36u
 xva1 vvar va vvar 0 sg13_lv_nmos w=8u l=0.26u ng=4 rfmode=1 as=2.04p ad=1.36p ps=14.04u pd=9.36u
 xva2 vvar va vvar 0 sg13_lv_nmos w=8u l=0.26u ng=4 rfmode=1 as=2.04p ad=1.36p ps=14.04u pd=9.36u

@@ -1,17 +1,24 @@
 * loop filter with preset
 .subckt lf vctrl preset ptap0 ptap1 ib_cp vmid vmid_lo vmid_hi vdd vss
 
-* zero resistor, about 9 kohm
-xr1 vctrl n1 vss rppd w=1u l=35u b=0
+* zero resistor
+xr1 vctrl n1 vss rppd w=1u l=27u b=0 $ 7.0 kohm, zero near 355 kHz with C1
 
-* integrating capacitor, 4 x 6.75 pF
-xc1a n1 vss cap_cmim w=67u l=67u
-xc1b n1 vss cap_cmim w=67u l=67u
-xc1c n1 vss cap_cmim w=67u l=67u
-xc1d n1 vss cap_cmim w=67u l=67u
+* integrating capacitor, 8 x 8 pF
+xc1a n1 vss cap_cmim w=73u l=73u
+xc1b n1 vss cap_cmim w=73u l=73u
+xc1c n1 vss cap_cmim w=73u l=73u
+xc1d n1 vss cap_cmim w=73u l=73u
+xc1e n1 vss cap_cmim w=73u l=73u
+xc1f n1 vss cap_cmim w=73u l=73u
+xc1g n1 vss cap_cmim w=73u l=73u
+xc1h n1 vss cap_cmim w=73u l=73u
 
-* ripple capacitor, 1.8 pF
-xc2 vctrl vss cap_cmim w=34.6u l=34.6u
+* ripple capacitor
+* The oscillator's varactor network hangs about 2.7 pF on vctrl behind 1.1 kohm
+* and serves as most of the ripple capacitor. With a 1.8 pF C2 on top of it the
+* loop kept only 45.6 degrees of margin at tt.
+xc2 vctrl vss cap_cmim w=14u l=14u $ 0.3 pF, the rest of the pole capacitance
 
 * decode tap select
 * A code of 11 selects vmid, like 00, so that preset always ties vctrl
@@ -44,40 +51,40 @@ xtlp target enlob vmid_lo vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.6
 xthn target enhi vmid_hi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xthp target enhib vmid_hi vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* buffer tail, two pump units from ib_cp
+* buffer tail, three pump units from ib_cp
 * The gate stays on ib_cp and a drain switch turns the tail off, so the pump's
 * bias line sees no step when preset changes.
-xbt tail_source ib_cp vss vss sg13_lv_nmos w=40u l=1u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u $ twice the pump's unit device, 50 uA at tt
-xbts tail on tail_source vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ a few mV at 50 uA
+xbt tail_source ib_cp vss vss sg13_lv_nmos w=60u l=1u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u $ three times the pump's unit device, 75 uA at tt
+xbts tail on tail_source vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u $ a few mV at 75 uA
 
 * input pair, feedback from C1's plate
 * Sensing n1 rather than the output puts the output switch inside the loop, so
 * its resistance adds no time constant on C1.
-xb1 fold_a n1 tail vss sg13_lv_nmos w=64u l=0.35u ng=16 as=12.24p ad=10.88p ps=78.12u pd=69.44u $ weak inversion at 25 uA, most gm per current
+xb1 fold_a n1 tail vss sg13_lv_nmos w=64u l=0.35u ng=16 as=12.24p ad=10.88p ps=78.12u pd=69.44u $ weak inversion at 37.5 uA, most gm per current
 xb2 fold_b target tail vss sg13_lv_nmos w=64u l=0.35u ng=16 as=12.24p ad=10.88p ps=78.12u pd=69.44u
 
-* output mirrors, 1 : 4, low-voltage cascodes on both sides
+* output mirrors, 1 : 6, low-voltage cascodes on both sides
 * The diodes are cascoded like the outputs, so every mirror device sees the
 * same drain voltage and the ratio holds even when the device leaves saturation.
-xb3 fold_a_c fold_a vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
-xb3c fold_a vbp fold_a_c vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
-xb4 fold_b_c fold_b vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
-xb4c fold_b vbp fold_b_c vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
-xb5 sink_p fold_a vdd vdd sg13_lv_pmos w=64u l=1u ng=16 as=12.24p ad=10.88p ps=78.12u pd=69.44u $ 100 uA, 200 uA when the pair is fully switched
-xb5c sink vbp sink_p vdd sg13_lv_pmos w=64u l=0.5u ng=16 as=12.24p ad=10.88p ps=78.12u pd=69.44u $ wide, lets the output reach vdd - 0.4 V
-xb6 drive_p fold_b vdd vdd sg13_lv_pmos w=64u l=1u ng=16 as=12.24p ad=10.88p ps=78.12u pd=69.44u
-xb6c drive vbp drive_p vdd sg13_lv_pmos w=64u l=0.5u ng=16 as=12.24p ad=10.88p ps=78.12u pd=69.44u
-xb7c sink vbn sink_n vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
-xb7 sink_n sink vss vss sg13_lv_nmos w=16u l=1u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
-xb8c drive vbn drive_n vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
-xb8 drive_n sink vss vss sg13_lv_nmos w=16u l=1u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
+xb3 fold_a_c fold_a vdd vdd sg13_lv_pmos w=24u l=1u ng=6 as=5.44p ad=4.08p ps=34.72u pd=26.04u
+xb3c fold_a vbp fold_a_c vdd sg13_lv_pmos w=24u l=0.5u ng=6 as=5.44p ad=4.08p ps=34.72u pd=26.04u
+xb4 fold_b_c fold_b vdd vdd sg13_lv_pmos w=24u l=1u ng=6 as=5.44p ad=4.08p ps=34.72u pd=26.04u
+xb4c fold_b vbp fold_b_c vdd sg13_lv_pmos w=24u l=0.5u ng=6 as=5.44p ad=4.08p ps=34.72u pd=26.04u
+xb5 sink_p fold_a vdd vdd sg13_lv_pmos w=144u l=1u ng=36 as=25.84p ad=24.48p ps=164.92u pd=156.24u $ 225 uA, 450 uA when the pair is fully switched
+xb5c sink vbp sink_p vdd sg13_lv_pmos w=144u l=0.5u ng=36 as=25.84p ad=24.48p ps=164.92u pd=156.24u $ wide, stays saturated at the top tap at 1.14 V
+xb6 drive_p fold_b vdd vdd sg13_lv_pmos w=144u l=1u ng=36 as=25.84p ad=24.48p ps=164.92u pd=156.24u
+xb6c drive vbp drive_p vdd sg13_lv_pmos w=144u l=0.5u ng=36 as=25.84p ad=24.48p ps=164.92u pd=156.24u
+xb7c sink vbn sink_n vss sg13_lv_nmos w=64u l=0.5u ng=8 as=13.6p ad=10.88p ps=83.4u pd=66.72u
+xb7 sink_n sink vss vss sg13_lv_nmos w=32u l=1u ng=8 as=6.8p ad=5.44p ps=43.4u pd=34.72u
+xb8c drive vbn drive_n vss sg13_lv_nmos w=64u l=0.5u ng=8 as=13.6p ad=10.88p ps=83.4u pd=66.72u
+xb8 drive_n sink vss vss sg13_lv_nmos w=32u l=1u ng=8 as=6.8p ad=5.44p ps=43.4u pd=34.72u
 
 * cascode bias, 12.5 uA a branch
 * Without the cascodes the output mirrors' drain voltages follow the output,
 * and the offset reaches 6 mV at the top tap.
 xbn1 vbp_src ib_cp vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ half a pump unit
 xbn1s vbp on vbp_src vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbp1 vbp vbp vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ a thirty-second of the cascode, one vdsat of headroom
+xbp1 vbp vbp vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four times the cascode's current density, one vdsat of headroom
 xbp2 vbn vbp vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbn2 vbn vbn vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, leaves about 0.2 V on the mirror
 
@@ -95,9 +102,9 @@ xbpd vbn onb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 xpark vdd onb drive vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output switches
-xsnn n1 close drive vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u $ wider switches add output capacitance and slowed settling at ss_hot
+xsnn n1 close drive vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u $ three times wider gained 0.1 mV at ss_hot and doubled the off leakage
 xsnp n1 closeb drive vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
-xsvn vctrl close drive vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ vctrl carries a tenth of C1
+xsvn vctrl close drive vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ vctrl carries about 3 pF, a twentieth of C1
 xsvp vctrl closeb drive vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 .ends lf
 
