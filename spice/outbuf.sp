@@ -2,8 +2,9 @@
 .subckt outbuf inp inn out_en hold outp outn vdd vss
 
 * Couple and self-bias, side p
-* Side p starts from inn, so three inverting stages put kp in phase with inp.
-xc1p inn a1p cap_cmim w=8.0u l=8.0u $ 96 fF, about ten gate loads
+* Side p starts from inp, so four inverting stages and the two square-up stages put kp in phase
+* with inp. Four stages give full swing at ss_hot from the divider's 0.16 V.
+xc1p inp a1p cap_cmim w=8.0u l=8.0u $ 96 fF, about ten gate loads
 xr1p b1p a1p vss rppd w=0.5u l=100.0u b=0 $ about 52 kohm, restores the bias within a few ns
 xn1p b1p a1p vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 1:2, trip point near vdd/2
 xp1p b1p a1p vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -14,15 +15,20 @@ xn2p b2p a2p vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u p
 xp2p b2p a2p vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 xc3p b2p a3p cap_cmim w=6.0u l=6.0u
-xr3p cp a3p vss rppd w=0.5u l=100.0u b=0
-xn3p cp a3p vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xp3p cp a3p vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xr3p b3p a3p vss rppd w=0.5u l=100.0u b=0
+xn3p b3p a3p vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xp3p b3p a3p vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+
+xc4p b3p a4p cap_cmim w=8.0u l=8.0u $ twice the gate load of the stages before
+xr4p cp a4p vss rppd w=0.5u l=100.0u b=0
+xn4p cp a4p vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ doubled to drive the square-up stage at fanout 1
+xp4p cp a4p vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * Square up outp clock
-xndp dp cp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xpdp dp cp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xnkp kp dp vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xpkp kp dp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xndp dp cp vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ fanout near 1.5, within the 3 mW budget
+xpdp dp cp vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xnkp kp dp vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xpkp kp dp vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * Tap clock for the flip-flops
 * fp comes from dp rather than from ep, so the flip-flops capture with kp rising and not two
@@ -33,7 +39,7 @@ xn6p fp dp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 xp6p fp dp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Couple and self-bias, side n
-xc1n inp a1n cap_cmim w=8.0u l=8.0u
+xc1n inn a1n cap_cmim w=8.0u l=8.0u
 xr1n b1n a1n vss rppd w=0.5u l=100.0u b=0
 xn1n b1n a1n vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xp1n b1n a1n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -44,15 +50,20 @@ xn2n b2n a2n vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u p
 xp2n b2n a2n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 xc3n b2n a3n cap_cmim w=6.0u l=6.0u
-xr3n cn a3n vss rppd w=0.5u l=100.0u b=0
-xn3n cn a3n vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xp3n cn a3n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xr3n b3n a3n vss rppd w=0.5u l=100.0u b=0
+xn3n b3n a3n vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xp3n b3n a3n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+
+xc4n b3n a4n cap_cmim w=8.0u l=8.0u
+xr4n cn a4n vss rppd w=0.5u l=100.0u b=0
+xn4n cn a4n vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xp4n cn a4n vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * Square up outn clock
-xndn dn cn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xpdn dn cn vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xnkn kn dn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xpkn kn dn vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xndn dn cn vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xpdn dn cn vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xnkn kn dn vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xpkn kn dn vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * Match the tap load on side n
 xn5n en kn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
