@@ -102,7 +102,7 @@ xbpd vbn onb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 xpark vdd onb drive vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output switches
-xsnn n1 close drive vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u $ three times wider gained 0.1 mV at ss_hot and doubled the off leakage
+xsnn n1 close drive vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u $ three times wider gained 0.1 mV at ss_hot and more than doubled the off leakage
 xsnp n1 closeb drive vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
 xsvn vctrl close drive vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ vctrl carries about 3 pF, a twentieth of C1
 xsvp vctrl closeb drive vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
