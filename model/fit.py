@@ -38,8 +38,10 @@ DIVIDER_STOP = 27e-9
 DIVIDER_FROM = 10e-9
 
 # detector run
-# fb offsets by cycle, alternating so that vctrl stays near vlock
-DETECTOR_OFFSETS = (0.0, 25e-12, -25e-12, 75e-12, -75e-12, 125e-12, -125e-12, 175e-12, -175e-12)
+# fb offsets by cycle, alternating so that vctrl stays near vlock, and wide
+# enough that two lead by over 100 ps either side whatever the refbuf delay
+DETECTOR_OFFSETS = (0.0, 25e-12, -25e-12, 75e-12, -75e-12, 125e-12, -125e-12,
+                    175e-12, -175e-12, 225e-12, -225e-12)
 DETECTOR_CYCLES = len(DETECTOR_OFFSETS)
 BUFFER_GUESS = 80e-12
 LINEAR_ERROR = 100e-12
