@@ -2,9 +2,9 @@
 .subckt lf vctrl preset ptap0 ptap1 ib_cp vmid vmid_lo vmid_hi vdd vss
 
 * zero resistor
-xr1 vctrl n1 vss rppd w=1u l=27u b=0 $ 7.0 kohm, zero near 355 kHz with C1
+xr1 vctrl n1 vss rppd w=1u l=31u b=0 $ 8.0 kohm, zero near 250 kHz with C1
 
-* integrating capacitor, 8 x 8 pF
+* integrating capacitor, 10 x 8 pF
 xc1a n1 vss cap_cmim w=73u l=73u
 xc1b n1 vss cap_cmim w=73u l=73u
 xc1c n1 vss cap_cmim w=73u l=73u
@@ -13,6 +13,8 @@ xc1e n1 vss cap_cmim w=73u l=73u
 xc1f n1 vss cap_cmim w=73u l=73u
 xc1g n1 vss cap_cmim w=73u l=73u
 xc1h n1 vss cap_cmim w=73u l=73u
+xc1i n1 vss cap_cmim w=73u l=73u
+xc1j n1 vss cap_cmim w=73u l=73u
 
 * ripple capacitor
 * The oscillator's varactor network hangs about 2.7 pF on vctrl behind 1.1 kohm
