@@ -24,7 +24,7 @@ TRIM_TOLERANCE = 0.3e6
 
 # Both runs start with fb late, the sign of a positive phase error.
 SETTLING_START = 30e-12
-SETTLING_CYCLES = 60
+SETTLING_CYCLES = 100
 IN_LOCK_START = 20e-12
 IN_LOCK_CYCLES = 10
 IN_LOCK_TOLERANCE = 0.2
@@ -43,6 +43,9 @@ SETTLING_MAX_STEP = 10e-12
 WHOLE_MAX_STEP = 4e-12
 OPEN_STOP = 20e-9
 STEADY_FROM = 12e-9
+TRIM_RUNS = 5
+PLATE_TOLERANCE = 0.2e-3
+PLATE_DECAY = 0.6
 
 LOOP_BLOCKS = ("bias", "refbuf", "pfd", "cp", "lf")
 TOP = ROOT / "spice" / "pll.sp"
@@ -341,7 +344,7 @@ def settling_run(run, fit, model):
     """Transistor detector, pump and filter around the fitted oscillator.
 
     The loop starts with fb 30 ps late at its first compared edge and runs
-    60 reference cycles.  pe_clear is pulsed in cycle 50, after the error
+    100 reference cycles.  pe_clear is pulsed in cycle 90, after the error
     has settled, and `locked` follows waves.lock_conditions over the last 8
     cycles.  The static offset is the mean of those 8 errors.
 
@@ -349,7 +352,7 @@ def settling_run(run, fit, model):
     from the same first error (model.predict with no frequency offset).
     Each trajectory less its own static offset is divided by its own
     initial step (first error less offset), and the figure is the largest
-    difference between the two over the 60 cycles, in %.  The two loops may
+    difference between the two over the 100 cycles, in %.  The two loops may
     settle to different offsets, so each is judged on its own step.
     """
     c = run
@@ -420,7 +423,7 @@ OUTPUT_LOADS = {"i_p": "30f", "i_n": "30f", "q_p": "30f", "q_n": "30f", "clk100"
                 "fb": "10f", "pe_flag": "5f", "vc_lo": "5f", "vc_hi": "5f"}
 
 
-def whole_deck(c, fit, vctrl, preset, plate, ref_first, cp_en_at, clear_at, stop, name):
+def whole_deck(c, fit, vctrl, drop, preset, plate, ref_first, cp_en_at, clear_at, stop, name):
     vdd = c["vdd"]
     ports, body = subckt(TOP.read_text(), "pll")
     counts = [port for port in ports if re.fullmatch(r"c\d+", port)]
@@ -457,22 +460,22 @@ vdd vdd 0 {vdd:g}
 {loads}
 
 {fitting.preset_lines(preset, vctrl)}
-.ic v(vctrl)={vctrl:.6g} v(xlf.{plate})={vctrl:.6g}
+.ic v(vctrl)={vctrl:.6g} v(xlf.{plate})={vctrl + drop:.6g}
 .option method=trap
 .control
-save v(refclk) v(fb) v(tankp) v(tankn) i(vdd) v(vctrl) v(pe_flag)
+save v(refclk) v(fb) v(tankp) v(tankn) i(vdd) v(vctrl) v(pe_flag) v(xlf.{plate})
 tran 4p {stop:.6g} 0 {WHOLE_MAX_STEP:g}
-wrdata {name}.dat v(refclk) v(fb) v(tankp)-v(tankn) i(vdd) v(vctrl) v(pe_flag)
+wrdata {name}.dat v(refclk) v(fb) v(tankp)-v(tankn) i(vdd) v(vctrl) v(pe_flag) v(xlf.{plate})
 .endc
 .end
 """
 
 
-def run_whole(c, folder, fit, vlock, preset, plate, ref_first, cp_en_at, clear_at, stop, name):
-    deck = whole_deck(c, fit, vlock, preset, plate, ref_first, cp_en_at, clear_at, stop, name)
+def run_whole(c, folder, fit, vctrl, drop, preset, plate, ref_first, cp_en_at, clear_at, stop, name):
+    deck = whole_deck(c, fit, vctrl, drop, preset, plate, ref_first, cp_en_at, clear_at, stop, name)
     run_ngspice(folder, name, deck, logger=log)
     return waves.read_wrdata(folder / f"{name}.dat",
-                             ["refclk", "fb", "tank", "isupply", "vctrl", "pe_flag"])
+                             ["refclk", "fb", "tank", "isupply", "vctrl", "pe_flag", "plate"])
 
 
 def trim(c, folder, fit, plate):
@@ -480,27 +483,47 @@ def trim(c, folder, fit, plate):
     open loop, with the pump off, runs within 0.3 MHz of N x 200 MHz.
 
     The open loop runs off the oscillator alone by its loads, so each step
-    corrects the settled oscillator by that offset.  Returns vctrl, the
-    settled state, the frequency offset left and the last open run.
+    corrects the settled oscillator by that offset.  The tank's restart
+    draws charge from vctrl into the varactor gates within a few
+    nanoseconds, and C1 would give it back through R1 while the loop runs,
+    a drift as large as the 20 ps correction itself.  C1's plate is
+    therefore preset below vctrl, by a drop that each run corrects, until
+    the two stand within 0.2 mV where the loop would close.  Returns vctrl,
+    that drop, the settled state, the frequency offset left and the last
+    open run.
     """
     target = fit["ndiv"] * F_REF
-    vctrl, slope = fit["vlock"], fit["kvco"]
+    vctrl, slope, drop = fit["vlock"], fit["kvco"], 0.0
+    decay, before = PLATE_DECAY, None
     alone, preset = fitting.settled_frequency(c, folder, fit["band"], vctrl, None)
-    for attempt in range(4):
-        t, v = run_whole(c, folder, fit, vctrl, preset, plate, 1e-9, None, None, OPEN_STOP,
+    for attempt in range(TRIM_RUNS):
+        t, v = run_whole(c, folder, fit, vctrl, drop, preset, plate, 1e-9, None, None, OPEN_STOP,
                          f"open{attempt}")
         frequency = waves.frequency(t, v["tank"], 0.0, t_from=OPEN_STOP - 8e-9)
-        log(f"open loop at vctrl {vctrl:.4f} V: {frequency / 1e9:.5f} GHz, "
+        closing = (t > STEADY_FROM - T_REF) & (t < STEADY_FROM)
+        mismatch = float(np.mean(v["plate"][closing] - v["vctrl"][closing]))
+        log(f"open loop at vctrl {vctrl:.4f} V, C1 {drop * 1e3:+.2f} mV: {frequency / 1e9:.5f} GHz, "
             f"{(frequency - target) / 1e6:+.3f} MHz from target, {(frequency - alone) / 1e6:+.2f} MHz "
-            f"from the oscillator alone")
-        if abs(frequency - target) < TRIM_TOLERANCE:
-            return vctrl, preset, frequency - target, (t, v)
+            f"from the oscillator alone, C1 {mismatch * 1e3:+.2f} mV from vctrl at "
+            f"{STEADY_FROM * 1e9:.0f} ns")
+        trimmed = abs(frequency - target) < TRIM_TOLERANCE
+        if trimmed and abs(mismatch) < PLATE_TOLERANCE:
+            return vctrl, drop, preset, frequency - target, (t, v)
+
+        # the difference decays with R1 and the two capacitances
+        if before is not None and abs(drop - before[0]) > 1e-4:
+            decay = min(max((mismatch - before[1]) / (drop - before[0]), 0.3), 1.0)
+        before = (drop, mismatch)
+        drop -= mismatch / decay
+        if trimmed:
+            continue
         step_to = vctrl + (target - frequency) / slope
         moved, preset = fitting.settled_frequency(c, folder, fit["band"], step_to, preset)
         if abs(step_to - vctrl) > 1e-4:
             slope = (moved - alone) / (step_to - vctrl)
         vctrl, alone = step_to, moved
-    raise BenchError("open loop did not come within 0.3 MHz of the target in 4 trims")
+    raise BenchError(f"open loop did not come within 0.3 MHz of the target with C1 settled "
+                     f"in {TRIM_RUNS} runs")
 
 
 def first_steady_edge(t, v, half, period):
@@ -518,7 +541,7 @@ def closed_run(c, folder, fit, start_error, cycles, clear_cycle, name):
     edge, close the loop half a period before that edge and run `cycles`."""
     half = c["vdd"] / 2
     plate = filter_plate(c)
-    vctrl, preset, offset, (t, v) = trim(c, folder, fit, plate)
+    vctrl, drop, preset, offset, (t, v) = trim(c, folder, fit, plate)
 
     # align the reference to a steady fb edge
     refbuf_delay = waves.crossings(t, v["refclk"], half, "rise")[0] - 1e-9
@@ -530,7 +553,8 @@ def closed_run(c, folder, fit, start_error, cycles, clear_cycle, name):
     log(f"first compared fb edge {start * 1e9:.4f} ns, refbuf delay {refbuf_delay * 1e12:.1f} ps, "
         f"fb {start_error * 1e12:.2f} ps late")
 
-    t, v = run_whole(c, folder, fit, vctrl, preset, plate, ref_first, cp_en_at, clear_at, stop, name)
+    t, v = run_whole(c, folder, fit, vctrl, drop, preset, plate, ref_first, cp_en_at, clear_at, stop,
+                     name)
     edges, errors, levels = trajectory(t, v, half, start, cycles)
     fb_edges = waves.crossings(t, v["fb"], half, "rise")
     fb_edges = fb_edges[fb_edges > start - T_REF / 2]

@@ -47,7 +47,7 @@ def lock_transient(run, part, output):
     cycles, errors, model = read_trajectory(folder / "trajectory.csv")
     names = ["refclk", "fb", "osc", "vctrl", "pe_flag", "isupply", "theta"]
     if part != "settling":
-        names = ["refclk", "fb", "tank", "isupply", "vctrl", "pe_flag"]
+        names = ["refclk", "fb", "tank", "isupply", "vctrl", "pe_flag", "plate"]
     t, v = waves.read_wrdata(folder / f"{part}.dat", names)
 
     # Import matplotlib only here, so that the readers above run without it.
