@@ -28,7 +28,7 @@ vpreset preset 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)
 vptap0 ptap0 0 0
 vptap1 ptap1 0 0
 xcp up upb dn dnb vctrl icp0 icp1 cp_en ib_cp vc_lo vc_hi vdd 0 cp
-xlf vctrl preset ptap0 ptap1 vmid vmid_lo vmid_hi vdd 0 lf
+xlf vctrl preset ptap0 ptap1 ib_cp vmid vmid_lo vmid_hi vdd 0 lf
 
 * wires between the blocks
 cw_up up 0 6f
@@ -59,12 +59,17 @@ let area = sentinel
 let psup = sentinel
 meas tran wup trig v(up) val=$half rise=1 td=0.5n targ v(up) val=$half fall=1 td=0.5n
 meas tran wdn trig v(dn) val=$half rise=1 td=0.5n targ v(dn) val=$half fall=1 td=0.5n
+let skew_on = sentinel
+let skew_off = sentinel
+meas tran skew_on trig v(xcp.up_onb) val=$half fall=1 td=0.5n targ v(xcp.dn_on) val=$half rise=1 td=0.5n
+meas tran skew_off trig v(xcp.up_onb) val=$half rise=1 td=0.5n targ v(xcp.dn_on) val=$half fall=1 td=0.5n
 let net = (v(up) - v(dn)) / (2 * half)
 meas tran area integ net from=0.45n to=5.45n
 let supply_power = -2 * half * i(vsup_pfd)
 meas tran psup avg supply_power from=0.45n to=5.45n
 let missing = (vecmax(time) lt 5.44e-9) + (wup eq sentinel) + (wdn eq sentinel)
 let missing = missing + (area eq sentinel) + (psup eq sentinel)
+let missing = missing + (skew_on eq sentinel) + (skew_off eq sentinel)
 if missing > 0
   echo "pfd bench: $&missing measures missing at zero skew"
   quit 1
@@ -75,6 +80,11 @@ let power = psup * 1e6
 set reset_ps = "$&reset"
 set offset = "$&offset"
 set pfd_power_uw = "$&power"
+let skew_on_abs = abs(skew_on)
+let skew_off_abs = abs(skew_off)
+let skew = ((skew_on_abs gt skew_off_abs) * skew_on_abs + (skew_on_abs le skew_off_abs) * skew_off_abs) * 1e12
+set gate_skew_ps = "$&skew"
+echo "pump switch gates: dn on $&skew_on s after up, off $&skew_off s after up"
 echo "zero skew: net width offset $offset ps"
 destroy all
 
@@ -148,6 +158,7 @@ echo "reset_ps = $reset_ps"
 echo "pe_set_ok = $pe_ok"
 echo "dead_zone_ps = $dead_zone"
 echo "pfd_power_uw = $pfd_power_uw"
+echo "gate_skew_ps = $gate_skew_ps"
 rusage time
 .endc
 .end

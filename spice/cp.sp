@@ -67,23 +67,41 @@ xmup_c2 pup pbc px2 vdd sg13_lv_pmos w=60u l=0.5u ng=4 as=15.3p ad=10.2p ps=92.0
 xmup_s4 px4 pg1 vdd vdd sg13_lv_pmos w=160u l=1u ng=16 as=30.6p ad=27.2p ps=186.12u pd=165.44u
 xmup_c4 pup pbc px4 vdd sg13_lv_pmos w=120u l=0.5u ng=8 as=25.5p ad=20.4p ps=153.4u pd=122.72u
 
-* steering switches, about 20 mV drop at 300 uA
-xsdn vctrl dn_on ndn vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
-xsdd dump dn_off ndn vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
-xsup vctrl up_onb pup vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=8.5p ad=6.8p ps=53.4u pd=42.72u
-xsud dump up_offb pup vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=8.5p ad=6.8p ps=53.4u pd=42.72u
+* steering switches
+xsdn vctrl dn_on ndn vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u $ smallest that keeps pump_match at ss_hot
+xsdd dump dn_off ndn vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
+xsup vctrl up_onb pup vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ wider by the hole mobility
+xsud dump up_offb pup vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
+
+* dummy switches, half size on the opposite phase
+* Each dummy takes back the channel charge and gate feedthrough of its
+* switch. The dump side has dummies too, so both gate lines of a pair see
+* the same load and switch at the same time.
+xmdn vctrl dn_off vctrl vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmdd dump dn_on dump vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmup vctrl up_offb vctrl vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmud dump up_onb dump vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * switch drive with enable
-* With cp_en low both branches stay on the dump node and vctrl floats.
-xien cp_en enb vdd vss cp_inv
-xg1 up cp_en g1 vdd vss cp_nand
-xg2 enb upb g2 vdd vss cp_nor
-xg3 enb dnb g3 vdd vss cp_nor
-xg4 dn cp_en g4 vdd vss cp_nand
-xd1 g1 up_onb vdd vss cp_drv
-xd2 g2 up_offb vdd vss cp_drv
-xd3 g3 dn_on vdd vss cp_drv
-xd4 g4 dn_off vdd vss cp_drv
+* Both branches take the same path, a gate with cp_en and then one split
+* into both phases, so the up pair runs on the split's in-phase output and
+* the down pair on its complement. upb and dnb stay unused, because a pair
+* driven from two lines would skew. With cp_en low both branches stay on
+* the dump node.
+xgu up cp_en su vdd vss cp_gate
+xgd dn cp_en sd vdd vss cp_gate
+xpu su upm upbm vdd vss cp_split
+xpd sd dnbm dnm vdd vss cp_split
+xdu1 upm up_onb vdd vss cp_drive
+xdu2 upbm up_offb vdd vss cp_drive
+xdd1 dnbm dn_off vdd vss cp_drive
+xdd2 dnm dn_on vdd vss cp_drive
+
+* extra gate load on the nmos lines
+* It slows them to the pmos lines, so the up and down switches turn on and
+* off within a few ps of each other.
+xldn vss dn_on vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
+xldf vss dn_off vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
 
 * dump buffer, unity gain with complementary input pairs
 * Both pairs drive the dump node, so one of them works wherever vctrl sits.
@@ -131,24 +149,44 @@ xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends cp_inv
 
-* two-stage driver for the switch gates (about 110 fF on the pmos switch)
-.subckt cp_drv a y vdd vss
-xp1 m a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xn1 m a vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp2 y m vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
-xn2 y m vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
-.ends cp_drv
+* both phases of one input, ahead of the gate drivers
+* The pass gate stands in for an inverter's delay, and the weak cross-coupled
+* pair pulls both inner nodes through mid-rail together. The up pair turns
+* on and off with rising lines and the down pair with falling ones, so the
+* pass gate's pmos is sized to make the two pulses equally wide at the
+* switches at trim codes 0 and 1, which the oscillator gain calls for.
+.subckt cp_split a y yb vdd vss
+xi1 a inv vdd vss cp_pre
+xtn pass vdd a vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtp pass vss a vdd sg13_lv_pmos w=1.75u l=0.13u as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xk1 inv pass vdd vss cp_weak
+xk2 pass inv vdd vss cp_weak
+xby pass y vdd vss cp_pre $ y is the inverse of a, ahead of the drivers
+xbyb inv yb vdd vss cp_pre
+.ends cp_split
 
-.subckt cp_nand a b y vdd vss
-xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xna y a m vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnb m b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-.ends cp_nand
+* enable gate, strong enough to drive the split
+.subckt cp_gate a b y vdd vss
+xpa y a vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xpb y b vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xna y a m vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnb m b vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.ends cp_gate
 
-.subckt cp_nor a b y vdd vss
-xpa m a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpb y b m vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-.ends cp_nor
+* predriver, a third of the driver
+.subckt cp_pre a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn y a vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends cp_pre
+
+* switch gate driver
+.subckt cp_drive a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
+xn y a vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u
+.ends cp_drive
+
+.subckt cp_weak a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=0.3u l=0.26u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xn y a vss vss sg13_lv_nmos w=0.3u l=0.26u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends cp_weak
+

@@ -12,15 +12,20 @@ xffa ak ab rstb qa qan vdd vss pfd_ff
 xffb bk bb rstb qb qbn vdd vss pfd_ff
 
 * reset with delay
-* The RC sets the reset pulse (about 190 ps at tt) so that both pump
-* branches turn fully on before they turn off, which removes the dead zone.
-xrn qa qb rs0 vdd vss pfd_nandr
-xrr rs0 rstb vss rppd w=0.5u l=2.5u b=0
-xrc rstb vss cap_cmim w=3u l=3u
+* The reset request comes from the slave nodes, one stage ahead of q, and
+* an RC then sets most of the reset pulse. rhigh loses resistance when hot
+* and a gate capacitor spreads less than cap_cmim, so the delay moves less
+* over corners than the gates around it.
+xrn qan qbn rs1 vdd vss pfd_norr
+xrr rs1 rx vss rhigh w=0.5u l=1u b=0 $ about 3.9 kohm
+xrc vdd rx vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 15 fF, inverted below 0.7 V
+xrda rx qan vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ empties rx as soon as a slave clears
+xrdb rx qbn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrs rx rstb vdd vss pfd_rinv
 
 * up outputs
 xo1up qa up1 vdd vss pfd_inv
-xo2up up1 up vdd vss pfd_buf
+xo2up up1 up vdd vss pfd_drv
 * pass gate matches the inverter delay of the other path
 xtnup upt vdd qa vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xtpup upt vss qa vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -28,7 +33,7 @@ xo3up upt upb vdd vss pfd_buf
 
 * down outputs
 xo1dn qb dn1 vdd vss pfd_inv
-xo2dn dn1 dn vdd vss pfd_buf
+xo2dn dn1 dn vdd vss pfd_drv
 xtndn dnt vdd qb vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xtpdn dnt vss qb vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xo3dn dnt dnb vdd vss pfd_buf
@@ -102,12 +107,12 @@ xm4 mb m vdd vss pfd_inv
 xk1 mb m vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xk2 mb m vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * slave, sized for a short reset loop
-xs1 qb rstb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs1 qb rstb vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xs2 qb ck s1 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xs3 s1 m vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* strong pull-up speeds the rising q into the reset gate
+* q drives the outputs, so both of its edges are kept short
 xs4 q qb vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xs5 q qb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs5 q qb vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xk3 qb q vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xk4 qb q vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * start the transient with both outputs low
@@ -127,11 +132,37 @@ xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends pfd_inv
 
-* output driver for the pump switch gates
+* output driver for the pump and the lock-window lines
+.subckt pfd_drv a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+xn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u
+.ends pfd_drv
+
+* output driver of upb and dnb
 .subckt pfd_buf a y vdd vss
 xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xn y a vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends pfd_buf
+
+* reset request, both slaves set
+* The two pmos stacks swap the input order, so both inputs see the same delay.
+* They are kept small, because a wide gate loads the slave nodes and then
+* resets a simultaneous pair of edges later than a staggered pair, which
+* raises the detector gain near zero phase error.
+.subckt pfd_norr a b y vdd vss
+xpa1 m1 a vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xpb1 y b m1 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xpb2 m2 b vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xpa2 y a m2 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends pfd_norr
+
+* reset driver, trips low so that the RC sets the time
+.subckt pfd_rinv a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xn y a vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+.ends pfd_rinv
 
 .subckt pfd_nand a b y vdd vss
 xpa y a vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -140,13 +171,3 @@ xna y a m vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xnb m b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 .ends pfd_nand
 
-* reset gate, strong pull-down and small input load
-* The two stacks swap the input order, so both inputs see the same delay.
-.subckt pfd_nandr a b y vdd vss
-xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xna1 y a m1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xnb1 m1 b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xnb2 y b m2 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xna2 m2 a vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-.ends pfd_nandr
