@@ -41,9 +41,16 @@ model: setup
 	signoff sim $(CONFIG) model --corner tt --out build/model
 
 # The whole 40-cycle transistor loop takes 30 to 40 CPU minutes, so it stays
-# out of the sign-off.
+# out of the sign-off. Its bench lives in a configuration made here from the
+# sign-off's own.
+WHOLE_CONFIG := build/loop-whole.toml
+
 loop-whole: setup
-	LOOP_RUN=whole signoff sim $(CONFIG) loop --corner tt --at nsel=0 --out build/loop-whole
+	@mkdir -p build
+	@{ cat $(CONFIG); printf '\n[[bench]]\nname = "loop_whole"\ncommand = "python3 benches/loop.py whole"\n'; \
+	  printf 'cell = ["refbuf", "bias", "pfd", "cp", "lf", "vco", "vcobuf", "presc", "swallow",\n'; \
+	  printf '        "fcount", "dcc", "qdiv", "outbuf"]\nminutes = 90\n'; } > $(WHOLE_CONFIG)
+	signoff sim $(WHOLE_CONFIG) loop_whole --corner tt --at nsel=0 -j 1 --out build/loop-whole
 
 plots: setup
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r doc/requirements.txt
