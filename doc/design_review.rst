@@ -42,8 +42,8 @@ First review
      - high
      - Weak-inversion bias core, so Icp·R1 follows absolute temperature, plus
        a 2-bit pump trim set from the measured oscillator gain.
-     - ``bias`` bench prints the pump reference at every corner. The
-       ``bandwidth`` and ``phase_margin`` rows have not run yet.
+     - ``bias`` bench prints the pump reference at every corner. Rows
+       ``bandwidth`` and ``phase_margin`` (``model`` bench, every corner).
    * - 4
      - Pump compliance of 0.30 V held at tt only, leaving about 67 MHz of each
        band usable at ss_hot.
@@ -91,11 +91,14 @@ First review
        needs, faults aim at short benches.
      - CI prints the CPU time of every bench.
 
-Second review
--------------
+Review of the revised plan
+--------------------------
 
-A second reading of the plan found five more cases. None was simulated by the
-reviewers. Each case below held for the plan as written.
+After the first closed loop, the plan was revised (loop set by the product
+Icp·Kvco, a kick-free closing, a defined tank common mode, the two-run split
+and a tighter ``locked``) and read once more by hand calculation, with no
+simulation. The figures in the last column come from the schematic runs named
+there.
 
 .. list-table::
    :header-rows: 1
@@ -107,6 +110,142 @@ reviewers. Each case below held for the plan as written.
      - Fix
      - Covered by
    * - 11
+     - The preset tap was a node of the bias ladder behind a 1 kohm switch and
+       charged C1 through R1, a time constant near 0.5 us, so a count 100 ns
+       after a tap change read Kvco at about 0.6 of its value.
+     - high
+     - A unity-gain buffer drives the chosen tap onto vctrl and C1's plate
+       through low-resistance switches, sensing the plate.
+     - Row ``preset_step`` (``preset`` bench, every corner), and the fault
+       ``lf_swapped_plate_switch``. The model takes Kvco from points read
+       after the varactor gates settle.
+   * - 12
+     - A settling run with XSPICE dividers needs a 0.25 ps step for its
+       bridge, an hour or more a corner.
+     - high
+     - The settling run's oscillator is Verilog-A (``model/vco.va``) and gives
+       fb as a smooth function of its phase, fed to the transistor detector
+       with no bridge.
+     - ``loop`` bench, settling run at every corner, with its CPU time
+       printed. ``tests/test_model_vco.py`` checks fb against a known
+       frequency step.
+   * - 13
+     - Started at the settled phase, ten transistor cycles have nothing to
+       correct, so a sign slip in ``pll.sp`` passes.
+     - medium
+     - The in-lock run moves the reference 20 ps from the settled phase and
+       passes only within 20% of the model's prediction from the same start.
+     - Rows ``lock_typical`` and ``lock_corners``.
+   * - 14
+     - ``locked`` bounded spread and trend but not the mean, so a loop that
+       the sequencer would never declare locked passed.
+     - medium
+     - ``pe_flag`` is cleared once the error has settled and must stay low
+       over the last 8 cycles.
+     - Rows ``lock_typical`` and ``lock_corners``, and the stretch row
+       ``static_phase_error`` (``pfdcp`` bench).
+   * - 15
+     - The whole transistor loop took 30 to 39 CPU minutes a corner and set a
+       floor of about 48 minutes on CI.
+     - medium
+     - The two-run split serves at every point, tt with N = 25 included. The
+       whole run is ``make loop-whole``, outside CI.
+     - CPU time of each bench printed by ``.ci/run``, whole run recorded in
+       the README.
+
+Repairs after the first loop
+----------------------------
+
+The first loop was read as at a design review, and these faults were found in
+its runs and netlists. Each was repaired at its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The tt loop had not settled at cycle 40. The loop bench read Kvco as
+       −165 MHz/V at band 5 from points taken before the varactor gates had
+       settled, against about −280 MHz/V settled, and Icp was fixed at
+       200 uA. Enabling the pump kicked vctrl.
+     - high
+     - The fit reads Kvco after vctrl and the varactor gates settle, and
+       sets the trim from it so that Icp·Kvco lies near 50 uA·GHz/V. The
+       pump runs into its dump path while preset holds vctrl, and ``cp_en``
+       only steers it through matched gates.
+     - ``model`` and ``loop`` benches print the Kvco and trim used. The
+       ``pfdcp`` bench prints ``enable_kick_mv``.
+   * - R2
+     - The preset charged C1 with a 0.5 us time constant (finding 11).
+     - high
+     - Preset buffer, see finding 11.
+     - Row ``preset_step``.
+   * - R3
+     - ``locked`` did not include the trend or ``pe_flag``.
+     - medium
+     - ``locked`` follows the plan: spread, trend, counts and ``pe_flag``.
+     - ``tests/test_waves.py``, rows ``lock_typical`` and ``lock_corners``.
+   * - R4
+     - The whole transistor run took over 30 minutes a corner.
+     - medium
+     - Two-run split (findings 12 and 15).
+     - ``loop`` bench at every corner.
+   * - R5
+     - vctrl jumped 20 to 30 mV at every reference edge, from switch charge
+       injection and up/down skew.
+     - high
+     - Smaller steering switches (6 um and 16 um) with half-size dummies,
+       equal up and down drive paths, and a reset pulse held within 150 to
+       250 ps.
+     - Row ``ref_spur`` and stretch row ``static_phase_error`` (``pfdcp``
+       bench, every corner).
+   * - R6
+     - The prescaler did not divide at ss_hot, and the outputs did not
+       release at ss_hot.
+     - high
+     - Latch loads set for more swing and regeneration, a registered swallow
+       flag, mc straight from a register. Faster enable retiming and a fourth
+       coupled stage in the output buffer.
+     - Rows ``divider_n25``, ``divider_n26`` and ``outbuf_release``.
+   * - R7
+     - The tank common mode settled in about 40 ns and moved the frequency up
+       to 1.2%.
+     - high
+     - The gm cell's gates return to a centre tap of the coil, so they follow
+       the tank's own level. The frequency settles within 0.1% in about 4 ns.
+     - ``vco`` bench reads after settling and fails if its window drifts over
+       3 MHz. Row ``vco_temperature_reach`` holds a band over −40 to 125 °C.
+   * - R8
+     - The varactor network loads vctrl with about 2.7 pF behind 1.1 kohm.
+       Counted in the loop, it left 45.6 degrees of margin at tt with the
+       first filter.
+     - high
+     - R1 = 8.0 kohm, C1 = 80 pF and C2 = 0.3 pF, with the varactor network
+       serving as most of the pole capacitance.
+     - Rows ``bandwidth`` and ``phase_margin`` (``model`` bench), and the
+       fault ``lf_half_r1``.
+
+Review of sequencing and outputs
+--------------------------------
+
+A reading of the sequencing and output rules found five more cases. None was
+simulated by the reviewers. Each case below held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
      - SETTLE starts from an arbitrary phase. A 3 ns lag drives 200 uA into
        the filter and lifts vctrl by about 0.3 V, past ``vc_hi``, so a good
        band is abandoned and a second trip ends in FAIL.
@@ -115,7 +254,7 @@ reviewers. Each case below held for the plan as written.
        SETTLE.
      - Model runs from starting phases across a whole reference period. Not
        run yet, because the logic and the model are not built.
-   * - 12
+   * - 17
      - The qdiv bench measured 50 ns after a start near the settled value,
        about 0.7 of the corrector's time constant, so half of a sensor offset
        went unseen.
@@ -125,7 +264,7 @@ reviewers. Each case below held for the plan as written.
      - The schematic ``quad`` bench starts the corrector parked and prints
        ``dcc_drift_mv``. The mismatch bench on the extracted divider is not
        built yet.
-   * - 13
+   * - 18
      - ``ref_lost`` held the register block in reset, so a short loss of the
        reference returned ``nsel`` to its default and the PLL relocked at the
        wrong frequency.
@@ -134,7 +273,7 @@ reviewers. Each case below held for the plan as written.
        reset by ``rst_n``.
      - Logic bench case that stops the reference at the non-default N. Not
        run yet, because the logic is not built.
-   * - 14
+   * - 19
      - A band that spans only 1.5 steps leaves about 0.25 step of reach after
        the search, and the coil's loss alone moves the oscillator by about
        0.55% from −40 to 125 °C, so lock is lost as the die heats.
@@ -149,7 +288,7 @@ reviewers. Each case below held for the plan as written.
        and the window still reaches the locked frequency (0.72 V at tt,
        0.88 V of 0.96 V at ff). No bench row holds this yet, so it stays in
        ``signoff/pending``.
-   * - 15
+   * - 20
      - One enable latch per output pair, transparent while the true clock is
        low, opens exactly when ``i_n`` rises on disable and leaves a runt of
        about a quarter of a half period on ``i_n`` and ``q_n``.
