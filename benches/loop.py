@@ -39,6 +39,12 @@ WHOLE_CLEAR_CYCLE = WHOLE_CYCLES - WINDOW - 2
 # interpolated fb edge and the oscillator's phase integral by picoseconds.
 SETTLING_MAX_STEP = 10e-12
 
+# The fitted oscillator's fb edge takes about 30 ps from 10 to 90%, as the
+# swallow counter's output buffer gives it with the detector and the pin as
+# load (tt, whole loop), because the detector decides on it a few
+# picoseconds later on a slower edge.
+FB_WIDTH = 0.016
+
 # 50 steps a 5.2 GHz cycle on the whole loop
 WHOLE_MAX_STEP = 4e-12
 OPEN_STOP = 20e-9
@@ -46,6 +52,10 @@ STEADY_FROM = 12e-9
 TRIM_RUNS = 5
 PLATE_TOLERANCE = 0.2e-3
 PLATE_DECAY = 0.6
+# A lower plate keeps vctrl lower through the counting window: the
+# open-loop frequency moves by about 0.36 of Kvco per volt of drop (tt,
+# N = 25, two open runs of the in-lock trim, schematic).
+PLATE_COUPLING = 0.36
 
 LOOP_BLOCKS = ("bias", "refbuf", "pfd", "cp", "lf")
 TOP = ROOT / "spice" / "pll.sp"
@@ -319,7 +329,7 @@ xvar vctrl {gate} vdd 0 varactor_load
 nosc {gate} osc fb theta nq_vco_fit
 .model nq_vco_fit nq_vco a0={a0:.9g} a1={a1:.9g} a2={a2:.9g} vmid={fit['vmid']:.6g}
 + fref={fit['fref']:.6g} ndiv={int(fit['ndiv'])} div_delay={fit['div_delay']:.6g}
-+ fb_rise={FIRST_EDGE:.6g} vdd={vdd:g}
++ fb_rise={FIRST_EDGE:.6g} vdd={vdd:g} width={FB_WIDTH:g}
 
 * logic levels and loads
 {held_levels(vdd, levels)}
@@ -423,7 +433,49 @@ OUTPUT_LOADS = {"i_p": "30f", "i_n": "30f", "q_p": "30f", "q_n": "30f", "clk100"
                 "fb": "10f", "pe_flag": "5f", "vc_lo": "5f", "vc_hi": "5f"}
 
 
-def whole_deck(c, fit, vctrl, drop, preset, plate, ref_first, cp_en_at, clear_at, stop, name):
+def operating_point(text):
+    """Node voltages of the "Initial Transient Solution" table of an ngspice log.
+
+    Branch currents and nodes with a '#' in their name are left out.  A log
+    without the table, or a table with no node, is an error.
+    """
+    if "Initial Transient Solution" not in text:
+        raise BenchError("the log has no initial transient solution")
+    nodes = {}
+    for line in text.split("Initial Transient Solution", 1)[1].splitlines()[1:]:
+        words = line.split()
+        if not words:
+            if nodes:
+                break
+            continue
+        if len(words) != 2 or "#" in words[0] or words[0] in ("Node", "----"):
+            continue
+        try:
+            nodes[words[0]] = float(words[1])
+        except ValueError:
+            if nodes:
+                break
+    if not nodes:
+        raise BenchError("the initial transient solution lists no node")
+    return nodes
+
+
+def nodeset_lines(guess, held):
+    """.nodeset for every node of an earlier operating point that no .ic holds.
+
+    A whole-loop deck started from the operating point of the run before it
+    converges in seconds, where its own gmin and source stepping can fail
+    when the held tank and filter nodes move by a few millivolts.
+    """
+    if not guess:
+        return ""
+    free = [f"v({node})={value:.6g}" for node, value in guess.items()
+            if node not in held and node != "0"]
+    return ".nodeset " + "\n+ ".join(free) if free else ""
+
+
+def whole_deck(c, fit, vctrl, drop, preset, plate, ref_first, cp_en_at, clear_at, stop, name,
+               guess=None):
     vdd = c["vdd"]
     ports, body = subckt(TOP.read_text(), "pll")
     counts = [port for port in ports if re.fullmatch(r"c\d+", port)]
@@ -446,6 +498,7 @@ def whole_deck(c, fit, vctrl, drop, preset, plate, ref_first, cp_en_at, clear_at
     levels.update(icp_levels(fit), nsel=fit["nsel"], preset=0, ptap0=0, ptap1=0,
                   gate=0, clr=1, out_en=1, hold=0, dcc_en=1)
     loads = "\n".join(f"cload_{net} {net} 0 {value}" for net, value in OUTPUT_LOADS.items())
+    held = set(preset["nodes"]) | {"vctrl", f"xlf.{plate}"}
     clear = step("pe_clear", vdd, clear_at, None if clear_at is None else clear_at + 2e-9)
     return f"""* narrow-quad whole loop
 {includes(c)}
@@ -461,6 +514,7 @@ vdd vdd 0 {vdd:g}
 
 {fitting.preset_lines(preset, vctrl)}
 .ic v(vctrl)={vctrl:.6g} v(xlf.{plate})={vctrl + drop:.6g}
+{nodeset_lines(guess, held)}
 .option method=trap
 .control
 save v(refclk) v(fb) v(tankp) v(tankn) i(vdd) v(vctrl) v(pe_flag) v(xlf.{plate})
@@ -471,34 +525,60 @@ wrdata {name}.dat v(refclk) v(fb) v(tankp)-v(tankn) i(vdd) v(vctrl) v(pe_flag) v
 """
 
 
-def run_whole(c, folder, fit, vctrl, drop, preset, plate, ref_first, cp_en_at, clear_at, stop, name):
-    deck = whole_deck(c, fit, vctrl, drop, preset, plate, ref_first, cp_en_at, clear_at, stop, name)
-    run_ngspice(folder, name, deck, logger=log)
-    return waves.read_wrdata(folder / f"{name}.dat",
+def run_whole(c, folder, fit, vctrl, drop, preset, plate, ref_first, cp_en_at, clear_at, stop, name,
+              guess=None):
+    """One whole-loop deck; returns its waves and its operating point."""
+    deck = whole_deck(c, fit, vctrl, drop, preset, plate, ref_first, cp_en_at, clear_at, stop, name,
+                      guess)
+    text = run_ngspice(folder, name, deck, logger=log)
+    t, v = waves.read_wrdata(folder / f"{name}.dat",
                              ["refclk", "fb", "tank", "isupply", "vctrl", "pe_flag", "plate"])
+    return t, v, operating_point(text)
+
+
+def trim_step(vctrl, drop, error, mismatch, slope, decay, coupling):
+    """Next vctrl and plate drop of the open-loop trim.
+
+    error is the open loop's frequency less the target (Hz) and mismatch
+    C1's plate less vctrl where the loop would close (V).  The plate
+    mismatch follows the drop by `decay` (V/V), the frequency follows vctrl
+    by `slope` (Hz/V) and the drop by `coupling` (Hz/V).  The drop nulls
+    the mismatch, and vctrl takes up the frequency error left after the
+    plate's own correction, so that a plant of those three gains is trimmed
+    in one step.
+    """
+    if slope == 0 or decay <= 0:
+        raise BenchError(f"trim needs a nonzero slope and a positive decay, got {slope} and {decay}")
+    moved = -mismatch / decay
+    expected = error + coupling * moved
+    return vctrl - expected / slope, drop + moved
 
 
 def trim(c, folder, fit, plate):
     """Settle the oscillator at the fitted vctrl, then move vctrl until the
     open loop, with the pump off, runs within 0.3 MHz of N x 200 MHz.
 
-    The open loop runs off the oscillator alone by its loads, so each step
-    corrects the settled oscillator by that offset.  The tank's restart
-    draws charge from vctrl into the varactor gates within a few
+    The open loop runs off the oscillator alone by its loads.  The tank's
+    restart draws charge from vctrl into the varactor gates within a few
     nanoseconds, and C1 would give it back through R1 while the loop runs,
     a drift as large as the 20 ps correction itself.  C1's plate is
     therefore preset below vctrl, by a drop that each run corrects, until
-    the two stand within 0.2 mV where the loop would close.  Returns vctrl,
-    that drop, the settled state, the frequency offset left and the last
-    open run.
+    the two stand within 0.2 mV where the loop would close.  A lower plate
+    also speeds the open loop, so each step moves vctrl for the frequency
+    error left after the plate's correction (trim_step), and the three
+    gains are re-read from each pair of runs.  Each run starts its
+    operating point from the one before (nodeset_lines).  Returns vctrl,
+    that drop, the settled state, the frequency offset left, the last open
+    run and its operating point.
     """
     target = fit["ndiv"] * F_REF
     vctrl, slope, drop = fit["vlock"], fit["kvco"], 0.0
-    decay, before = PLATE_DECAY, None
+    decay, coupling, before = PLATE_DECAY, PLATE_COUPLING * fit["kvco"], None
     alone, preset = fitting.settled_frequency(c, folder, fit["band"], vctrl, None)
+    guess = None
     for attempt in range(TRIM_RUNS):
-        t, v = run_whole(c, folder, fit, vctrl, drop, preset, plate, 1e-9, None, None, OPEN_STOP,
-                         f"open{attempt}")
+        t, v, guess = run_whole(c, folder, fit, vctrl, drop, preset, plate, 1e-9, None, None,
+                                OPEN_STOP, f"open{attempt}", guess)
         frequency = waves.frequency(t, v["tank"], 0.0, t_from=OPEN_STOP - 8e-9)
         closing = (t > STEADY_FROM - T_REF) & (t < STEADY_FROM)
         mismatch = float(np.mean(v["plate"][closing] - v["vctrl"][closing]))
@@ -506,21 +586,21 @@ def trim(c, folder, fit, plate):
             f"{(frequency - target) / 1e6:+.3f} MHz from target, {(frequency - alone) / 1e6:+.2f} MHz "
             f"from the oscillator alone, C1 {mismatch * 1e3:+.2f} mV from vctrl at "
             f"{STEADY_FROM * 1e9:.0f} ns")
-        trimmed = abs(frequency - target) < TRIM_TOLERANCE
-        if trimmed and abs(mismatch) < PLATE_TOLERANCE:
-            return vctrl, drop, preset, frequency - target, (t, v)
+        if abs(frequency - target) < TRIM_TOLERANCE and abs(mismatch) < PLATE_TOLERANCE:
+            return vctrl, drop, preset, frequency - target, (t, v), guess
 
-        # the difference decays with R1 and the two capacitances
+        # re-read the plate's decay and its pull on the frequency
+        offset = frequency - alone
         if before is not None and abs(drop - before[0]) > 1e-4:
             decay = min(max((mismatch - before[1]) / (drop - before[0]), 0.3), 1.0)
-        before = (drop, mismatch)
-        drop -= mismatch / decay
-        if trimmed:
+            ratio = ((offset - before[2]) / (drop - before[0])) / slope
+            coupling = min(max(ratio, 0.0), 1.0) * slope
+        before = (drop, mismatch, offset)
+        step_to, drop = trim_step(vctrl, drop, frequency - target, mismatch, slope, decay, coupling)
+        if abs(step_to - vctrl) < 1e-4:
             continue
-        step_to = vctrl + (target - frequency) / slope
         moved, preset = fitting.settled_frequency(c, folder, fit["band"], step_to, preset)
-        if abs(step_to - vctrl) > 1e-4:
-            slope = (moved - alone) / (step_to - vctrl)
+        slope = (moved - alone) / (step_to - vctrl)
         vctrl, alone = step_to, moved
     raise BenchError(f"open loop did not come within 0.3 MHz of the target with C1 settled "
                      f"in {TRIM_RUNS} runs")
@@ -541,7 +621,7 @@ def closed_run(c, folder, fit, start_error, cycles, clear_cycle, name):
     edge, close the loop half a period before that edge and run `cycles`."""
     half = c["vdd"] / 2
     plate = filter_plate(c)
-    vctrl, drop, preset, offset, (t, v) = trim(c, folder, fit, plate)
+    vctrl, drop, preset, offset, (t, v), guess = trim(c, folder, fit, plate)
 
     # align the reference to a steady fb edge
     refbuf_delay = waves.crossings(t, v["refclk"], half, "rise")[0] - 1e-9
@@ -553,8 +633,8 @@ def closed_run(c, folder, fit, start_error, cycles, clear_cycle, name):
     log(f"first compared fb edge {start * 1e9:.4f} ns, refbuf delay {refbuf_delay * 1e12:.1f} ps, "
         f"fb {start_error * 1e12:.2f} ps late")
 
-    t, v = run_whole(c, folder, fit, vctrl, drop, preset, plate, ref_first, cp_en_at, clear_at, stop,
-                     name)
+    t, v, _ = run_whole(c, folder, fit, vctrl, drop, preset, plate, ref_first, cp_en_at, clear_at,
+                        stop, name, guess)
     edges, errors, levels = trajectory(t, v, half, start, cycles)
     fb_edges = waves.crossings(t, v["fb"], half, "rise")
     fb_edges = fb_edges[fb_edges > start - T_REF / 2]

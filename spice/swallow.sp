@@ -58,8 +58,16 @@ xy xb q1 y vdd vss swallow_dff
 
 * divide by 2 on x
 xfb fbq x fbq vdd vss swallow_dff
-xifbp fb fbq vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the detector input
-xifbn fb fbq vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Three inverters, each about three times the last, so that fb reaches the
+* detector and the output pin (about 30 fF) with an edge near 25 ps, close
+* to the reference's.  A 115 ps edge from one small inverter moved the
+* detector's decision by about 25 ps against the reference.
+xifbp fbi fbq vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ light load on the flop
+xifbn fbi fbq vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xifb2p fbm fbi vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
+xifb2n fbm fbi vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xifb3p fb fbm vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u $ about 30 fF of fb
+xifb3n fb fbm vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=9.36u
 
 * early flag, one pin period ahead
 * x and fbq change only on the pin edges that raise q1, so a flag gated by q1b

@@ -130,3 +130,81 @@ def test_step_error_bad_input_fails():
         loop.step_error(np.full(40, 3 * PS), DECAY * PS)
     with pytest.raises(BenchError):
         loop.step_error(DECAY * PS, np.full(40, 3 * PS))
+
+
+# open-loop trim
+
+def plant(vctrl, drop, slope=-265e6, decay=0.63, coupling=-95e6, v0=0.5841, m0=7.5e-3):
+    """A linear open loop: frequency error and plate mismatch of a trim point."""
+    error = slope * (vctrl - v0) + coupling * (drop + m0 / decay)
+    return error, m0 + decay * drop
+
+
+def test_trim_step_trims_a_linear_plant_in_one_step():
+    vctrl, drop = 0.5728, 0.0
+    error, mismatch = plant(vctrl, drop)
+    vctrl, drop = loop.trim_step(vctrl, drop, error, mismatch, -265e6, 0.63, -95e6)
+    error, mismatch = plant(vctrl, drop)
+    assert abs(error) < 1e3 and abs(mismatch) < 1e-6
+    assert vctrl == pytest.approx(0.5841, abs=1e-6)
+
+
+def test_trim_step_moves_vctrl_against_the_error_for_either_sign_of_kvco():
+    # a fast open loop with negative Kvco needs a higher vctrl, with positive Kvco a lower one
+    up, _ = loop.trim_step(0.6, 0.0, 1e6, 0.0, -250e6, 0.6, 0.0)
+    down, _ = loop.trim_step(0.6, 0.0, 1e6, 0.0, 250e6, 0.6, 0.0)
+    assert up == pytest.approx(0.604) and down == pytest.approx(0.596)
+
+
+def test_trim_step_counts_the_plate_pull_on_the_frequency():
+    # a slow open loop: lowering the plate 10 mV speeds it by 1 MHz, onto the target
+    vctrl, drop = loop.trim_step(0.6, 0.0, -1e6, 6e-3, -250e6, 0.6, -100e6)
+    assert drop == pytest.approx(-10e-3)
+    assert vctrl == pytest.approx(0.6)
+
+
+def test_trim_step_refuses_a_flat_slope():
+    with pytest.raises(BenchError):
+        loop.trim_step(0.6, 0.0, 1e6, 0.0, 0.0, 0.6, 0.0)
+
+
+# operating point carried from one whole-loop deck to the next
+
+OP_LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.2
+xvco.sa                               0.885669
+vctrl                                 0.610172
+xlf.n1                                0.602552
+l.xvco.xl.lhalfn#branch            8.71848e-06
+vdd#branch                          -0.0101521
+
+ Reference value :  1.99870e-08
+"""
+
+
+def test_operating_point_reads_nodes_and_leaves_branches_out():
+    nodes = loop.operating_point(OP_LOG)
+    assert nodes == {"vdd": 1.2, "xvco.sa": 0.885669, "vctrl": 0.610172, "xlf.n1": 0.602552}
+
+
+@pytest.mark.parametrize("text", ["", "Doing analysis\nNote: done\n",
+                                  "Initial Transient Solution\n----\n\nNode Voltage\n---- -------\n\n"])
+def test_operating_point_missing_or_empty_fails(text):
+    with pytest.raises(BenchError):
+        loop.operating_point(text)
+
+
+def test_nodeset_leaves_held_nodes_to_their_ic():
+    line = loop.nodeset_lines(loop.operating_point(OP_LOG), {"vctrl", "xlf.n1"})
+    assert line.startswith(".nodeset v(vdd)=1.2")
+    assert "v(xvco.sa)=0.885669" in line
+    assert "vctrl" not in line and "xlf.n1" not in line
+    assert loop.nodeset_lines(None, set()) == ""
