@@ -1,0 +1,10 @@
+# Loop: the in-lock run at ff_cold returns more slowly than the model
+
+Attempts on `lock_corners` at ff_cold (N = 26), all on the schematic with the `loop` bench:
+
+1. CI run before the repairs below: the bench ran past its 60-minute limit and gave no value (the whole-loop operating point stalled, `loop-operating-point-stall.md`).
+2. With fb's buffer, the nodeset start and the coupled trim (`loop-fb-slow-edge.md`, `loop-trim-plate-coupling.md`), `signoff sim` run `build/sim-loop-ff1`: the settling run locks (static offset +0.23 ps, last 8 within ±0.08 ps, trend +0.025 ps a cycle, `step_error_pct` 8.84), and the trim lands within 0.03 MHz in three open runs. The in-lock run starts 20.05 ps late of the settled phase and ends at +18.72 ps after 10 cycles, against +15.44 ps from the model: 21% apart, over the 20% limit, so `locked` is 0. The same run passes at tt with N = 25 (+15.77 against +13.50 ps, 17%) and at ss_hot with N = 26 (+12.04 against +12.35 ps, 3%).
+
+What the runs show: the whole transistor loop does not rest where the settling run rests. At ff_cold it moved only 1.3 ps in 10 cycles from a start 20 ps away, which puts its own resting phase about 13 ps late of the settling run's. The settling run feeds the transistor detector from the Verilog-A oscillator's fb, and the whole loop from the swallow counter. The fb edges of the two differ by only 4 ps at ff_cold (24 ps against 28 ps from 10 to 90%), so edge speed alone, which moved the tt settling offset by 8 ps when the model's edge went from 60 to 30 ps, does not account for it. The open loop's frequency still falls 0.075 MHz in the last 2 ns of the trim window, which gives well under 1 ps over the 10 cycles.
+
+The row stays pending with this figure. The next step is to read the detector's decision point in the whole loop (the pump's charge against the error at the detector pins, with the pump current recorded) and compare it with the detector fit at ff_cold.
