@@ -52,9 +52,13 @@ loop-whole: setup
 	  printf '        "fcount", "dcc", "qdiv", "outbuf"]\nminutes = 90\n'; } > $(WHOLE_CONFIG)
 	signoff sim $(WHOLE_CONFIG) loop_whole --corner tt --at nsel=0 -j 1 --out build/loop-whole
 
+# The lock transient of a loop run folder, the sign-off's tt run at N = 25 unless
+# RUN names another
+RUN ?= build/signoff/pll/spec/loop/tt_nsel_0
+
 plots: setup
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r doc/requirements.txt
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py $(RUN)
 
 clean:
 	rm -rf build

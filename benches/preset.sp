@@ -100,7 +100,9 @@ cw_ptap1 ptap1 0 6f
 let sentinel = 1e99
 
 * step the tap code both ways with preset high
-tran 0.1n 360n 0 1n
+* A 0.2 ns step limit follows the switches' edges, where a 1 ns limit let the
+* step collapse at ff_cold when a plate switch closed onto a parked driver.
+tran 0.1n 360n 0 0.2n
 let half = vecmax(v(vdd)) / 2
 set half = "$&half"
 let t_up = sentinel
