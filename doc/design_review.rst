@@ -229,6 +229,34 @@ its runs and netlists. Each was repaired at its cause.
        serving as most of the pole capacitance.
      - Rows ``bandwidth`` and ``phase_margin`` (``model`` bench), and the
        fault ``lf_half_r1``.
+   * - R9
+     - The whole loop rested about 25 ps from the settling run's phase at tt,
+       so the in-lock run at N = 25 ended 7.85 ps from its settled phase
+       against 13.16 ps from the model.
+     - high
+     - fb's edge took 115 ps from one small inverter; a three-inverter
+       buffer gives 32 ps, and the settling run's fb edge matches it.
+     - Row ``lock_typical``.
+   * - R10
+     - The in-lock run's second open-loop deck at ss_hot never found its
+       operating point, and the bench ran past its 60-minute limit in CI.
+     - high
+     - Each whole-loop deck starts its operating point from the one before
+       (``.nodeset``), and the trim counts the plate's pull on the frequency,
+       so three open runs serve at every corner.
+     - Rows ``lock_corners`` and ``model_agreement``, and the CPU time of the
+       ``loop`` bench.
+
+Runs: the figures of findings 11 to 15 and repairs R1 to R10 come from the
+clean-clone run of ``.ci/run`` on 2026-12-23 (commit d92c7cf, schematic): rows
+``preset_step`` 0.64, 1.07 and 0.37 mV; ``bandwidth`` 1.762, 2.592 and 1.579 MHz
+and ``phase_margin`` 64.8, 56.8 and 66.6 deg (model); ``ref_spur`` −88.6, −82.4 and
+−88.9 dBc; ``static_phase_error`` +1.98, −3.30 and +2.73 ps; the divider rows and
+``outbuf_release`` met at every corner; ``lock_typical`` 1; ``lock_corners`` 1, 1
+and 0 and ``model_agreement`` 9.27, 7.38 and 8.84% at tt, ss_hot and ff_cold. The
+``loop`` bench took 1486 to 1606 CPU seconds a point. ``lock_corners`` at ff_cold
+stays pending (``doc/failures/loop-in-lock-ff-cold.md``). The faults
+``lf_swapped_plate_switch`` and ``lf_half_r1`` are caught by the same run.
 
 Review of sequencing and outputs
 --------------------------------

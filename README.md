@@ -20,91 +20,153 @@ makes the quadrature pair, and a rising-edge corrector trims its phase.
 The loop is integer-N with N = 2·12 + S = 25 or 26, so the oscillator runs at 5.0 or
 5.2 GHz. Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a
 file, and `spice/pll.sp` connects them with estimated wire loads (`cw_*`). The coil
-is a pi model in `spice/coil.sp`, loaded like a device model.
+is a pi model in `spice/coil.sp` with a centre tap, read with the oscillator's schematic.
+The oscillator gain is negative, so fb drives the detector's up input.
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with junction areas
-and estimated wire loads), simulated in ngspice by `signoff run signoff/pll.toml` in
-CI. The closed-loop figures come from the `loop` bench, the others from the block
-benches named in the table. Nothing has been laid out or extracted yet, and nothing
-here comes from the behavioural model.
+Every figure in this table is from the schematic (transistor netlists with junction
+areas and estimated wire loads), simulated in ngspice by `signoff run
+signoff/pll.toml` in a clean-clone run of `.ci/run` on 2026-12-23 (commit d92c7cf).
+Nothing has been laid out or extracted yet. The `model` rows come from the fitted
+behavioural model, fitted at each corner from block simulations of the schematic;
+jitter and the flicker corner are estimates from simulated sensitivities and device
+noise, not random jitter of a run. The closed-loop rows come from the `loop` bench.
 
 | row | bench | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| vco_low (GHz) | vco | ≤ 4.98 | 4.667 | 4.590 | 4.706 | met |
-| vco_high (GHz) | vco | ≥ 5.22 | 5.631 | 5.634 | 5.578 | met |
-| vco_overlap (% of step) | vco | ≥ 30 | 167 | 135 | 209 | met |
+| vco_low (GHz) | vco | ≤ 4.98 | 4.696 | 4.649 | 4.686 | met |
+| vco_high (GHz) | vco | ≥ 5.22 | 5.683 | 5.743 | 5.541 | met |
+| vco_overlap (% of step) | vco | ≥ 30 | 175 | 139 | 210 | met |
+| bandwidth (MHz) | model | 1.5 to 5 | 1.762 | 2.592 | 1.579 | met |
+| phase_margin (deg) | model | ≥ 55 | 64.8 | 56.8 | 66.6 | met |
+| jitter (ps rms, estimate) | model | ≤ 1.5 | 0.398 | 0.477 | 0.436 | met |
+| flicker_corner (kHz, estimate, stretch) | model | ≤ 200 | 60.9 | 38.6 | 402.1 | missed at ff_cold (stretch) |
+| lock_time (us) | model | ≤ 8 | | | | pending: needs the logic |
+| ref_spur (dBc) | pfdcp | ≤ −45 | −88.6 | −82.4 | −88.9 | met |
+| static_phase_error (ps, stretch) | pfdcp | ±5 | +1.98 | −3.30 | +2.73 | met |
 | lock_typical (N = 25) | loop | 1 | 1 | | | met |
-| lock_corners (N = 26) | loop | 1 | 0 | no value | 1 | pending |
-| power_analog (mW, N = 26) | loop | ≤ 40 | 19.0 | | | met |
-| pump_match (%) | cp | ≤ 5 | 1.75 | 2.16 | 1.84 | met |
-| divider_n25 (cycles at 5.74 GHz) | divider | 25 | 25 | no count | 25 | pending |
-| divider_n26 (cycles at 5.74 GHz) | divider | 26 | 26 | no count | 26 | pending |
-| outbuf_hold (V) | outbuf_hold | ±0.06 | 0.004 | 0.003 | 0.004 | met |
+| lock_corners (N = 26) | loop | 1 | 1 | 1 | 0 | pending at ff_cold |
+| model_agreement (%, N = 26) | loop | ≤ 20 | 9.27 | 7.38 | 8.84 | met |
+| power_analog (mW, N = 26) | loop | ≤ 40 | 19.95 | | | met |
+| pump_match (%) | cp | ≤ 5 | 1.89 | 3.43 | 1.89 | met |
+| divider_n25 (cycles at 5.74 GHz) | divider | 25 | 25 | 25 | 25 | met |
+| divider_n26 (cycles at 5.74 GHz) | divider | 26 | 26 | 26 | 26 | met |
+| outbuf_hold (V) | outbuf_hold | ±0.06 | 0.004 | 0.004 | 0.006 | met |
+| outbuf_release | outbuf_hold | 1 | 1 | 1 | 1 | met |
+| preset_step (mV) | preset | ≤ 2 | 0.64 | 1.07 | 0.37 | met |
+| vco_temperature_reach (MHz) | vco_temp | ≥ 0 | 48.2 | 31.6 | 26.1 | met |
 
-The last four rows are the project's own, from the design review (pump match over
-the vctrl window, divider count at 5.74 GHz, outputs held low at power-up). The
-other figures that the benches print at the same time are in the datasheet
-(`doc/datasheet.md`). The bandwidth, phase margin, jitter, lock time, spur, model
-agreement, quadrature and runt-pulse rows have no bench yet.
+The last seven rows are the project's own, from the design review: pump match over
+the vctrl window, the divider's count at 5.74 GHz, outputs held low at power-up and
+released cleanly, the preset buffer's settling 100 ns after a 0.2 V tap step, and the
+margin of the chosen band over −40 to 125 °C. The quadrature, duty and runt-pulse rows
+and the logic's rows are not built yet (see Pending). Two planted faults are caught by
+the sign-off: `lf_swapped_plate_switch` fails `preset_step` and `lf_half_r1` fails
+`bandwidth`. The other figures that the benches print are in the datasheet
+(`doc/datasheet.md`), and the phase noise estimate by source in `doc/noise.md`.
 
-The loop bench at tt starts 30 ps late and ends the 40 cycles with its last eight
-phase errors between +41.6 and +32.2 ps, within ±4.7 ps of their mean, so
-`locked` is 1 at N = 25 by its definition. The error first grows to 50 ps and is
-still returning at cycle 40, so the loop has not settled to its static offset. At
-N = 26 the same spread is ±5.35 ps at tt and `locked` is 0. At ff_cold (N = 26)
-`locked` is 1, but the error is still near +66 ps at cycle 40. At ss_hot the
-prescaler does not divide, and the run does not finish within the bench's
-60-minute limit, so it gives no value. The plot below is from the tt run at
-N = 25 (schematic, made by `doc/plots.py` from that run's folder).
+## Closed loop
 
-![phase error and vctrl of the tt loop run](doc/lock_tt.png)
+The loop is judged in two runs at every corner, as the specification splits it. Both
+start from the fit of the `model` bench (band by binary search on the oscillator alone,
+tuning curve and Kvco read after vctrl and the varactor gates settle, pump trim chosen
+so that Icp·Kvco lies near 50 uA·GHz/V, filter, detector, pump and divider delays).
 
-One loop run takes about 39 CPU minutes on one thread (2352 s at tt, N = 25,
-measured in CI with the machine shared), of which the closed 216 ns transient
-takes about 30. That is over the 25 minutes that the plan allows, and the
-specification's two-run split is not built yet.
+- The settling run puts transistor refbuf, bias, detector, pump and filter around a
+  Verilog-A oscillator whose integrated phase gives fb straight into the detector. It
+  starts with fb 30 ps late and runs 100 reference cycles. `locked` follows the plan:
+  the last 8 errors within ±5 ps of their mean, their trend under 0.5 ps a cycle, every
+  count right and `pe_flag`, cleared in cycle 90, low over those 8 cycles.
+  `step_error_pct` compares its step response with the model deck's.
+- The in-lock run puts every block on transistors at the fitted band, trims vctrl open
+  loop to within 0.3 MHz of N × 200 MHz (with C1's plate within 0.2 mV of vctrl), moves
+  the reference 20 ps from the settled phase and runs 10 cycles. It passes when every
+  count is N and the error after 10 cycles lies within 20% of the model's prediction
+  from the same start. `locked` is 1 when both runs pass.
+
+| point | settling run | in-lock run: after 10 cycles, transistors and model | locked | CPU |
+|---|---|---|---|---|
+| tt, N = 25 | locked, offset +5.52 ps, step error 8.00% | +15.77 and +13.50 ps (17%) | 1 | 1507 s |
+| tt, N = 26 | locked, step error 9.27% | +17.68 and +14.94 ps (18%) | 1 | 1551 s |
+| ss_hot, N = 26 | locked, offset +3.27 ps, step error 7.38% | +12.04 and +12.35 ps (3%) | 1 | 1486 s |
+| ff_cold, N = 26 | locked, offset +0.23 ps, step error 8.84% | +18.72 and +15.44 ps (21%) | 0 | 1606 s |
+
+Figures from the same CI run as the table (schematic; the model column from the
+fitted model). At ff_cold the whole transistor loop rests about 13 ps later than the
+settling run, so the in-lock step is smaller than it is taken to be and the loop
+returns more slowly than the model; `lock_corners` stays pending there
+(`doc/failures/loop-in-lock-ff-cold.md`). The plot below is the settling run at tt
+with N = 25 (schematic, drawn by `doc/plots.py` from a `signoff sim` run of the `loop`
+bench at tt with N = 25 of commit 8757933, whose figures equal the CI run's).
+
+![phase error and vctrl of the tt settling run](doc/lock_tt.png)
+
+`make loop-whole` runs the whole 40-cycle loop on transistors at tt with N = 25,
+outside CI. Its last run (commit 8757933, schematic) started 30 ps late, chose band 5
+and icp code 1, and ended with its last eight errors at +10.34 ps within ±0.50 ps,
+trend −0.126 ps a cycle, every count 25 and `pe_flag` low: `locked` 1. Supply power
+over the last 8 cycles was 19.83 mW, and the run took 2221 s of CPU on one thread
+(fit included). The whole loop rests about 5 ps later than the settling run at tt.
+
+The sign-off's benches took these CPU times on one thread each in the same CI run:
+`loop` 1486 to 1606 s a point, `model` 551 to 584 s, `pfdcp` 295 to 323 s, `vco`
+224 to 274 s, `vco_temp` 97 to 101 s, `outbuf_hold` 66 to 74 s, `divider` 49 to 54 s,
+and `preset` and `cp` under 5 s a corner. `.ci/run` prints each of them.
+
+## Sign-off
+
+The project's sign-off is `signoff`, a command installed on the design machines and
+in CI; `make` runs `signoff run signoff/pll.toml`. Its last line is the verdict, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+listed in `signoff/pending`, so the design is not signed off while that file has rows
+(it has rows now: see Pending below). `signoff/pll.limits.toml` and
+`signoff/qdiv.limits.toml` are the specification's locked limits, copied unchanged.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | runs the sign-off (`signoff run signoff/pll.toml`) and prints its table |
-| `make test` | runs the tests of the project's measurement code |
-| `make model` | runs the behavioural loop in `model/` |
+| `make` | installs what is missing, runs the sign-off (`signoff run signoff/pll.toml`) and prints its table |
+| `make test` | installs what is missing and runs the tests of the project's measurement code (pytest) |
+| `make model` | the `model` bench alone at tt, into `build/model` |
+| `make loop-whole` | the whole 40-cycle transistor loop at tt with N = 25, outside the sign-off, into `build/loop-whole` |
+| `make plots RUN=folder` | draws `doc/lock_tt.png` from a loop run folder (installs matplotlib from `doc/requirements.txt`) |
+| `make clean` | removes `build/` |
 
-`make` needs `signoff`, the project's sign-off command, which is installed on the
-design machines and in CI. Its last line is the verdict. Only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
-so the design is not signed off while that file has rows. The tools it uses are
-ngspice 45 with the kit's compiled models under `$PDK_ROOT/ihp-sg13g2`, Python 3.11
-with NumPy, and pytest. `.ci/run` installs what is missing and runs `make test` and
-then the whole sign-off.
+On a fresh machine `make` and `make test` do all the set-up first: the Debian packages
+`make`, `rsync`, `python3` and `python3-pip` where dpkg lacks them, and the pinned Python
+packages of `requirements.txt` (NumPy and pytest). They then check that ngspice,
+OpenVAF, `signoff` and the kit (`$PDK_ROOT/ihp-sg13g2`) are there and stop if one is
+missing. `.ci/run` installs `make` if it is missing, then calls `make test` and `make`,
+prints `signoff/pending` and the CPU time of every bench run.
 
 ## Pending
 
-`signoff/pending` lists every row that is not met or not built, with its reason,
-and `.ci/run` prints it. In short:
+`signoff/pending` lists every row that is not met or not built, with its reason, and
+`.ci/run` prints it. In short:
 
-- The prescaler does not divide at ss_hot, so the divider rows and the loop at
-  N = 26 over corners are not met there.
-- The logic (`pll_ctrl`), the fitted model with its noise budget, the quadrature
-  divider's layout and the logic's flow are not built, and neither are the rows that
-  they measure: bandwidth, phase margin, jitter, lock time, model agreement, logic
-  bench, reset test, slack, route violations and the logic's power.
-- The detector-and-pump spur bench, the qdiv mismatch bench on the extracted divider
-  and the output enable-phase sweep are not built, so the spur, quadrature, duty and
-  runt-pulse rows are open.
-- No fault is planted yet. The four faults come with the parts that they test.
+- `lock_corners` at ff_cold (N = 26): the in-lock run ends 21% from the model's
+  prediction, against at most 20% (see Closed loop).
+- `lock_time` needs the logic (`pll_ctrl`) in the model, which is not written yet.
+- The logic, its bench and reset test, its OpenROAD flow (slack, route violations,
+  the logic's power and with it the total power goal) are not built.
+- The drawn quadrature divider and its mismatch bench (I/Q phase, duty of I and Q),
+  the output enable-phase sweep (runt-free) and the two faults that need the logic and
+  the layout are not built.
+- The review cases `settle_comparator_blanking`, `qdiv_settle_before_measure` and
+  `ref_lost_keeps_registers` come with the logic and the divider's bench.
+
+The stretch row `flicker_corner` is missed at ff_cold (402 kHz, estimate), and
+`signoff` prints it as a note; `doc/failures/noise-ff-cold-flicker-corner.md` says why.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one block a file, `pll.sp` (top level) and `coil.sp` |
-| `benches/` | ngspice decks and the closed-loop script (`loop.py`) with its measurement code (`waves.py`) |
-| `model/` | the behavioural loop |
-| `signoff/` | `pll.limits.toml` (the locked limits), `pll.toml` and `pending` |
-| `doc/` | datasheet, design review table and design failure notes |
-| `tests/` | tests of the measurement code and their inputs in `tests/cases/` |
+| `benches/` | ngspice decks, the detector-and-pump bench (`pfdcp.py`), the closed-loop runs (`loop.py`) and their measurement code (`waves.py`) |
+| `model/` | the behavioural model: Verilog-A oscillator and filter, the XSPICE deck, the fit, the linear loop and the noise estimate |
+| `signoff/` | `pll.limits.toml` and `qdiv.limits.toml` (the locked limits), `pll.toml` and `pending` |
+| `doc/` | datasheet, design review, noise estimate, plots and their scripts, design failure notes |
+| `tests/` | tests of the measurement code, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |

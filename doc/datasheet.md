@@ -48,65 +48,74 @@ The oscillator gain is negative (frequency falls as vctrl rises), so `fb` drives
 detector's up input and the reference its down input. A late feedback edge then
 makes the pump sink current, vctrl falls and the oscillator speeds up.
 
-The filter is R1 = 9.1 kΩ (rppd) in series with C1 = 27 pF, with C2 = 1.8 pF
-across both (cap_cmim). The pump runs at 204 uA at tt with trim 01 (183 uA at
-ff_cold, 240 uA at ss_hot, `cp` bench). Its current comes from a weak-inversion
-constant-gm reference, so Icp·R1 follows absolute temperature. The product of the
-pump reference and an rppd resistor was 1.307 times its tt value at ss_hot and
-0.801 times at ff_cold (`bias` bench with a scratch resistor run), against 1.327 and
-0.777 for absolute temperature.
+The filter is R1 = 8.0 kΩ (rppd) in series with C1 = 80 pF (ten 8 pF cap_cmim), with
+C2 = 0.3 pF across both. The oscillator's varactor network loads vctrl with about
+2.6 pF behind 1.1 kΩ at tt, and serves as most of the pole capacitance. The preset
+buffer drives the chosen tap (vmid, vmid − 0.1 V or vmid + 0.1 V) onto vctrl and C1's
+plate through low-resistance switches while preset is high, sensing the plate.
 
-The closed-loop bench (`loop`) runs the whole transistor PLL. It chooses the band
-by a binary search on the oscillator alone at vmid, settles the oscillator for 60 ns
-and averages every oscillator and buffer node over its last 2 ns, so that the
-loop starts from that state instead of spending tens of nanoseconds on the
-oscillator's bias. It then trims vctrl until the open loop, with the pump off, runs
-within 0.3 MHz of N × 200 MHz, places the reference 30 ps ahead of a steady fb
-edge, enables the pump half a reference period earlier and runs 40 reference
-cycles. `locked` is 1 when the last 8 phase errors lie within ±5 ps of their mean
-and every one of the last 8 fb periods holds N oscillator cycles.
+The pump's trim follows the oscillator gain as the logic's KVCO state will set it:
+the code whose nominal current (150, 200, 250 or 300 uA) times the measured Kvco lies
+nearest 50 uA·GHz/V. Its current comes from a weak-inversion constant-gm reference,
+so Icp·R1 follows absolute temperature.
 
-In the CI run of `signoff run signoff/pll.toml` (schematic), the loop at tt with
-N = 25 chose band 5, started 29.9 ps late and ended at +32.2 ps with its last
-eight errors within ±4.7 ps of their mean, so `locked` is 1. The same run at
-N = 26 chose band 9 and spread ±5.35 ps (`locked` 0), and ff_cold at N = 26 chose
-band 10 and ended near +66 ps within ±4.3 ps (`locked` 1). In every run the
-error first grows by 20 to 45 ps and is still returning at cycle 40, so none has
-settled to its static offset within the 40 cycles. At ss_hot the prescaler does
-not divide and the run does not finish within the 60-minute limit. Supply power in lock was 18.96 mW at tt with
-N = 25, 19.04 mW at tt with N = 26 and 22.84 mW at ff_cold.
+The figures below come from the `model` bench's fit (block simulations of the
+schematic at each corner, N = 26) and its linear loop, in the clean-clone CI run of
+commit d92c7cf. Jitter is an estimate from simulated sensitivities and device noise
+(`doc/noise.md`).
+
+| quantity | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band chosen | 9 | 9 | 10 |
+| vctrl in lock (V) | 0.627 | 0.609 | 0.554 |
+| Kvco at lock (MHz/V) | −301.7 | −340.5 | −261.5 |
+| pump code, DC current (uA) | 0, 153.1 | 0, 179.6 | 1, 182.9 |
+| pump pulse gain (uA) | 127.9 | 162.5 | 143.6 |
+| R1 (kΩ), C1 (pF), C2 (pF) | 8.03, 80.1, 0.31 | 9.00, 88.2, 0.34 | 7.17, 72.1, 0.28 |
+| varactor path (pF) | 2.73 | 2.91 | 2.41 |
+| divider delay, oscillator edge to fb (ps) | 676 | 909 | 520 |
+| loop bandwidth (MHz) | 1.762 | 2.592 | 1.579 |
+| phase margin (deg) | 64.8 | 56.8 | 66.6 |
+| jitter, I output, 10 kHz to 100 MHz (ps rms, estimate) | 0.398 | 0.477 | 0.436 |
+| oscillator 1/f^3 corner (kHz, estimate) | 60.9 | 38.6 | 402.1 |
+
+The closed loop is judged in a settling run (transistor detector, pump and filter
+around the fitted Verilog-A oscillator, 100 cycles from fb 30 ps late) and an in-lock
+run (every block on transistors, trimmed open loop, 20 ps from the settled phase, 10
+cycles); the README gives both at every corner. Supply power in lock, from the
+in-lock runs of the same CI run, was 19.83 mW at tt with N = 25, 19.95 mW at tt with
+N = 26, 15.82 mW at ss_hot and 24.28 mW at ff_cold (N = 26). The detector-and-pump
+bench (`pfdcp`) gives a reference spur of −88.6, −82.4 and −88.9 dBc at the I output
+and a static phase error of +1.98, −3.30 and +2.73 ps at tt, ss_hot and ff_cold.
 
 ## Blocks
 
-Power is at tt from each block's own bench, which also loads it with its next
-stage. The total in the last row is the whole loop's supply in lock.
+Power is at tt from each block's own bench in the same CI run, which also loads the
+block with its next stage. Blocks whose bench no row uses (refbuf, bias, pfd) were not
+run in it; `signoff sim signoff/pll.toml NAME` runs one.
 
-| block | function | power at tt | bench figures |
+| block | function | power at tt | bench figures (same CI run) |
 |---|---|---|---|
-| refbuf | squares the reference, divides it by 2 for the logic | 0.04 mW | refclk duty 50.1%, delay 69 ps (54 to 94 ps over corners) |
-| bias | weak-inversion constant-gm core, PTAT currents, CML replica (`vcml`), vmid taps | 0.42 mW | ib_cp 25.0 uA, CML swing 0.351 V (0.335 V at ss_hot, 0.367 V at ff_cold) |
-| pfd | tri-state detector with reset delay and lock-window latch | 0.12 mW | reset pulse 199 ps, no dead zone, lock-window flag sets and clears as specified (tt only) |
-| cp | cascoded pump with replica dump, 2-bit trim, vctrl comparators | 0.50 mW | match within 2.2% over 0.30 V to vdd − 0.30 V at every corner, trim ratio 2.0 |
-| lf | second-order passive filter with preset switches | none | |
-| vco | stacked Colpitts core, 4-bit cap_cmim bank, nmos varactor | 4.0 mW | 4.67 to 5.63 GHz, −279 MHz/V near 5.2 GHz |
-| vcobuf | two CML buffers, AC-coupled input | 2.7 mW | |
-| presc | CML divide-by-2/3 with CML-to-CMOS output | 2.6 mW | counts 25 and 26 at 5.74 GHz at tt and ff_cold, swing 0.29 V |
-| swallow | TSPC program and swallow counters | 0.20 mW | |
-| fcount | gated 11-bit ripple counter | 0.23 mW | count error 0 at tt and ff_cold |
+| refbuf | squares the reference, divides it by 2 for the logic | | |
+| bias | weak-inversion constant-gm core, PTAT currents, CML replica (`vcml`), vmid taps | | |
+| pfd | tri-state detector with a 150 to 250 ps reset pulse and lock-window latch | | |
+| cp | cascoded pump with replica dump, 2-bit trim, vctrl comparators | | match 1.89%, 3.43% and 1.89% over 0.30 V to vdd − 0.30 V |
+| lf | second-order passive filter with the preset buffer | | preset within 0.64, 1.07 and 0.37 mV of the tap 100 ns after a 0.2 V step |
+| vco | stacked Colpitts core with a centre-tapped coil, 4-bit cap_cmim bank, nmos varactor | 3.66 mW | 4.70 to 5.68 GHz; Kvco −306 MHz/V near 5.2 GHz and −267 MHz/V near 5.0 GHz |
+| vcobuf | two CML buffers, AC-coupled input | 2.70 mW | |
+| presc | CML divide-by-2/3 with CML-to-CMOS output | 2.45 mW | counts 25 and 26 at 5.74 GHz at every corner, swing 0.50 V |
+| swallow | TSPC program and swallow counters, three-inverter fb buffer | 0.32 mW | fb edge 32 ps from 10 to 90% in the whole loop at tt (scratch run of the in-lock deck) |
+| fcount | gated 11-bit ripple counter | 0.23 mW | count error 0 at every corner |
 | qdiv | 5 GHz buffer with crossing adjustment, CML divide-by-2 | see total | |
 | dcc | rising-edge quadrature sensor and integrator | see total | |
-| outbuf | CML-to-CMOS buffer with retimed enable and static hold | see total | outputs held below 5 mV at power-up at every corner |
-| total | whole loop in lock, N = 26 (`loop` bench) | 19.0 mW | 22.8 mW at ff_cold |
+| outbuf | CML-to-CMOS buffer with retimed enable and static hold | see total | held below 6 mV at power-up and released cleanly at every corner |
+| total | whole loop in lock, N = 26 (`loop` bench, in-lock run) | 19.95 mW | 15.82 mW at ss_hot, 24.28 mW at ff_cold |
 
-The oscillator bench reads each frequency 3.8 ns after a start-up kick, while the
-oscillator's bias still settles for about 40 ns. Its frequencies therefore read
-about 11 MHz low at tt, 29 MHz low at ss_hot and 16 MHz high at ff_cold. The
-overlap and gain compare points taken the same way and move much less, and the
-range rows hold with over 240 MHz of margin.
-
-The `outbuf_hold` bench also prints `hold_release_ok`, which is 1 at tt and ff_cold
-and 0 at ss_hot. At ss_hot the outputs do not reach full swing within the bench's
-window after hold is released, so the output buffer still needs work there.
+The oscillator bench reads each frequency after the tank and its common mode have
+settled (the gm cell's gates return to the coil's centre tap) and fails if its window
+still drifts. The chosen band holds 5.2 and 5.0 GHz inside the vctrl window over −40
+to 125 °C with 48.2, 31.6 and 26.1 MHz to spare at tt, ss_hot and ff_cold
+(`vco_temp` bench).
 
 ## Rules for the parts not built yet
 
