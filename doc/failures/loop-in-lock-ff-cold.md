@@ -1,4 +1,4 @@
-# Loop: the in-lock run at ff_cold returns more slowly than the model
+# Loop: the in-lock run at ff_cold returned more slowly than the model
 
 Attempts on `lock_corners` at ff_cold (N = 26), all on the schematic with the `loop` bench:
 
@@ -7,4 +7,6 @@ Attempts on `lock_corners` at ff_cold (N = 26), all on the schematic with the `l
 
 What the runs show: the whole transistor loop does not rest where the settling run rests. At ff_cold it moved only 1.3 ps in 10 cycles from a start 20 ps away, which puts its own resting phase about 13 ps late of the settling run's. The settling run feeds the transistor detector from the Verilog-A oscillator's fb, and the whole loop from the swallow counter. The fb edges of the two differ by only 4 ps at ff_cold (24 ps against 28 ps from 10 to 90%), so edge speed alone, which moved the tt settling offset by 8 ps when the model's edge went from 60 to 30 ps, does not account for it. The open loop's frequency still falls 0.075 MHz in the last 2 ns of the trim window, which gives well under 1 ps over the 10 cycles.
 
-The row stays pending with this figure. The next step is to read the detector's decision point in the whole loop (the pump's charge against the error at the detector pins, with the pump current recorded) and compare it with the detector fit at ff_cold.
+3. The open runs of attempt 2 show the restarted tank's frequency still falling when the loop closed at 14 ns: 2.8 MHz from 4 to 20 ns at ff_cold, 1.9 MHz at tt and 1.3 MHz at ss_hot, and still 0.075 MHz in the last 2 ns at ff_cold. The falling frequency makes fb later through the closed window, so the transistor loop seemed to return slowly, most at ff_cold and least at ss_hot, as the in-lock results did. The in-lock run now closes after 24 ns and trims on the 8 ns that follow. `signoff sim` runs `build/sim-loop-ff3` and `build/sim-loop-tt3`: at ff_cold the error after 10 cycles is +16.32 ps against +15.94 ps from the model (2%), `locked` 1; at tt with N = 25 +13.89 against +14.50 ps (4%), `locked` 1. The in-lock run's CPU time rose from about 1000 s to about 1600 s.
+
+So the whole loop's resting phase was not the cause: the trim's window and the closing came too early after the tank's restart.
