@@ -47,12 +47,8 @@ FB_WIDTH = 0.016
 
 # 50 steps a 5.2 GHz cycle on the whole loop
 WHOLE_MAX_STEP = 4e-12
-# The restarted tank's frequency still falls for 20 ns or more (2.8 MHz from 4 to
-# 20 ns at ff_cold, 0.075 MHz in the last 2 ns), and a loop closed at 14 ns
-# carried that drift into its 10 cycles.  It closes after 24 ns, and the trim
-# reads the frequency over the 8 ns that follow.
-OPEN_STOP = 32e-9
-STEADY_FROM = 24e-9
+OPEN_STOP = 20e-9
+STEADY_FROM = 12e-9
 TRIM_RUNS = 5
 PLATE_TOLERANCE = 0.2e-3
 PLATE_DECAY = 0.6

@@ -254,7 +254,7 @@ and ``phase_margin`` 64.8, 56.8 and 66.6 deg (model); ``ref_spur`` −88.6, −8
 −88.9 dBc; ``static_phase_error`` +1.98, −3.30 and +2.73 ps; the divider rows and
 ``outbuf_release`` met at every corner; ``lock_typical`` 1; ``lock_corners`` 1, 1
 and 0 and ``model_agreement`` 9.27, 7.38 and 8.84% at tt, ss_hot and ff_cold. The
-``loop`` bench took 1486 to 1606 CPU seconds a point. ``lock_corners`` at ff_cold
+``loop`` bench took 1597 to 1770 CPU seconds a point. ``lock_corners`` at ff_cold
 stays pending (``doc/failures/loop-in-lock-ff-cold.md``). The faults
 ``lf_swapped_plate_switch`` and ``lf_half_r1`` are caught by the same run.
 

@@ -87,16 +87,16 @@ so that Icp·Kvco lies near 50 uA·GHz/V, filter, detector, pump and divider del
 
 | point | settling run | in-lock run: after 10 cycles, transistors and model | locked | CPU |
 |---|---|---|---|---|
-| tt, N = 25 | locked, offset +5.52 ps, step error 8.00% | +15.77 and +13.50 ps (17%) | 1 | 1507 s |
-| tt, N = 26 | locked, step error 9.27% | +17.68 and +14.94 ps (18%) | 1 | 1551 s |
-| ss_hot, N = 26 | locked, offset +3.27 ps, step error 7.38% | +12.04 and +12.35 ps (3%) | 1 | 1486 s |
-| ff_cold, N = 26 | locked, offset +0.23 ps, step error 8.84% | +18.72 and +15.44 ps (21%) | 0 | 1606 s |
+| tt, N = 25 | locked, offset +5.52 ps, step error 8.00% | +15.77 and +13.50 ps (17%) | 1 | 1639 s |
+| tt, N = 26 | locked, step error 9.27% | +17.68 and +14.94 ps (18%) | 1 | 1691 s |
+| ss_hot, N = 26 | locked, offset +3.27 ps, step error 7.38% | +12.04 and +12.35 ps (3%) | 1 | 1597 s |
+| ff_cold, N = 26 | locked, offset +0.23 ps, step error 8.84% | +18.72 and +15.44 ps (21%) | 0 | 1770 s |
 
 Figures from the same CI run as the table (schematic; the model column from the
-fitted model). At ff_cold the whole transistor loop rests about 13 ps later than the
-settling run, so the in-lock step is smaller than it is taken to be and the loop
-returns more slowly than the model; `lock_corners` stays pending there
-(`doc/failures/loop-in-lock-ff-cold.md`). The plot below is the settling run at tt
+fitted model). At ff_cold the transistor loop returns more slowly than the model; `lock_corners` stays pending there
+(`doc/failures/loop-in-lock-ff-cold.md`, which also records a trial that closes the
+loop later, after the restarted tank has settled, and passes at ff_cold and tt but
+stopped on a time step at ss_hot). The plot below is the settling run at tt
 with N = 25 (schematic, drawn by `doc/plots.py` from a `signoff sim` run of the `loop`
 bench at tt with N = 25 of commit 8757933, whose figures equal the CI run's).
 
@@ -109,10 +109,12 @@ trend −0.126 ps a cycle, every count 25 and `pe_flag` low: `locked` 1. Supply 
 over the last 8 cycles was 19.83 mW, and the run took 2221 s of CPU on one thread
 (fit included). The whole loop rests about 5 ps later than the settling run at tt.
 
-The sign-off's benches took these CPU times on one thread each in the same CI run:
-`loop` 1486 to 1606 s a point, `model` 551 to 584 s, `pfdcp` 295 to 323 s, `vco`
-224 to 274 s, `vco_temp` 97 to 101 s, `outbuf_hold` 66 to 74 s, `divider` 49 to 54 s,
-and `preset` and `cp` under 5 s a corner. `.ci/run` prints each of them.
+The sign-off's benches took these CPU times on one thread each in the same CI run,
+which shared the machine's 8 cores with two other loop runs: `loop` 1597 to 1770 s a
+point, `model` 540 to 583 s, `pfdcp` 286 to 316 s, `vco` 203 to 246 s, `vco_temp` 125
+to 133 s, `outbuf_hold` 81 to 96 s, `divider` 55 to 70 s, `preset` 9 to 13 s and `cp`
+under 4 s a corner. The whole `.ci/run` took 48 minutes. `.ci/run` prints each bench's
+CPU time.
 
 ## Sign-off
 
