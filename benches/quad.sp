@@ -37,19 +37,21 @@ cw_tankp tankp 0 9f
 cw_tankn tankn 0 9f
 cw_prp prp 0 12f
 cw_prn prn 0 12f
-cw_clkp clkp 0 18f
-cw_clkn clkn 0 18f
-cw_ip ip 0 15f
-cw_in in 0 15f
-cw_qp qp 0 15f
-cw_qn qn 0 15f
-cw_dcc_ctl dcc_ctl 0 15f
-cw_vcml vcml 0 120f
 cw_ib_cp ib_cp 0 20f
 cw_ib_dcc ib_dcc 0 20f
-cw_vmid vmid 0 30f
 cw_vmid_lo vmid_lo 0 15f
 cw_vmid_hi vmid_hi 0 15f
+
+* qdiv's port nets, less the wiring that its extracted layout already carries
+cw_clkp clkp 0 15.3f
+cw_clkn clkn 0 15.0f
+cw_ip ip 0 10.6f
+cw_in in 0 10.9f
+cw_qp qp 0 10.8f
+cw_qn qn 0 10.8f
+cw_dcc_ctl dcc_ctl 0 13.0f
+cw_vmid vmid 0 27.9f
+cw_vcml vcml 0 88.2f
 
 * control levels
 * hold falls at 2 ns and out_en rises at 3 ns. The corrector leaves its parked state at

@@ -36,12 +36,6 @@ cw_tankp tankp vss 9f
 cw_tankn tankn vss 9f
 cw_prp prp vss 12f
 cw_prn prn vss 12f
-cw_clkp clkp vss 18f
-cw_clkn clkn vss 18f
-cw_ip ip vss 15f
-cw_in in vss 15f
-cw_qp qp vss 15f
-cw_qn qn vss 15f
 cw_pout pout vss 12f
 cw_mc mc vss 6f
 cw_fb fb vss 15f
@@ -51,11 +45,19 @@ cw_upb upb vss 6f
 cw_dn dn vss 6f
 cw_dnb dnb vss 6f
 cw_vctrl vctrl vss 30f
-cw_dcc_ctl dcc_ctl vss 15f
-cw_vcml vcml vss 120f
 cw_ib_cp ib_cp vss 20f
 cw_ib_dcc ib_dcc vss 20f
-cw_vmid vmid vss 30f
 cw_vmid_lo vmid_lo vss 15f
 cw_vmid_hi vmid_hi vss 15f
+
+* qdiv's port nets, less the wiring that its extracted layout already carries
+cw_clkp clkp vss 15.3f
+cw_clkn clkn vss 15.0f
+cw_ip ip vss 10.6f
+cw_in in vss 10.9f
+cw_qp qp vss 10.8f
+cw_qn qn vss 10.8f
+cw_dcc_ctl dcc_ctl vss 13.0f
+cw_vmid vmid vss 27.9f
+cw_vcml vcml vss 88.2f
 .ends pll
