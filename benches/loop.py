@@ -517,9 +517,9 @@ vdd vdd 0 {vdd:g}
 {nodeset_lines(guess, held)}
 .option method=trap
 .control
-save v(refclk) v(fb) v(tankp) v(tankn) i(vdd) v(vctrl) v(pe_flag) v(xlf.{plate})
+save v(refclk) v(fb) v(tankp) v(tankn) i(vdd) v(vctrl) v(pe_flag) v(xlf.{plate}) v(i_p) v(q_p)
 tran 4p {stop:.6g} 0 {WHOLE_MAX_STEP:g}
-wrdata {name}.dat v(refclk) v(fb) v(tankp)-v(tankn) i(vdd) v(vctrl) v(pe_flag) v(xlf.{plate})
+wrdata {name}.dat v(refclk) v(fb) v(tankp)-v(tankn) i(vdd) v(vctrl) v(pe_flag) v(xlf.{plate}) v(i_p) v(q_p)
 .endc
 .end
 """
@@ -532,7 +532,8 @@ def run_whole(c, folder, fit, vctrl, drop, preset, plate, ref_first, cp_en_at, c
                       guess)
     text = run_ngspice(folder, name, deck, logger=log)
     t, v = waves.read_wrdata(folder / f"{name}.dat",
-                             ["refclk", "fb", "tank", "isupply", "vctrl", "pe_flag", "plate"])
+                             ["refclk", "fb", "tank", "isupply", "vctrl", "pe_flag", "plate", "i_p",
+                              "q_p"])
     return t, v, operating_point(text)
 
 
@@ -679,6 +680,16 @@ def in_lock_run(run, fit, settled, model):
     edges = result["edges"]
     power = waves.average_power(result["t"], result["v"]["isupply"], c["vdd"],
                                 edges[-1 - WINDOW], edges[-1])
+
+    # check that both sampling clocks run at N x 100 MHz
+    for output in ("i_p", "q_p"):
+        try:
+            toggle = waves.check_toggle(result["t"], result["v"], output, c["vdd"], edges[0],
+                                        edges[-1], fit["ndiv"] * F_REF / 2)
+        except ValueError as failure:
+            raise BenchError(f"in-lock run: {failure}") from None
+        log(f"in-lock run: {output} swings {toggle['low']:.3f} to {toggle['high']:.3f} V with "
+            f"{toggle['rises']} rising edges, {toggle['expected']:.1f} expected")
     log_trajectory(result["errors"], result["vctrl"], [p + offset for p in prediction])
     write_trajectory(folder, result["errors"], result["vctrl"], [p + offset for p in prediction])
     cpu = sim.cpu_seconds() - cpu_before

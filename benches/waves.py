@@ -285,3 +285,44 @@ def average_power(t, i_supply, vdd, t_from, t_to):
 
     charge = float(np.sum(0.5 * (currents[1:] + currents[:-1]) * np.diff(times)))
     return -vdd * charge / (t_to - t_from)
+
+
+def check_toggle(t, values, name, vdd, t_from, t_to, frequency, tolerance=0.01):
+    """Swing and rising-edge count of output `name` over [t_from, t_to].
+
+    values maps vector names to samples on the time grid t.  The output
+    must fall below 10% and rise above 90% of vdd inside the window, and
+    its rising crossings of vdd/2 there must number frequency * (t_to -
+    t_from) within one edge plus `tolerance` of that number.  A missing
+    vector or an output that fails either test raises ValueError naming
+    the output; otherwise the lowest and highest level, the count and the
+    expected count are returned.
+    """
+    if name not in values:
+        raise ValueError(f"{name} was not saved")
+    t, v = _check_trace(t, values[name])
+    if not t_to > t_from:
+        raise ValueError("window must have t_to > t_from")
+    if t_from < t[0] or t_to > t[-1]:
+        raise ValueError("window reaches outside the trace")
+    if not (vdd > 0 and frequency > 0):
+        raise ValueError("vdd and frequency must be positive")
+
+    # swing inside the window
+    inside = v[(t >= t_from) & (t <= t_to)]
+    ends = np.interp([t_from, t_to], t, v)
+    low = float(min(np.min(ends), np.min(inside, initial=np.inf)))
+    high = float(max(np.max(ends), np.max(inside, initial=-np.inf)))
+    if low > 0.1 * vdd or high < 0.9 * vdd:
+        raise ValueError(f"{name} does not toggle: it stays between {low:.3f} and {high:.3f} V "
+                         f"from {t_from * 1e9:.3f} to {t_to * 1e9:.3f} ns")
+
+    # rising edges against the expected frequency
+    rises = crossings(t, v, vdd / 2, "rise")
+    count = int(np.count_nonzero((rises >= t_from) & (rises < t_to)))
+    expected = frequency * (t_to - t_from)
+    if abs(count - expected) > 1 + tolerance * expected:
+        raise ValueError(f"{name} gives {count} rising edges from {t_from * 1e9:.3f} to "
+                         f"{t_to * 1e9:.3f} ns, expected {expected:.1f} at "
+                         f"{frequency / 1e9:.4g} GHz")
+    return {"low": low, "high": high, "rises": count, "expected": expected}

@@ -223,6 +223,61 @@ def test_count_cycles_need_two_fb_edges():
         waves.count_cycles(np.arange(10.0), [3.5])
 
 
+
+# output toggle
+
+def output_clock(frequency, stop=60 * NS, vdd=1.2):
+    time = uneven_grid(stop, 1 * PS, 8 * PS, seed=6)
+    period = 1 / frequency
+    return time, vdd * square(time, period, period / 2, 0.3 * period, 20 * PS)
+
+
+def test_check_toggle_counts_rising_edges():
+    time, clock = output_clock(2.6e9)
+    result = waves.check_toggle(time, {"i_p": clock}, "i_p", 1.2, 5 * NS, 55 * NS, 2.6e9)
+    print(f"toggle: {result}")
+    assert result["rises"] == 130
+    assert result["expected"] == pytest.approx(130)
+    assert result["low"] == pytest.approx(0.0, abs=1e-9)
+    assert result["high"] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("frequency, expected", [(1.3e9, 2.6e9), (5.2e9, 2.6e9), (2.5e9, 2.6e9)])
+def test_check_toggle_wrong_frequency_fails(frequency, expected):
+    time, clock = output_clock(frequency)
+    with pytest.raises(ValueError, match="rising edges"):
+        waves.check_toggle(time, {"q_p": clock}, "q_p", 1.2, 5 * NS, 55 * NS, expected)
+
+
+def test_check_toggle_mid_rail_fails():
+    # a small swing about mid-rail crosses vdd/2 at the right rate but never reaches a rail
+    time = uneven_grid(60 * NS, 1 * PS, 8 * PS, seed=7)
+    ripple = 0.6 + 0.2 * np.sin(2 * np.pi * 2.6e9 * time)
+    with pytest.raises(ValueError, match="does not toggle"):
+        waves.check_toggle(time, {"i_p": ripple}, "i_p", 1.2, 5 * NS, 55 * NS, 2.6e9)
+
+
+def test_check_toggle_stuck_low_fails():
+    time = uneven_grid(60 * NS, 1 * PS, 8 * PS, seed=8)
+    with pytest.raises(ValueError, match="q_p does not toggle"):
+        waves.check_toggle(time, {"q_p": np.full_like(time, 0.01)}, "q_p", 1.2, 5 * NS, 55 * NS,
+                           2.6e9)
+
+
+def test_check_toggle_missing_vector_fails():
+    time, clock = output_clock(2.6e9)
+    with pytest.raises(ValueError, match="q_p was not saved"):
+        waves.check_toggle(time, {"i_p": clock}, "q_p", 1.2, 5 * NS, 55 * NS, 2.6e9)
+
+
+def test_check_toggle_window_outside_trace_fails():
+    time, clock = output_clock(2.6e9)
+    with pytest.raises(ValueError):
+        waves.check_toggle(time, {"i_p": clock}, "i_p", 1.2, 5 * NS, 65 * NS, 2.6e9)
+    with pytest.raises(ValueError):
+        waves.check_toggle(time, {"i_p": clock}, "i_p", 1.2, 55 * NS, 5 * NS, 2.6e9)
+
+
 # supply power
 
 def test_average_power_sign_and_size():
