@@ -91,7 +91,11 @@ was doubled to six units to keep it dividing at ss_hot; the extracted divider di
 at 5.2 GHz at every corner from power-up with no kick, but at ss_hot only up to
 about 5.35 GHz (`doc/failures/qdiv-layout-wire-load.md`). The layout fault
 `qdiv_adjust_drain` (an adjust device's drain on the wrong clock line) is caught by
-LVS. The main configuration still simulates the divider's schematic.
+LVS. The main configuration simulates the same extracted divider (capacitance only) in
+every bench that places it, and the wire loads on its nets keep only the wiring outside
+the cell. The quad and loop runs at tt (`build/sim-wire-quad-tt` and
+`build/sim-wire-loop-tt`, commit 8dda2a4) show the extracted subcircuit with its 209
+capacitors in their `cells.spice`.
 
 ## Closed loop
 
@@ -232,9 +236,8 @@ prints `signoff/pending` and the CPU time of every bench run.
 
 - The logic's OpenROAD flow (slack, route violations, the logic's power and with it
   the total power goal) is not built.
-- The main configuration does not yet take the divider's layout, and the divider's
-  mismatch bench (I/Q phase, duty of I and Q) and the output enable-phase sweep
-  (runt-free) are not built.
+- The divider's mismatch bench (I/Q phase, duty of I and Q) and the output
+  enable-phase sweep (runt-free) are not built.
 - The corrector does not correct at ss_hot and ff_cold on the schematic (the quad
   bench ends 8.2 and −8.7 degrees from quadrature, schematic, runs `build/sim-quadm-ss_hot`
   and `build/sim-quadm-ff_cold`), because its NOR/NAND sensor loses
