@@ -169,28 +169,31 @@ proc trunks {channel tracks} {
     }
 }
 
-# Lower row: tails, clock switches, clock buffer and adjust pair. The adjust
-# tail sits at the end, so that the rest is symmetric about the spine.
-set adjust_tail {xmat 2 0.26 1 at vcml vss 1 1}
+# Lower row: tails, clock switches, clock buffer and the cascoded adjust pair.
+# The adjust pair and its tail halves sit at the ends, so that the clock lines
+# stay short.
 set lower {
+    xmat1 1.5 0.13 1 at vcml vss 1 1
+    xma1 96 0.5 16 an dcc_ctl at 1 1
     xmit 8 0.26 4 it vcml vss 1 0
     xmmtt 24 0.26 12 mt vcml vss 1 1
     xmmc1 24 0.13 4 ms1 ckp mt 1 0
     xmmc2 24 0.13 4 ms2 ckn mt 1 0
-    xma1 4 0.26 2 ckn dcc_ctl at 1 0
+    xmc1 8 0.26 2 ckn vdd an 1 0
     xmb1 12 0.13 4 ckn inp bt 1 0
     xmbt 12 0.26 6 bt vcml vss 1 1
     xmb2 12 0.13 4 ckp inn bt -1 0
-    xma2 4 0.26 2 ckp vmid at -1 0
+    xmc2 8 0.26 2 ckp vdd ap -1 0
     xmsc2 24 0.13 4 ss2 ckp st -1 0
     xmsc1 24 0.13 4 ss1 ckn st -1 0
     xmstt 24 0.26 12 st vcml vss -1 1
     xmqt 8 0.26 4 qt vcml vss -1 0
+    xma2 96 0.5 16 ap vmid at -1 1
+    xmat2 1.5 0.13 1 at vcml vss -1 1
 }
 set start [expr {-[row_width $lower] / 2.0}]
-set left [expr {$start - [row_width $adjust_tail] - 1.5}]
+set left [expr {$start - 1.5}]
 set right [expr {-$start + 1.5}]
-row [expr {$start - [row_width $adjust_tail]}] 0 middle bottom $adjust_tail
 row $start 0 middle bottom $lower
 
 # Upper row: the I half left of the clock spine, the Q half its mirror image
@@ -219,10 +222,15 @@ row $spine $yupper top middle $upper_right
 
 # Tracks, chosen so that the two lines of a pair are never neighbours,
 # since the coupling within a pair loads a latch twice over
-set bottom_tracks [dict create vss -1.0 mt -1.8 st -1.8 bt -2.6 at -3.4]
+set bottom_tracks [dict create vss -1.0 mt -1.8 st -1.8 bt -2.6 at -3.4 an -4.2 ap -4.2]
 set middle_tracks [dict create vcml 0 ms1 1 ss1 1 ckp 2 inp 3 ms2 4 ss2 4 dcc_ctl 5 \
-    ckn 6 vmid 7 inn 8 it 9 qt 9]
+    ckn 6 vmid 7 inn 8 it 9 qt 9 vdd 10]
 dict for {net k} $middle_tracks {dict set middle_tracks $net [expr {8.6 + $k}]}
+# Feed vdd down the spine to the cascode gates, through the gap between the
+# clock buffer's load resistors
+set yfeed [dict get $middle_tracks vdd]
+pin vdd 0 $yfeed middle
+pin vdd 0 $yfeed vdd
 set top_tracks [dict create mp 0 sp 1 ip 2 qp 2 mn 3 sn 4 in 5 qn 5]
 dict for {net k} $top_tracks {dict set top_tracks $net [expr {$yupper + 10.8 + $k}]}
 
@@ -265,7 +273,7 @@ foreach one $columns {
 if {[llength $clashes]} {error "metal3 columns meet: [join $clashes {, }]"}
 
 # Block ring, tied to the vss track at both ends
-set low -4.9
+set low -5.7
 set high [expr {$yvdd + 1.5}]
 rect psd $left $low $right [expr {$low + 0.6}]
 rect psd $left [expr {$high - 0.6}] $right $high

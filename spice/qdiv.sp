@@ -10,10 +10,16 @@ xmbt bt vcml vss vss sg13_lv_nmos w=12u l=0.26u ng=6 as=2.88p ad=2.28p ps=18.88u
 
 * Duty adjust pair
 * Raising dcc_ctl pulls ckn down, so ckp stays high longer and Q moves later.
-xma1 ckn dcc_ctl at vss sg13_lv_nmos w=4u l=0.26u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xma2 ckp vmid at vss sg13_lv_nmos w=4u l=0.26u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-* half-unit tail, 100 uA
-xmat at vcml vss vss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* At ss_hot vmid is 0.57 V and the tail needs 0.25 V, so the pair must sit near weak inversion,
+* and a pair that wide on the clock lines stops the divider starting there. The cascodes keep
+* its drains off ckp and ckn.
+xmc1 ckn vdd an vss sg13_lv_nmos w=8u l=0.26u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ keeps an above 0.58 V at ss_hot, so the pair stays saturated
+xmc2 ckp vdd ap vss sg13_lv_nmos w=8u l=0.26u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xma1 an dcc_ctl at vss sg13_lv_nmos w=96u l=0.5u ng=16 as=20.04p ad=18.24p ps=114.68u pd=102.08u $ wide and longer than minimum, where vth is lowest, so that at stays above 0.27 V
+xma2 ap vmid at vss sg13_lv_nmos w=96u l=0.5u ng=16 as=20.04p ad=18.24p ps=114.68u pd=102.08u
+* tail in two halves, one at each end of the row
+xmat1 at vcml vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ minimum length has the highest vth, so vdsat is only 0.25 V at ss_hot (95 uA for both)
+xmat2 at vcml vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * Master latch, tracks while ckp is high, 6 units
 xrm1 vdd mn vss rppd w=6u l=6.5u b=0
