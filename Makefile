@@ -41,11 +41,11 @@ table:
 	@cat build/signoff/pll/spec/table.md build/signoff/qdiv/spec/table.md
 
 # Run one bench at tt outside the sign-off
-model: setup
+model: setup layout
 	signoff sim $(CONFIG) model --corner tt --out build/model
 
 # Run the logic bench around the model fitted at tt, or the reset test alone
-logic: setup
+logic: setup layout
 	signoff sim $(CONFIG) logic --corner tt --out build/logic
 
 reset-test: setup
@@ -67,7 +67,7 @@ layout: setup
 # sign-off's own.
 WHOLE_CONFIG := build/loop-whole.toml
 
-loop-whole: setup
+loop-whole: setup layout
 	@mkdir -p build
 	@{ cat $(CONFIG); printf '\n[[bench]]\nname = "loop_whole"\ncommand = "python3 benches/loop.py whole"\n'; \
 	  printf 'cell = ["refbuf", "bias", "pfd", "cp", "lf", "vco", "vcobuf", "presc", "swallow",\n'; \

@@ -296,9 +296,11 @@ simulated by the reviewers. Each case below held for the plan as written.
      - high
      - Every mismatch sample runs the corrector at least 300 ns before it
        measures and fails while ``dcc_ctl`` still drifts.
-     - The schematic ``quad`` bench starts the corrector parked and prints
-       ``dcc_drift_mv``. The mismatch bench on the extracted divider is not
-       built yet.
+     - The ``qdiv`` bench (extracted divider) parks the corrector until 60 ns,
+       measures from 360 ns and fails a run whose 5 ns average of ``dcc_ctl``
+       moves more than 2 mV over the last 50 ns. At ss_hot and tt it still
+       moves 4.7 and 5.2 mV (``build/sim-dcc4-ss_hot``, ``build/sim-dcc4-tt``),
+       so the rows ``iq_phase``, ``duty_i`` and ``duty_q`` stay pending.
    * - 18
      - ``ref_lost`` held the register block in reset, so a short loss of the
        reference returned ``nsel`` to its default and the PLL relocked at the
@@ -353,31 +355,37 @@ with the run that shows it. Runs are schematic unless they say extracted.
      - The corrector does not correct at ss_hot (the quad bench ends +6.2
        degrees from quadrature) or ff_cold (−7.2 degrees).
      - high
-     - Open. The NOR/NAND sensor loses its NAND pulse at ss_hot, so the sensed
-       difference never crosses zero, and a wider adjust pair only rails the
-       error further (``doc/failures/dcc-ss-hot-sensor.md``,
-       ``doc/failures/qdiv-adjust-range.md``). The sensor needs a new
-       structure.
-     - Quad bench at each corner (``build/sim-quadm-CORNER``). Rows
-       ``iq_phase``, ``duty_i`` and ``duty_q`` wait on the mismatch bench.
+     - Partly repaired. A half-rate phase detector (both pulses rise through
+       the same flop and fall on one reset) replaces the NOR/NAND sensor
+       (``doc/failures/dcc-half-rate-sensor.md``), and the adjust pair is
+       96u/0.5u behind cascodes on a split 0.13u tail, saturated at ss_hot over
+       vmid ±0.12 V (``doc/failures/qdiv-adjust-range.md``). The corrector now
+       pulls the phase towards quadrature at every corner but ends −1.8 degrees
+       at tt and −6.1 degrees at ss_hot, from the OTA's systematic offset of 2
+       to 3 mV and the detector's residual. Open.
+     - ``qdiv`` bench, extracted divider, nominal (``build/sim-dcc4-tt``,
+       ``build/sim-dcc4-ss_hot``); rows ``iq_phase``, ``duty_i`` and
+       ``duty_q`` pending.
    * - 22
      - The OTA's 8u/1u pair and 2u/2u load give about a degree of phase sigma.
      - medium
-     - Open. A 32u/1u pair and an 8u/8u load bring the hand estimate to 0.37
-       degree with a working sensor (``doc/failures/dcc-ota-offset.md``); the
-       sizes wait on the sensor.
-     - Hand estimate from the kit's mismatch coefficients. No mismatch run.
+     - The pair is 64u/2u and the load 16u/16u, 0.27 and 0.34 degree of
+       estimated sigma at the sensed 1.0 mV a degree (comments in
+       ``spice/dcc.sp``). Open, because the systematic offset above is larger.
+     - Hand estimate from the kit's mismatch coefficients. The mismatch run
+       fails its settling check, so no sample figure is judged yet.
    * - 23
      - The divider can rest at its balance point, and no bench checked that
        the outputs toggle.
      - high
      - One master hold device is 20 nm wider than its partner, so the divider
        starts from power-up with no kick and the phase moves by 0.013 degree at
-       tt and 0.055 degree at ss_hot. The quad and ``qdiv_open`` benches start
+       tt and 0.055 degree at ss_hot. The ``qdiv`` and ``qdiv_open`` benches start
        with no kick and fail when an output does not swing.
-     - ``signoff run signoff/qdiv.toml`` (extracted, every corner) and the quad
-       bench at ss_hot (``build/sim-quad11-ss_hot``). The loop bench does not
-       check the outputs yet.
+     - ``signoff run signoff/qdiv.toml`` (extracted, every corner), the ``qdiv``
+       bench, and the loop bench's in-lock run, which now fails when ``i_p`` or
+       ``q_p`` does not swing rail to rail at N × 100 MHz
+       (``build/sim-wire-loop-tt``).
    * - 24
      - Each output buffer draws about 2.6 mW for a 30 fF load.
      - medium

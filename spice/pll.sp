@@ -57,7 +57,9 @@ cw_ip ip vss 10.6f
 cw_in in vss 10.9f
 cw_qp qp vss 10.8f
 cw_qn qn vss 10.8f
-cw_dcc_ctl dcc_ctl vss 13.0f
-cw_vmid vmid vss 27.9f
-cw_vcml vcml vss 88.2f
+* The drawn adjust pair carries more on dcc_ctl than the whole net's estimate, so only
+* the short run from the corrector stays.
+cw_dcc_ctl dcc_ctl vss 2f
+cw_vmid vmid vss 10.5f
+cw_vcml vcml vss 84.3f
 .ends pll

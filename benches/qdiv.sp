@@ -1,4 +1,4 @@
-Quadrature path at 5.2 GHz
+Quadrature path at 5.2 GHz after correction
 
 * supplies, one a block for the power figures
 vdd_bias vdd_bias 0 {vdd}
@@ -49,14 +49,17 @@ cw_ip ip 0 10.6f
 cw_in in 0 10.9f
 cw_qp qp 0 10.8f
 cw_qn qn 0 10.8f
-cw_dcc_ctl dcc_ctl 0 13.0f
-cw_vmid vmid 0 27.9f
-cw_vcml vcml 0 88.2f
+* The drawn adjust pair carries more on dcc_ctl than the whole net's estimate, so only
+* the short run from the corrector stays.
+cw_dcc_ctl dcc_ctl 0 2f
+cw_vmid vmid 0 10.5f
+cw_vcml vcml 0 84.3f
 
 * control levels
 * hold falls at 2 ns and out_en rises at 3 ns. The corrector leaves its parked state at
-* 8 ns, once both outputs run, and the 20 output cycles are measured from 310 ns.
-.param ten=8n tmeas=310n tstop=320n
+* 60 ns, once its sense filters have settled on the running outputs, and the 20 output
+* cycles are measured from 360 ns.
+.param ten=60n tmeas=360n tstop=370n
 vhold hold 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
 ven out_en 0 pwl(0 0 3n 0 3.05n {vdd})
 vdccen dcc_en 0 pwl(0 0 {ten} 0 {ten+50p} {vdd})
@@ -69,13 +72,13 @@ rtick tick 0 1k
 let sentinel = 1e99
 let fout = 2.6e9
 let tper = 1 / fout
-let tmeas = 310e-9
-let tstop = 320e-9
+let tmeas = 360e-9
+let tstop = 370e-9
 
 * run the corrector from its parked start
-tran 3.8p 320n
+tran 3.8p 370n
 if vecmax(time) < 0.999 * tstop
-  echo "quad bench: run stopped early"
+  echo "qdiv bench: run stopped early"
   quit 1
 end
 let vhalf = v(vdd_out)[0] / 2
@@ -91,19 +94,19 @@ foreach out i_p i_n q_p q_n
   meas tran hi max v($out) from=$&tmeas to=$&tstop
   meas tran lo min v($out) from=$&tmeas to=$&tstop
   if hi = sentinel
-    echo "quad bench: $out swing not measured"
+    echo "qdiv bench: $out swing not measured"
     quit 1
   end
   if lo = sentinel
-    echo "quad bench: $out swing not measured"
+    echo "qdiv bench: $out swing not measured"
     quit 1
   end
   if hi < vtop
-    echo "quad bench: $out does not toggle"
+    echo "qdiv bench: $out does not toggle"
     quit 1
   end
   if lo > vbottom
-    echo "quad bench: $out does not toggle"
+    echo "qdiv bench: $out does not toggle"
     quit 1
   end
 end
@@ -118,7 +121,7 @@ while k <= 21
   let t = sentinel
   meas tran t when v(i_p)=$&vhalf rise=$&k from=$&tmeas
   if t = sentinel
-    echo "quad bench: i_p rising edge $&k not timed"
+    echo "qdiv bench: i_p rising edge $&k not timed"
     quit 1
   end
   let ri[k - 1] = t
@@ -126,7 +129,7 @@ while k <= 21
   let t = sentinel
   meas tran t when v(q_p)=$&vhalf rise=1 from=$&ti
   if t = sentinel
-    echo "quad bench: q_p rising edge after i_p edge $&k not timed"
+    echo "qdiv bench: q_p rising edge after i_p edge $&k not timed"
     quit 1
   end
   let rq[k - 1] = t
@@ -136,14 +139,14 @@ while k <= 21
     let t = sentinel
     meas tran t when v(i_p)=$&vhalf fall=1 from=$&ti
     if t = sentinel
-      echo "quad bench: i_p falling edge $&k not timed"
+      echo "qdiv bench: i_p falling edge $&k not timed"
       quit 1
     end
     let fi[k - 1] = t
     let t = sentinel
     meas tran t when v(q_p)=$&vhalf fall=1 from=$&tq
     if t = sentinel
-      echo "quad bench: q_p falling edge $&k not timed"
+      echo "qdiv bench: q_p falling edge $&k not timed"
       quit 1
     end
     let fq[k - 1] = t
@@ -156,7 +159,7 @@ let tend = ri[20]
 let tbeg = ri[0]
 let per = (tend - tbeg) / 20
 if abs(per - tper) > 0.01 * tper
-  echo "quad bench: output period is not 1/2.6 GHz"
+  echo "qdiv bench: output period is not 1/2.6 GHz"
   quit 1
 end
 let lag = 0
@@ -173,20 +176,39 @@ let phase_error_deg = lag / 20 / per * 360 - 90
 let duty_i_pct = hi_i / 20 / per * 100
 let duty_q_pct = hi_q / 20 / per * 100
 
-* measure the drift of dcc_ctl and the supply power over the window
+* check that the corrector has settled
+* A sample fails when dcc_ctl, averaged over 5 ns to remove its ripple, moves by more than
+* 2 mV (about 0.15 degree) over the last 50 ns before the measured cycles.
+let tsettle = tmeas - 50e-9
+let tsettle_end = tsettle + 5e-9
+let tlate = tmeas - 5e-9
+let cearly = sentinel
+let clate = sentinel
+meas tran cearly avg v(dcc_ctl) from=$&tsettle to=$&tsettle_end
+meas tran clate avg v(dcc_ctl) from=$&tlate to=$&tmeas
 let c0 = sentinel
 let c1 = sentinel
 meas tran c0 find v(dcc_ctl) at=$&tbeg
 meas tran c1 find v(dcc_ctl) at=$&tend
+if cearly = sentinel
+  echo "qdiv bench: dcc_ctl not read"
+  quit 1
+end
+if clate = sentinel
+  echo "qdiv bench: dcc_ctl not read"
+  quit 1
+end
 if c0 = sentinel
-  echo "quad bench: dcc_ctl not read"
+  echo "qdiv bench: dcc_ctl not read"
   quit 1
 end
 if c1 = sentinel
-  echo "quad bench: dcc_ctl not read"
+  echo "qdiv bench: dcc_ctl not read"
   quit 1
 end
+let settle_drift_mv = (clate - cearly) * 1000
 let dcc_drift_mv = (c1 - c0) * 1000
+echo "settle_drift_mv = $&settle_drift_mv"
 let iq = sentinel
 let io = sentinel
 let id = sentinel
@@ -194,15 +216,15 @@ meas tran iq avg i(vdd_qdiv) from=$&tbeg to=$&tend
 meas tran io avg i(vdd_out) from=$&tbeg to=$&tend
 meas tran id avg i(vdd_dcc) from=$&tbeg to=$&tend
 if iq = sentinel
-  echo "quad bench: supply current not measured"
+  echo "qdiv bench: supply current not measured"
   quit 1
 end
 if io = sentinel
-  echo "quad bench: supply current not measured"
+  echo "qdiv bench: supply current not measured"
   quit 1
 end
 if id = sentinel
-  echo "quad bench: supply current not measured"
+  echo "qdiv bench: supply current not measured"
   quit 1
 end
 let vs = v(vdd_out)[0]
@@ -221,6 +243,10 @@ echo "power_qdiv_mw = $&power_qdiv_mw"
 echo "power_outbuf_mw = $&power_outbuf_mw"
 echo "power_dcc_mw = $&power_dcc_mw"
 echo "power_mw = $&power_mw"
+if abs(settle_drift_mv) > 2
+  echo "qdiv bench: dcc_ctl still moves over the 50 ns before the measurement"
+  quit 1
+end
 rusage time
 .endc
 .end

@@ -77,23 +77,23 @@ candidates) fails `logic_bench`. The other figures that the benches print are in
 The quadrature divider is drawn (`layout/qdiv.tcl`, Magic from the kit's device
 generators) and judged on its own in `signoff/qdiv.toml`, extracted with capacitance
 only. `signoff run signoff/qdiv.toml` (run folder `build/signoff/qdiv`, commit
-5566463) ended SIGNOFF PASS:
+7638b3d) ended SIGNOFF PASS:
 
 | check | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|
 | drc (KLayout deck) | 0 errors | pass | | | met |
-| lvs | match | matched (36 devices) | | | met |
-| qdiv_open_phase (deg, extracted) | ±1.5 | −0.60 | −0.60 | −0.56 | met |
+| lvs | match | matched (39 devices) | | | met |
+| qdiv_open_phase (deg, extracted) | ±1.5 | −0.598 | −0.602 | −0.558 | met |
 
-The cell is 92.9 × 52.3 um (4861 um²), with the I and Q halves mirrored about the
+The cell is 132.2 × 53.1 um (7021 um²), with the I and Q halves mirrored about the
 clock spine. Each latch carries 24 to 25 fF of wiring on its outputs, so its tail
 was doubled to six units to keep it dividing at ss_hot; the extracted divider divides
 at 5.2 GHz at every corner from power-up with no kick, but at ss_hot only up to
 about 5.35 GHz (`doc/failures/qdiv-layout-wire-load.md`). The layout fault
-`qdiv_adjust_drain` (an adjust device's drain on the wrong clock line) is caught by
+`qdiv_adjust_drain` (an adjust cascode's drain on the wrong clock line) is caught by
 LVS. The main configuration simulates the same extracted divider (capacitance only) in
 every bench that places it, and the wire loads on its nets keep only the wiring outside
-the cell. The quad and loop runs at tt (`build/sim-wire-quad-tt` and
+the cell. The qdiv (then named quad) and loop runs at tt (`build/sim-wire-quad-tt` and
 `build/sim-wire-loop-tt`, commit 8dda2a4) show the extracted subcircuit with its 209
 capacitors in their `cells.spice`.
 
@@ -236,14 +236,14 @@ prints `signoff/pending` and the CPU time of every bench run.
 
 - The logic's OpenROAD flow (slack, route violations, the logic's power and with it
   the total power goal) is not built.
-- The divider's mismatch bench (I/Q phase, duty of I and Q) and the output
-  enable-phase sweep (runt-free) are not built.
-- The corrector does not correct at ss_hot and ff_cold on the schematic (the quad
-  bench ends 8.2 and −8.7 degrees from quadrature, schematic, runs `build/sim-quadm-ss_hot`
-  and `build/sim-quadm-ff_cold`), because its NOR/NAND sensor loses
-  the NAND pulse at the slow corner (`doc/failures/dcc-ss-hot-sensor.md`).
-- The review case `qdiv_settle_before_measure` comes with the divider's mismatch
-  bench.
+- The output enable-phase sweep (runt-free) is not built.
+- The I/Q phase and duty rows are measured on the extracted divider (`qdiv` bench, 10
+  samples at ss_hot), but the corrector does not settle within 2 mV over the last 50 ns
+  and ends −6.1 degrees from quadrature at ss_hot and −1.8 at tt (nominal runs
+  `build/sim-dcc4-ss_hot`, `build/sim-dcc4-tt`), from its OTA's systematic offset and
+  its phase detector's residual (`doc/failures/dcc-half-rate-sensor.md`).
+- The loop bench keeps the corrector parked, since enabling it from the operating
+  point leaves the whole loop without a DC solution.
 
 The stretch row `flicker_corner` is missed at ff_cold (402 kHz, estimate), and
 `signoff` prints it as a note; `doc/failures/noise-ff-cold-flicker-corner.md` says why.

@@ -201,9 +201,10 @@ surrounds the block and is tied to vss. You can sign the block off on its own wi
 
 ![Drawn divider](qdiv_layout.png)
 
-The block is 92.9 um wide and 52.3 um high (4861 um²). The transistors lie in two
+The block is 132.2 um wide and 53.1 um high (7021 um²). The transistors lie in two
 rows. The lower row holds the tails, the latches' clock switches and the clock
-buffer with its adjustment pair. The upper row holds the latch pairs and the I and Q
+buffer with the cascodes of its adjustment pair; the adjustment pair and its tail are
+split into halves at both ends of the row. The upper row holds the latch pairs and the I and Q
 output buffers, with the I half (master latch) left of the clock spine and the Q half
 (slave latch) its mirror image on the right, so that both halves see the same clock
 load and wiring. The ten load resistors lie above. The wiring runs in metal3 columns
@@ -223,20 +224,21 @@ direction. The divider then divides from its operating point with no start-up
 current at every corner, extracted and schematic.
 
 The wiring capacitance below is from the extracted layout (Magic, capacitance only)
-of the run in `build/signoff/qdiv`. Each value counts every wiring capacitor on the
+of the `signoff run signoff/qdiv.toml` of commit 7638b3d (`build/signoff/qdiv`). Each value counts every wiring capacitor on the
 net, to ground and to other nets.
 
 | nets | wiring each |
 |---|---|
-| latch outputs mp, mn, sp, sn | 23.8 to 25.2 fF |
-| clock lines ckp, ckn | 16.1, 15.9 fF |
+| latch outputs mp, mn, sp, sn | 23.9 to 25.3 fF |
+| clock lines ckp, ckn | 16.5, 16.2 fF |
 | outputs ip, in, qp, qn | 4.1 to 4.4 fF |
-| latch sources ms1, ms2, ss1, ss2 | 19.1 to 20.8 fF |
-| tails mt, st, it, qt, bt, at | 7.5 to 16.9 fF |
+| latch sources ms1, ms2, ss1, ss2 | 19.2 to 20.8 fF |
+| tails mt, st, it, qt, bt | 7.5 to 16.9 fF |
+| adjustment pair's sources at, drains an, ap | 37.5, 16.7, 16.7 fF |
 | clock inputs inp, inn | 2.7, 3.0 fF |
-| dcc_ctl, vmid | 2.0, 2.1 fF |
-| vcml | 31.8 fF |
-| all wiring | 285 fF |
+| dcc_ctl, vmid | 19.4, 19.5 fF |
+| vcml | 35.7 fF |
+| all wiring | 361 fF |
 
 The row `qdiv_open_phase` runs the extracted divider alone (`benches/qdiv_open.sp`).
 A 5.2 GHz sine through 100 Ω a side at the CML levels of the oscillator buffer
