@@ -495,11 +495,8 @@ def whole_deck(c, fit, vctrl, drop, preset, plate, ref_first, cp_en_at, clear_at
     preset = {**preset, "nodes": {node: value for node, value in preset["nodes"].items()
                                   if node not in taps}}
     levels = {f"b{bit}": (fit["band"] >> bit) & 1 for bit in range(4)}
-    # The corrector stays parked at vmid. Enabled from the operating point, its
-    # phase detector and integrator leave the whole loop without a DC solution, and
-    # its 300 ns of settling is judged in the qdiv bench.
     levels.update(icp_levels(fit), nsel=fit["nsel"], preset=0, ptap0=0, ptap1=0,
-                  gate=0, clr=1, out_en=1, hold=0, dcc_en=0)
+                  gate=0, clr=1, out_en=1, hold=0, dcc_en=1)
     loads = "\n".join(f"cload_{net} {net} 0 {value}" for net, value in OUTPUT_LOADS.items())
     held = set(preset["nodes"]) | {"vctrl", f"xlf.{plate}"}
     clear = step("pe_clear", vdd, clear_at, None if clear_at is None else clear_at + 2e-9)

@@ -361,17 +361,20 @@ with the run that shows it. Runs are schematic unless they say extracted.
        96u/0.5u behind cascodes on a split 0.13u tail, saturated at ss_hot over
        vmid ±0.12 V (``doc/failures/qdiv-adjust-range.md``). The corrector now
        pulls the phase towards quadrature at every corner but ends −1.8 degrees
-       at tt and −6.1 degrees at ss_hot, from the OTA's systematic offset of 2
-       to 3 mV and the detector's residual. Open.
+       at tt and −6.1 degrees at ss_hot (commit 8eafebb), from the OTA's
+       systematic offset of 2 to 3 mV and the detector's residual. It also kept
+       the whole loop's operating point from converging at ff_cold, so the
+       NOR/NAND sensor is back in ``spice/dcc.sp``. Open.
      - ``qdiv`` bench, extracted divider, nominal (``build/sim-dcc4-tt``,
        ``build/sim-dcc4-ss_hot``); rows ``iq_phase``, ``duty_i`` and
        ``duty_q`` pending.
    * - 22
      - The OTA's 8u/1u pair and 2u/2u load give about a degree of phase sigma.
      - medium
-     - The pair is 64u/2u and the load 16u/16u, 0.27 and 0.34 degree of
-       estimated sigma at the sensed 1.0 mV a degree (comments in
-       ``spice/dcc.sp``). Open, because the systematic offset above is larger.
+     - Open. With the half-rate detector the pair was 64u/2u and the load
+       16u/16u, 0.27 and 0.34 degree of estimated sigma at the sensed 1.0 mV a
+       degree (commit 8eafebb), and the systematic offset above was larger. The
+       kept corrector has its 8u/1u pair and 2u/2u load.
      - Hand estimate from the kit's mismatch coefficients. The mismatch run
        fails its settling check, so no sample figure is judged yet.
    * - 23

@@ -237,13 +237,12 @@ prints `signoff/pending` and the CPU time of every bench run.
 - The logic's OpenROAD flow (slack, route violations, the logic's power and with it
   the total power goal) is not built.
 - The output enable-phase sweep (runt-free) is not built.
-- The I/Q phase and duty rows are measured on the extracted divider (`qdiv` bench, 10
-  samples at ss_hot), but the corrector does not settle within 2 mV over the last 50 ns
-  and ends −6.1 degrees from quadrature at ss_hot and −1.8 at tt (nominal runs
-  `build/sim-dcc4-ss_hot`, `build/sim-dcc4-tt`), from its OTA's systematic offset and
-  its phase detector's residual (`doc/failures/dcc-half-rate-sensor.md`).
-- The loop bench keeps the corrector parked, since enabling it from the operating
-  point leaves the whole loop without a DC solution.
+- The I/Q phase and duty rows run on the extracted divider (`qdiv` bench, 10 samples at
+  ss_hot), but the corrector is still the NOR/NAND one, which does not correct at ss_hot
+  and ff_cold (`doc/failures/dcc-ss-hot-sensor.md`). A half-rate phase detector ended
+  −1.8 degrees at tt and −6.1 at ss_hot from quadrature (nominal, commit 8eafebb,
+  `build/sim-dcc4-tt`, `build/sim-dcc4-ss_hot`), but it kept the whole loop's operating
+  point from converging at ff_cold and was taken out (`doc/failures/dcc-half-rate-sensor.md`).
 
 The stretch row `flicker_corner` is missed at ff_cold (402 kHz, estimate), and
 `signoff` prints it as a note; `doc/failures/noise-ff-cold-flicker-corner.md` says why.

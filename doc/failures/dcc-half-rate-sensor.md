@@ -11,3 +11,7 @@ The NOR/NAND sensor (`dcc-ss-hot-sensor.md`) was replaced by a phase detector wh
 | a also samples a latch (open while q is high), loads of i, q, a and b balanced | -0.3 ps | +1.4 ps | -0.4 ps | kept |
 
 The kept sensor reads about 1.0 mV a degree at the OTA input after the weighting legs. Four extra low legs on each side set the common mode near 0.3 V at tt, within the PMOS pair's range at ss_hot. The sensor's own residual at ss_hot (+1.4 ps, +1.3 degrees) is the largest part of the corrected error there.
+
+In the `qdiv` bench on the extracted divider (commit 8eafebb, nominal, with a 64u/2u OTA pair, 16u/16u load and 16 uA tail) the corrector ended at -1.8 degrees at tt and -6.1 degrees at ss_hot, with `dcc_ctl` still moving 5.2 and 4.7 mV over the last 50 ns (`build/sim-dcc4-tt`, `build/sim-dcc4-ss_hot`). Waveforms of the same bench show the loop settling on an OTA input of -3 mV at tt and -2.3 mV at ss_hot, so the five-transistor OTA's systematic offset, at 1.0 mV a degree, is most of the error.
+
+The loop bench then failed at ff_cold. The open-loop run's operating point did not converge ("timestep too small" at the first time point), with the corrector enabled and also with it parked. The same deck with the NOR/NAND corrector converges at once. The half-rate detector and the OTA changes were therefore taken out again, and the corrector is the NOR/NAND one until the detector's static nodes have a defined DC state. This is open.
