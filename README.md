@@ -237,6 +237,10 @@ prints `signoff/pending` and the CPU time of every bench run.
 - The logic's OpenROAD flow (slack, route violations, the logic's power and with it
   the total power goal) is not built.
 - The output enable-phase sweep (runt-free) is not built.
+- `lock_corners` and `model_agreement` are open at the corners. At ff_cold the in-lock error
+  is 22% from the model's (limit 20%) since the divider's adjust pair grew. At ss_hot the
+  in-lock run stops because `i_p` does not toggle, and in 7 of the 10 mismatch samples an
+  output does not toggle either, probably from the divider's smaller swing at ss_hot.
 - The I/Q phase and duty rows run on the extracted divider (`qdiv` bench, 10 samples at
   ss_hot), but the corrector is still the NOR/NAND one, which does not correct at ss_hot
   and ff_cold (`doc/failures/dcc-ss-hot-sensor.md`). A half-rate phase detector ended
