@@ -30,11 +30,16 @@ $(STAMP): requirements.txt
 test: setup
 	$(PYTHON) -m pytest -v tests
 
-# Both configurations run even when the first fails, so that CI prints both
+# Both configurations run even when the first fails, so that CI prints both.
+# The sign-off splits its jobs among the three faults of the main
+# configuration, so one job more than the cores gives each fault a third of
+# them and the model's three corners rerun at once.
+JOBS ?= $(shell expr $$(nproc) + 1)
+
 signoff: setup layout
 	@status=0; \
-	signoff run $(CONFIG) || status=$$?; \
-	signoff run signoff/qdiv.toml || status=$$?; \
+	signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
+	signoff run signoff/qdiv.toml -j $(JOBS) || status=$$?; \
 	exit $$status
 
 table:
@@ -51,7 +56,7 @@ logic: setup layout
 reset-test: setup
 	bash tb/reset.sh
 
-# Magic leaves EXTBlock off its rppd, so the layout's GDS gets it afterwards.
+# Magic leaves EXTBlock off its resistors and nSD off its rhigh, so the layout's GDS gets them afterwards.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Draw the quadrature divider

@@ -43,17 +43,15 @@ cw_vmid_lo vmid_lo 0 15f
 cw_vmid_hi vmid_hi 0 15f
 
 * qdiv's port nets, less the wiring that its extracted layout already carries
-cw_clkp clkp 0 15.3f
-cw_clkn clkn 0 15.0f
-cw_ip ip 0 10.6f
-cw_in in 0 10.9f
-cw_qp qp 0 10.8f
-cw_qn qn 0 10.8f
-* The drawn adjust pair carries more on dcc_ctl than the whole net's estimate, so only
-* the short run from the corrector stays.
-cw_dcc_ctl dcc_ctl 0 2f
-cw_vmid vmid 0 10.5f
-cw_vcml vcml 0 84.3f
+cw_clkp clkp 0 16.1f
+cw_clkn clkn 0 16.1f
+cw_ip ip 0 13.3f
+cw_in in 0 13.3f
+cw_qp qp 0 13.3f
+cw_qn qn 0 13.3f
+cw_dcc_ctl dcc_ctl 0 10.9f
+cw_vmid vmid 0 23.1f
+cw_vcml vcml 0 69.7f
 
 * control levels
 * hold falls at 2 ns and out_en rises at 3 ns. The corrector leaves its parked state at

@@ -14,7 +14,8 @@ target = sys.argv[2] if len(sys.argv) > 2 else "doc/qdiv_layout.png"
 
 # layers shown, bottom up: (layer, datatype, colour)
 SHOWN = [(1, 0, 0x40a040), (5, 0, 0xd04040), (128, 0, 0xe0a000), (8, 0, 0x4060d0),
-         (10, 0, 0x9040c0), (30, 0, 0x20a0a0), (50, 0, 0xc06020)]
+         (10, 0, 0x9040c0), (30, 0, 0x20a0a0), (50, 0, 0xc06020), (67, 0, 0x808080),
+         (36, 0, 0x404040), (126, 0, 0xb0b0b0)]
 
 # load the layout and show only those layers
 view = lay.LayoutView()

@@ -1,4 +1,4 @@
-"""Add EXTBlock to the rppd resistors of a GDS written by Magic"""
+"""Add the implant layers that Magic leaves off its poly resistors"""
 
 import sys
 
@@ -9,16 +9,28 @@ layout = db.Layout()
 layout.read(path)
 salicide_block = layout.layer(28, 0)
 poly = layout.layer(5, 0)
+nsd = layout.layer(7, 0)
 extblock = layout.layer(111, 0)
 
-# cover each resistor's body and heads, in every cell that holds one
+# cover each resistor's poly, heads included, in every cell that holds one
+# Both layers take the box of the pSD that Magic draws, the poly grown by
+# 0.18 um, because the kit's rules want nSD identical to pSD on a rhigh.
+grow = int(round(0.18 / layout.dbu))
 for cell in layout.each_cell():
     bodies = db.Region(cell.shapes(salicide_block))
+    if bodies.is_empty() or not cell.name.startswith(("rppd", "rhigh")):
+        continue
     heads = db.Region(cell.shapes(poly)).interacting(bodies)
+    high_ohmic = cell.name.startswith("rhigh")
     for body in bodies.each_merged():
-        box = body.bbox() + sum((head.bbox() for head in heads.interacting(db.Region(body)).each()), db.Box())
+        ends = heads.interacting(db.Region(body))
+        if ends.is_empty():
+            continue
+        box = ends.bbox().enlarged(grow, grow)
         cell.shapes(extblock).insert(box)
-    if not bodies.is_empty():
-        print(f"extblock: EXTBlock added in {cell.name}")
+        if high_ohmic:
+            cell.shapes(nsd).insert(box)
+    added = "EXTBlock and nSD" if high_ohmic else "EXTBlock"
+    print(f"extblock: {added} added in {cell.name}")
 
 layout.write(path)

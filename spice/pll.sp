@@ -51,15 +51,13 @@ cw_vmid_lo vmid_lo vss 15f
 cw_vmid_hi vmid_hi vss 15f
 
 * qdiv's port nets, less the wiring that its extracted layout already carries
-cw_clkp clkp vss 15.3f
-cw_clkn clkn vss 15.0f
-cw_ip ip vss 10.6f
-cw_in in vss 10.9f
-cw_qp qp vss 10.8f
-cw_qn qn vss 10.8f
-* The drawn adjust pair carries more on dcc_ctl than the whole net's estimate, so only
-* the short run from the corrector stays.
-cw_dcc_ctl dcc_ctl vss 2f
-cw_vmid vmid vss 10.5f
-cw_vcml vcml vss 84.3f
+cw_clkp clkp vss 16.1f
+cw_clkn clkn vss 16.1f
+cw_ip ip vss 13.3f
+cw_in in vss 13.3f
+cw_qp qp vss 13.3f
+cw_qn qn vss 13.3f
+cw_dcc_ctl dcc_ctl vss 10.9f
+cw_vmid vmid vss 23.1f
+cw_vcml vcml vss 69.7f
 .ends pll
