@@ -22,6 +22,9 @@ EDGE = 50e-12
 WINDOW = 8
 TRIM_TOLERANCE = 0.3e6
 
+# output resistance of the logic that drives the held inputs
+LOGIC_OUTPUT = 1e3
+
 # Both runs start with fb late, the sign of a positive phase error.
 SETTLING_START = 30e-12
 SETTLING_CYCLES = 100
@@ -39,23 +42,52 @@ WHOLE_CLEAR_CYCLE = WHOLE_CYCLES - WINDOW - 2
 # interpolated fb edge and the oscillator's phase integral by picoseconds.
 SETTLING_MAX_STEP = 10e-12
 
-# The fitted oscillator's fb edge takes about 30 ps from 10 to 90%, as the
-# swallow counter's output buffer gives it with the detector and the pin as
-# load (tt, whole loop), because the detector decides on it a few
-# picoseconds later on a slower edge.
-FB_WIDTH = 0.016
+# The fitted oscillator's fb edge rises in the time that the fit measured on
+# the swallow counter's output, with the detector and the pin as its load,
+# because the detector decides a few picoseconds later on a slower edge. fb
+# is vdd/2 (1 + tanh(sin(theta) / width)), whose 10-to-90% time is
+# 2 atanh(0.8) width / (2 pi fref).
+EDGE_SPAN = 2 * np.arctanh(0.8)
+
+
+def fb_width(fit):
+    """Width of the fitted oscillator's fb edge for the measured rise time."""
+    edge = fit["fb_edge"]
+    if not 0 < edge < 0.1 / fit["fref"]:
+        raise BenchError(f"fb rise time {edge * 1e12:.1f} ps is not a plausible edge")
+    return edge * 2 * np.pi * fit["fref"] / EDGE_SPAN
 
 # 50 steps a 5.2 GHz cycle on the whole loop
 WHOLE_MAX_STEP = 4e-12
+
+# The loop closes half a period before the first steady fb edge after
+# 14 ns.  With the varactor bias preset (trim), the restarted tank's
+# frequency lies within 0.15 MHz of its final value by 12 ns at ss_hot
+# and ff_cold, and the trim reads it from there to the end of each open run.
 OPEN_STOP = 20e-9
-STEADY_FROM = 12e-9
+STEADY_FROM = 14e-9
+FREQUENCY_FROM = 12e-9
 TRIM_RUNS = 5
+# The oscillator-alone points behind a trim step are rerun only for a step
+# of at least 5 mV, since their own drift of up to 0.1 MHz would spoil a
+# slope read over a smaller one.
+RESETTLE_STEP = 5e-3
 PLATE_TOLERANCE = 0.2e-3
 PLATE_DECAY = 0.6
 # A lower plate keeps vctrl lower through the counting window: the
 # open-loop frequency moves by about 0.36 of Kvco per volt of drop (tt,
 # N = 25, two open runs of the in-lock trim, schematic).
 PLATE_COUPLING = 0.36
+
+# The varactors' channel node sits on a divider with about 7 pF.  The
+# tank's restart lifts it by 3 to 7 mV, and as that decays over 10 to
+# 15 ns the open loop slows by up to 1.7 MHz, still 0.5 MHz after 14 ns
+# (ff_cold, N = 26, schematic).  Each trim run therefore presets it so that
+# the restart leaves it at its settled level, read over groups of tank
+# cycles.
+BIAS_FROM = 1e-9
+BIAS_CYCLES = 5
+BIAS_TOLERANCE = 0.2e-3
 
 LOOP_BLOCKS = ("bias", "refbuf", "pfd", "cp", "lf")
 TOP = ROOT / "spice" / "pll.sp"
@@ -184,6 +216,26 @@ def varactor_load(c):
             + "\n.ends varactor_load"), gate
 
 
+def varactor_bias(c):
+    """The varactors' node on the far side from their gates, as xvco.<node>.
+
+    The gates are the vco's inner nodes one device from vctrl, and the
+    varactors are the devices on a gate that touch neither vctrl nor the
+    tank.
+    """
+    ports, body = subckt(Path(c["netlist"]).read_text(), "vco")
+    devices = [instance(line)[1] for line in body if line.lower().startswith("x")]
+    tank = {"outp", "outn"} & set(ports) or set(ports[:2])
+    gates = {node for nodes in devices if "vctrl" in nodes for node in nodes} - set(ports)
+    far = set()
+    for nodes in devices:
+        if gates & set(nodes) and not (tank | {"vctrl"}) & set(nodes):
+            far.update(set(nodes) - gates - set(ports))
+    if len(far) != 1:
+        raise BenchError(f"expected one varactor bias node in the vco, found {sorted(far)}")
+    return f"xvco.{far.pop()}"
+
+
 def coil_taps(c):
     """Nodes of the vco's coil besides its two ends, as xvco.<node>."""
     _, body = subckt(Path(c["netlist"]).read_text(), "vco")
@@ -224,18 +276,29 @@ def reference(vdd, first_rise):
             f"{T_REF / 2 - EDGE:.6g} {T_REF:.6g})\nrref src ref 50\ncpad ref 0 200f")
 
 
+def driven(net, source):
+    """A logic input driven from `source` through a logic output's resistance.
+
+    out_en feeds only the drains of the output buffers' retiming pass gates,
+    whose clocks couple into it.  Held by an ideal source, every charge spike
+    fell on that source's branch current, and the closed loop stopped on
+    "Timestep too small" at vout_en#branch (ss_hot, N = 26, schematic).
+    """
+    return f"v{net} {net}_drive 0 {source}\nr{net} {net}_drive {net} {LOGIC_OUTPUT:g}"
+
+
 def step(net, vdd, at, high_to=None):
     """A logic level that rises at `at` and may fall again, or stays low."""
     if at is None:
-        return f"v{net} {net} 0 0"
+        return driven(net, "0")
     points = [(0, 0), (at, 0), (at + EDGE, vdd)]
     if high_to is not None:
         points += [(high_to, vdd), (high_to + EDGE, 0)]
-    return f"v{net} {net} 0 pwl " + " ".join(f"{t:.6g} {v:g}" for t, v in points)
+    return driven(net, "pwl " + " ".join(f"{t:.6g} {v:g}" for t, v in points))
 
 
 def held_levels(vdd, levels):
-    return "\n".join(f"v{net} {net} 0 {vdd * value:g}" for net, value in levels.items())
+    return "\n".join(driven(net, f"{vdd * value:g}") for net, value in levels.items())
 
 
 def icp_levels(fit):
@@ -329,7 +392,7 @@ xvar vctrl {gate} vdd 0 varactor_load
 nosc {gate} osc fb theta nq_vco_fit
 .model nq_vco_fit nq_vco a0={a0:.9g} a1={a1:.9g} a2={a2:.9g} vmid={fit['vmid']:.6g}
 + fref={fit['fref']:.6g} ndiv={int(fit['ndiv'])} div_delay={fit['div_delay']:.6g}
-+ fb_rise={FIRST_EDGE:.6g} vdd={vdd:g} width={FB_WIDTH:g}
++ fb_rise={FIRST_EDGE:.6g} vdd={vdd:g} width={fb_width(fit):.6g}
 
 * logic levels and loads
 {held_levels(vdd, levels)}
@@ -474,8 +537,8 @@ def nodeset_lines(guess, held):
     return ".nodeset " + "\n+ ".join(free) if free else ""
 
 
-def whole_deck(c, fit, vctrl, drop, preset, plate, ref_first, cp_en_at, clear_at, stop, name,
-               guess=None):
+def whole_deck(c, fit, vctrl, drop, preset, plate, bias, ref_first, cp_en_at, clear_at, stop,
+               name, guess=None):
     vdd = c["vdd"]
     ports, body = subckt(TOP.read_text(), "pll")
     counts = [port for port in ports if re.fullmatch(r"c\d+", port)]
@@ -498,7 +561,7 @@ def whole_deck(c, fit, vctrl, drop, preset, plate, ref_first, cp_en_at, clear_at
     levels.update(icp_levels(fit), nsel=fit["nsel"], preset=0, ptap0=0, ptap1=0,
                   gate=0, clr=1, out_en=1, hold=0, dcc_en=1)
     loads = "\n".join(f"cload_{net} {net} 0 {value}" for net, value in OUTPUT_LOADS.items())
-    held = set(preset["nodes"]) | {"vctrl", f"xlf.{plate}"}
+    held = set(preset["nodes"]) | {"vctrl", f"xlf.{plate}", "dcc_ctl"}
     clear = step("pe_clear", vdd, clear_at, None if clear_at is None else clear_at + 2e-9)
     return f"""* narrow-quad whole loop
 {includes(c)}
@@ -513,27 +576,29 @@ vdd vdd 0 {vdd:g}
 {loads}
 
 {fitting.preset_lines(preset, vctrl)}
-.ic v(vctrl)={vctrl:.6g} v(xlf.{plate})={vctrl + drop:.6g}
+* The corrector's integrator sets no DC level of its own, so dcc_ctl starts at
+* its parked level. Without it the whole loop's first operating point can fail.
+.ic v(vctrl)={vctrl:.6g} v(xlf.{plate})={vctrl + drop:.6g} v(dcc_ctl)={vdd / 2:.6g}
 {nodeset_lines(guess, held)}
 .option method=trap
 .control
-save v(refclk) v(fb) v(tankp) v(tankn) i(vdd) v(vctrl) v(pe_flag) v(xlf.{plate}) v(i_p) v(q_p)
+save v(refclk) v(fb) v(tankp) v(tankn) i(vdd) v(vctrl) v(pe_flag) v(xlf.{plate}) v(i_p) v(q_p) v({bias})
 tran 4p {stop:.6g} 0 {WHOLE_MAX_STEP:g}
-wrdata {name}.dat v(refclk) v(fb) v(tankp)-v(tankn) i(vdd) v(vctrl) v(pe_flag) v(xlf.{plate}) v(i_p) v(q_p)
+wrdata {name}.dat v(refclk) v(fb) v(tankp)-v(tankn) i(vdd) v(vctrl) v(pe_flag) v(xlf.{plate}) v(i_p) v(q_p) v({bias})
 .endc
 .end
 """
 
 
-def run_whole(c, folder, fit, vctrl, drop, preset, plate, ref_first, cp_en_at, clear_at, stop, name,
-              guess=None):
+def run_whole(c, folder, fit, vctrl, drop, preset, plate, bias, ref_first, cp_en_at, clear_at, stop,
+              name, guess=None):
     """One whole-loop deck; returns its waves and its operating point."""
-    deck = whole_deck(c, fit, vctrl, drop, preset, plate, ref_first, cp_en_at, clear_at, stop, name,
-                      guess)
+    deck = whole_deck(c, fit, vctrl, drop, preset, plate, bias, ref_first, cp_en_at, clear_at, stop,
+                      name, guess)
     text = run_ngspice(folder, name, deck, logger=log)
     t, v = waves.read_wrdata(folder / f"{name}.dat",
                              ["refclk", "fb", "tank", "isupply", "vctrl", "pe_flag", "plate", "i_p",
-                              "q_p"])
+                              "q_p", "bias"])
     return t, v, operating_point(text)
 
 
@@ -555,7 +620,43 @@ def trim_step(vctrl, drop, error, mismatch, slope, decay, coupling):
     return vctrl - expected / slope, drop + moved
 
 
-def trim(c, folder, fit, plate):
+def relaxation(times, mismatch, tau=None):
+    """Amplitude and time constant of mismatch = amplitude * exp(-t / tau).
+
+    Without tau, the time constant is read from a straight line through
+    log|mismatch|, weighted by |mismatch|, which needs one sign throughout.
+    The amplitude is then the least-squares fit for that time constant.
+    """
+    times = np.asarray(times, dtype=float)
+    mismatch = np.asarray(mismatch, dtype=float)
+    if times.ndim != 1 or times.shape != mismatch.shape or len(times) < 3:
+        raise BenchError("the bias mismatch needs three or more points, one for each time")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(mismatch))):
+        raise BenchError("the bias mismatch has non-finite points")
+    if tau is None:
+        if not (np.all(mismatch > 0) or np.all(mismatch < 0)):
+            raise BenchError("the bias mismatch changes sign, so its time constant cannot be read")
+        rate, _ = np.polyfit(times, np.log(np.abs(mismatch)), 1, w=np.abs(mismatch))
+        if rate >= 0:
+            raise BenchError("the bias mismatch does not decay")
+        tau = -1 / rate
+    if not tau > 0:
+        raise BenchError(f"time constant {tau} is not positive")
+    shape = np.exp(-times / tau)
+    return float(np.dot(shape, mismatch) / np.dot(shape, shape)), float(tau)
+
+
+def bias_means(t, v, t_from, t_to):
+    """Times and means of the varactor bias over groups of BIAS_CYCLES tank
+    cycles from t_from to t_to, whole cycles only, so that the bias's ripple
+    at twice the tank frequency drops out."""
+    rises = waves.crossings(t, v["tank"], 0.0, "rise")
+    bounds = rises[(rises >= t_from) & (rises <= t_to)][::BIAS_CYCLES]
+    means = waves.interval_means(t, v["bias"], bounds)
+    return 0.5 * (bounds[1:] + bounds[:-1]), means
+
+
+def trim(c, folder, fit, plate, bias):
     """Settle the oscillator at the fitted vctrl, then move vctrl until the
     open loop, with the pump off, runs within 0.3 MHz of N x 200 MHz.
 
@@ -567,44 +668,83 @@ def trim(c, folder, fit, plate):
     the two stand within 0.2 mV where the loop would close.  A lower plate
     also speeds the open loop, so each step moves vctrl for the frequency
     error left after the plate's correction (trim_step), and the three
-    gains are re-read from each pair of runs.  Each run starts its
-    operating point from the one before (nodeset_lines).  Returns vctrl,
-    that drop, the settled state, the frequency offset left, the last open
+    gains are re-read from each pair of runs.
+
+    The same restart puts charge on the varactor bias node, which decays
+    with a time constant of 10 to 15 ns.  The first run leaves that node to
+    the operating point, whose divider gives its settled level, and reads
+    the decay's amplitude and time constant.  Each later run presets the
+    node lower by the amplitude left, so that the restart lifts it onto its
+    settled level.  Until then the frequency that steers vctrl is taken as
+    it would be with the bias settled: the bias moves the varactors' gate
+    to channel voltage as vctrl does, so a bias above its level counts as
+    vctrl that much lower.  Each run starts its operating point from the
+    one before (nodeset_lines).  Returns vctrl, that drop, the settled
+    state with the bias preset, the frequency offset left, the last open
     run and its operating point.
     """
     target = fit["ndiv"] * F_REF
     vctrl, slope, drop = fit["vlock"], fit["kvco"], 0.0
     decay, coupling, before = PLATE_DECAY, PLATE_COUPLING * fit["kvco"], None
     alone, preset = fitting.settled_frequency(c, folder, fit["band"], vctrl, None)
-    guess = None
+    guess, level, settled_bias, tau = None, None, None, None
     for attempt in range(TRIM_RUNS):
-        t, v, guess = run_whole(c, folder, fit, vctrl, drop, preset, plate, 1e-9, None, None,
-                                OPEN_STOP, f"open{attempt}", guess)
-        frequency = waves.frequency(t, v["tank"], 0.0, t_from=OPEN_STOP - 8e-9)
+
+        # preset the bias node, or leave it to the operating point
+        nodes = {node: value for node, value in preset["nodes"].items() if node != bias}
+        if level is not None:
+            nodes[bias] = level
+        run_preset = {**preset, "nodes": nodes}
+        t, v, guess = run_whole(c, folder, fit, vctrl, drop, run_preset, plate, bias, 1e-9, None,
+                                None, OPEN_STOP, f"open{attempt}", guess)
+        if settled_bias is None:
+            if bias not in guess:
+                raise BenchError(f"the operating point of open{attempt} has no {bias}")
+            settled_bias = guess[bias]
+
+        # frequency, plate and bias where the loop would close
+        frequency = waves.frequency(t, v["tank"], 0.0, t_from=FREQUENCY_FROM)
         closing = (t > STEADY_FROM - T_REF) & (t < STEADY_FROM)
         mismatch = float(np.mean(v["plate"][closing] - v["vctrl"][closing]))
+        times, means = bias_means(t, v, BIAS_FROM, OPEN_STOP)
+        lifted = means - settled_bias
+        at_closing = float(np.interp(STEADY_FROM, times, lifted))
+        amplitude = 0.0
+        if tau is not None or np.max(np.abs(lifted)) >= BIAS_TOLERANCE:
+            amplitude, tau = relaxation(times, lifted, tau)
+        window = times >= FREQUENCY_FROM
+        settled = frequency + slope * float(np.mean(lifted[window]))
         log(f"open loop at vctrl {vctrl:.4f} V, C1 {drop * 1e3:+.2f} mV: {frequency / 1e9:.5f} GHz, "
             f"{(frequency - target) / 1e6:+.3f} MHz from target, {(frequency - alone) / 1e6:+.2f} MHz "
             f"from the oscillator alone, C1 {mismatch * 1e3:+.2f} mV from vctrl at "
             f"{STEADY_FROM * 1e9:.0f} ns")
-        if abs(frequency - target) < TRIM_TOLERANCE and abs(mismatch) < PLATE_TOLERANCE:
-            return vctrl, drop, preset, frequency - target, (t, v), guess
+        decaying = "" if tau is None else f" decaying over {tau * 1e9:.1f} ns"
+        log(f"varactor bias {at_closing * 1e3:+.3f} mV from its settled {settled_bias * 1e3:.2f} mV at "
+            f"{STEADY_FROM * 1e9:.0f} ns, restart lift {amplitude * 1e3:+.3f} mV{decaying}, "
+            f"{(settled - target) / 1e6:+.3f} MHz from target with it settled")
+        if (abs(frequency - target) < TRIM_TOLERANCE and abs(mismatch) < PLATE_TOLERANCE
+                and abs(at_closing) < BIAS_TOLERANCE):
+            return vctrl, drop, run_preset, frequency - target, (t, v), guess
 
         # re-read the plate's decay and its pull on the frequency
-        offset = frequency - alone
+        offset = settled - alone
         if before is not None and abs(drop - before[0]) > 1e-4:
             decay = min(max((mismatch - before[1]) / (drop - before[0]), 0.3), 1.0)
             ratio = ((offset - before[2]) / (drop - before[0])) / slope
             coupling = min(max(ratio, 0.0), 1.0) * slope
         before = (drop, mismatch, offset)
-        step_to, drop = trim_step(vctrl, drop, frequency - target, mismatch, slope, decay, coupling)
-        if abs(step_to - vctrl) < 1e-4:
+        step_to, drop = trim_step(vctrl, drop, settled - target, mismatch, slope, decay, coupling)
+        level = (settled_bias if level is None else level) - amplitude
+
+        # settle the oscillator alone again only after a large step
+        if abs(step_to - vctrl) < RESETTLE_STEP:
+            vctrl, alone = step_to, alone + slope * (step_to - vctrl)
             continue
         moved, preset = fitting.settled_frequency(c, folder, fit["band"], step_to, preset)
         slope = (moved - alone) / (step_to - vctrl)
         vctrl, alone = step_to, moved
-    raise BenchError(f"open loop did not come within 0.3 MHz of the target with C1 settled "
-                     f"in {TRIM_RUNS} runs")
+    raise BenchError(f"open loop did not come within 0.3 MHz of the target with C1 and the "
+                     f"varactor bias settled in {TRIM_RUNS} runs")
 
 
 def first_steady_edge(t, v, half, period):
@@ -622,7 +762,8 @@ def closed_run(c, folder, fit, start_error, cycles, clear_cycle, name):
     edge, close the loop half a period before that edge and run `cycles`."""
     half = c["vdd"] / 2
     plate = filter_plate(c)
-    vctrl, drop, preset, offset, (t, v), guess = trim(c, folder, fit, plate)
+    bias = varactor_bias(c)
+    vctrl, drop, preset, offset, (t, v), guess = trim(c, folder, fit, plate, bias)
 
     # align the reference to a steady fb edge
     refbuf_delay = waves.crossings(t, v["refclk"], half, "rise")[0] - 1e-9
@@ -634,8 +775,8 @@ def closed_run(c, folder, fit, start_error, cycles, clear_cycle, name):
     log(f"first compared fb edge {start * 1e9:.4f} ns, refbuf delay {refbuf_delay * 1e12:.1f} ps, "
         f"fb {start_error * 1e12:.2f} ps late")
 
-    t, v, _ = run_whole(c, folder, fit, vctrl, drop, preset, plate, ref_first, cp_en_at, clear_at,
-                        stop, name, guess)
+    t, v, _ = run_whole(c, folder, fit, vctrl, drop, preset, plate, bias, ref_first, cp_en_at,
+                        clear_at, stop, name, guess)
     edges, errors, levels = trajectory(t, v, half, start, cycles)
     fb_edges = waves.crossings(t, v["fb"], half, "rise")
     fb_edges = fb_edges[fb_edges > start - T_REF / 2]

@@ -121,6 +121,31 @@ def frequency(t, v, level, t_from=None):
     return (len(rises) - 1) / (rises[-1] - rises[0])
 
 
+
+def rise_time(t, v, low, high, t_from=None):
+    """Mean 10-to-90% rise time of v between the levels low and high.
+
+    Each rising crossing of 90% after t_from is paired with the last rising
+    crossing of 10% before it.  A trace with no whole rising edge, or with
+    high not above low, is an error.
+    """
+    if not high > low:
+        raise ValueError(f"high level {high} must lie above low level {low}")
+    bottom = low + 0.1 * (high - low)
+    top = low + 0.9 * (high - low)
+    starts = crossings(t, v, bottom, "rise")
+    ends = crossings(t, v, top, "rise")
+    if t_from is not None:
+        ends = ends[ends >= t_from]
+    times = []
+    for end in ends:
+        before = starts[starts < end]
+        if len(before):
+            times.append(end - before[-1])
+    if not times:
+        raise ValueError("no whole rising edge to time")
+    return float(np.mean(times))
+
 def _edge_times(times, label):
     times = np.asarray(times, dtype=float)
     if times.ndim != 1 or not np.all(np.isfinite(times)):
@@ -285,6 +310,29 @@ def average_power(t, i_supply, vdd, t_from, t_to):
 
     charge = float(np.sum(0.5 * (currents[1:] + currents[:-1]) * np.diff(times)))
     return -vdd * charge / (t_to - t_from)
+
+
+def interval_means(t, v, bounds):
+    """Mean of v over each interval between consecutive bounds.
+
+    The means are trapezoidal on the simulator's own time grid, with both
+    ends of each interval interpolated.  The bounds must increase and lie
+    inside the trace.
+    """
+    t, v = _check_trace(t, v)
+    bounds = _edge_times(bounds, "interval")
+    if len(bounds) < 2:
+        raise ValueError("need at least two interval bounds")
+    if bounds[0] < t[0] or bounds[-1] > t[-1]:
+        raise ValueError("intervals reach outside the trace")
+
+    # integrate on a grid that holds every bound
+    grid = np.union1d(t[(t > bounds[0]) & (t < bounds[-1])], bounds)
+    values = np.interp(grid, t, v)
+    steps = 0.5 * (values[1:] + values[:-1]) * np.diff(grid)
+    integral = np.concatenate(([0.0], np.cumsum(steps)))
+    at_bounds = np.interp(bounds, grid, integral)
+    return np.diff(at_bounds) / np.diff(bounds)
 
 
 def check_toggle(t, values, name, vdd, t_from, t_to, frequency, tolerance=0.01):

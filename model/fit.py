@@ -683,11 +683,13 @@ def divider_deck(c, band, vlock, preset, nsel):
     loads = f"""{place(c, "presc", inp="prp", inn="prn")}
 {place(c, "swallow", pin="pout")}
 {place(c, "fcount", pin="pout")}
-{held(dict(nsel=nsel, gate=0, clr=1), vdd)}
-{wire_loads({"prp", "prn", "clkp", "clkn", "pout", "mc", "fb"})}
+{place(c, "pfd", a="fb", b="refclk")}
+{held(dict(nsel=nsel, gate=0, clr=1, refclk=0, pe_clear=0), vdd)}
+{wire_loads({"prp", "prn", "clkp", "clkn", "pout", "mc", "fb", "refclk"})}
 cload_clkp clkp 0 20f
 cload_clkn clkn 0 20f
-cload_fb fb 0 10f"""
+cload_fb fb 0 10f
+cload_pe_flag pe_flag 0 5f"""
     return oscillator_deck(c, band, vlock, preset, DIVIDER_STOP, loads, record)
 
 
@@ -725,11 +727,15 @@ def chain_delay(t, v, vdd, ndiv, start=DIVIDER_FROM):
 
 
 def divider_delay(c, folder, band, vlock, preset, ndiv):
+    """Delay from tank to fb, and fb's 10-to-90% rise time with the detector
+    and the pin as its load."""
     sim.run_ngspice(folder, "divider", divider_deck(c, band, vlock, preset, c["nsel"]), logger=log)
     t, v = waves.read_wrdata(folder / "divider.txt", [name for name, _, _ in DIVIDER_CHAIN])
     delay, counts = chain_delay(t, v, c["vdd"], ndiv)
-    log(f"divider: {counts} tank cycles per fb period, delay {delay * 1e12:.1f} ps from tank to fb")
-    return delay
+    edge = waves.rise_time(t, v["fb"], 0.0, c["vdd"], t_from=DIVIDER_FROM)
+    log(f"divider: {counts} tank cycles per fb period, delay {delay * 1e12:.1f} ps from tank to fb, "
+        f"fb rises in {edge * 1e12:.1f} ps")
+    return delay, edge
 
 
 # whole fit
@@ -778,7 +784,7 @@ def fit(run):
     # filter, loads and timing
     loads = small_signal_loads(run, folder, band, vlock)
     timing = detector(run, folder, vlock, code, loads)
-    div_delay = divider_delay(run, folder, band, vlock, preset, ndiv)
+    div_delay, fb_edge = divider_delay(run, folder, band, vlock, preset, ndiv)
 
     result = {
         "corner": run["name"], "vdd": vdd, "temp": run["temp"], "nsel": run["nsel"], "ndiv": ndiv,
@@ -787,7 +793,7 @@ def fit(run):
         "band_alpha": alpha, "band_beta": beta,
         "icp_currents": {str(key): list(pair) for key, pair in currents.items()},
         "vlock": vlock, "kvco": kvco, "icp_code": code, "icp": icp, "icp_up": icp_up, "icp_dn": icp_dn,
-        **loads, **timing, "div_delay": div_delay,
+        **loads, **timing, "div_delay": div_delay, "fb_edge": fb_edge,
     }
     (folder / "fit.json").write_text(json.dumps(result, indent=2) + "\n")
     log(f"fit written to {folder / 'fit.json'}, {sim.cpu_seconds() - cpu_before:.1f} s CPU")

@@ -93,6 +93,35 @@ def test_coil_taps():
     assert loop.coil_taps(CELLS) == {"xvco.tap"}
 
 
+def test_varactor_bias_is_the_varactors_far_node():
+    assert loop.varactor_bias(CELLS) == "xvco.vvar"
+
+
+def test_varactor_bias_needs_one_node(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vco outp outn vctrl vdd vss\n"
+                       "xrva va vctrl vss rppd\nxrvb vb vctrl vss rppd\n"
+                       "xva va vbias1 vss vco_var\nxvb vb vbias2 vss vco_var\n.ends vco\n")
+    with pytest.raises(BenchError):
+        loop.varactor_bias({"netlist": netlist})
+
+
+# held logic inputs
+
+def test_held_levels_drive_each_pin_through_a_logic_output():
+    lines = loop.held_levels(1.2, {"out_en": 1, "hold": 0}).splitlines()
+    print(lines)
+    assert lines == ["vout_en out_en_drive 0 1.2", "rout_en out_en_drive out_en 1000",
+                     "vhold hold_drive 0 0", "rhold hold_drive hold 1000"]
+
+
+def test_step_rises_through_a_logic_output():
+    lines = loop.step("cp_en", 1.2, 10e-9).splitlines()
+    assert lines[0] == "vcp_en cp_en_drive 0 pwl 0 0 1e-08 0 1.005e-08 1.2"
+    assert lines[1] == "rcp_en cp_en_drive cp_en 1000"
+    assert loop.step("pe_clear", 1.2, None).splitlines()[0] == "vpe_clear pe_clear_drive 0 0"
+
+
 # trajectory comparison
 
 DECAY = 30 * np.exp(-np.arange(40) / 8)
@@ -168,6 +197,54 @@ def test_trim_step_refuses_a_flat_slope():
         loop.trim_step(0.6, 0.0, 1e6, 0.0, 0.0, 0.6, 0.0)
 
 
+# varactor bias after the tank's restart
+
+NS = 1e-9
+LIFT_TIMES = np.arange(1.5, 20, 1.0) * NS
+
+
+@pytest.mark.parametrize("amplitude", [6.5e-3, -2.7e-3])
+def test_relaxation_reads_amplitude_and_time_constant(amplitude):
+    lifted = amplitude * np.exp(-LIFT_TIMES / (10.5 * NS))
+    found, tau = loop.relaxation(LIFT_TIMES, lifted)
+    print(f"{found * 1e3:+.4f} mV over {tau / NS:.3f} ns")
+    assert found == pytest.approx(amplitude, rel=1e-6)
+    assert tau == pytest.approx(10.5 * NS, rel=1e-6)
+
+
+def test_relaxation_with_a_known_time_constant_fits_either_sign():
+    # a small lift left after a correction, with ripple that changes its sign
+    lifted = 0.1e-3 * np.exp(-LIFT_TIMES / (15 * NS)) + 0.05e-3 * (-1.0) ** np.arange(len(LIFT_TIMES))
+    found, tau = loop.relaxation(LIFT_TIMES, lifted, 15 * NS)
+    assert tau == 15 * NS
+    assert found == pytest.approx(0.1e-3, abs=0.03e-3)
+
+
+def test_bias_means_follow_the_decay_under_ripple():
+    # 5.2 GHz tank, bias lifted 6 mV decaying over 11 ns with 5 mV of ripple at twice the tank
+    time = np.arange(0, 20 * NS, 2e-12)
+    tank = np.sin(2 * np.pi * 5.2e9 * time)
+    bias = 0.2 + 6e-3 * np.exp(-time / (11 * NS)) + 5e-3 * np.sin(4 * np.pi * 5.2e9 * time)
+    times, means = loop.bias_means(time, {"tank": tank, "bias": bias}, 1 * NS, 20 * NS)
+    expected = 0.2 + 6e-3 * np.exp(-times / (11 * NS))
+    assert np.all(np.diff(times) > 0) and times[0] > 1 * NS and times[-1] < 20 * NS
+    assert means == pytest.approx(expected, abs=20e-6)
+
+
+def test_relaxation_bad_input_fails():
+    lifted = 2e-3 * np.exp(-LIFT_TIMES / (10 * NS))
+    with pytest.raises(BenchError):
+        loop.relaxation(LIFT_TIMES, lifted - 1e-3)
+    with pytest.raises(BenchError):
+        loop.relaxation(LIFT_TIMES, lifted[::-1])
+    with pytest.raises(BenchError):
+        loop.relaxation(LIFT_TIMES, np.where(LIFT_TIMES > 5 * NS, np.nan, lifted))
+    with pytest.raises(BenchError):
+        loop.relaxation(LIFT_TIMES[:2], lifted[:2])
+    with pytest.raises(BenchError):
+        loop.relaxation(LIFT_TIMES, lifted, -10 * NS)
+
+
 # operating point carried from one whole-loop deck to the next
 
 OP_LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
@@ -208,3 +285,22 @@ def test_nodeset_leaves_held_nodes_to_their_ic():
     assert "v(xvco.sa)=0.885669" in line
     assert "vctrl" not in line and "xlf.n1" not in line
     assert loop.nodeset_lines(None, set()) == ""
+
+
+# fitted fb edge
+
+def test_fb_width_gives_the_measured_rise_time():
+    # 28 ps at 200 MHz is the width of 0.016 that the settling run first used
+    assert loop.fb_width({"fb_edge": 28e-12, "fref": 200e6}) == pytest.approx(0.016, rel=0.002)
+    assert loop.fb_width({"fb_edge": 56e-12, "fref": 200e6}) == pytest.approx(0.032, rel=0.002)
+
+
+@pytest.mark.parametrize("edge", [0.0, -30e-12, 1e-9, float("nan")])
+def test_fb_width_implausible_edge_fails(edge):
+    with pytest.raises(loop.BenchError):
+        loop.fb_width({"fb_edge": edge, "fref": 200e6})
+
+
+def test_fb_width_missing_edge_fails():
+    with pytest.raises(KeyError):
+        loop.fb_width({"fref": 200e6})

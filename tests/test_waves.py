@@ -316,6 +316,30 @@ def test_average_power_bad_window_fails():
         waves.average_power(time, drawn, 1.2, 1 * NS, 11 * NS)
 
 
+# interval means
+
+def test_interval_means_drop_whole_cycles_of_ripple():
+    # 0.2 V with 10 mV of 1 GHz ripple on a 100 mV/us ramp, read over 1 ns steps
+    time = uneven_grid(10 * NS, 1 * PS, 4 * PS, seed=6)
+    level = 0.2 + 0.01 * np.sin(2 * np.pi * 1e9 * time) + 1e5 * time
+    means = waves.interval_means(time, level, np.arange(1, 10) * NS)
+    print(means)
+    assert means == pytest.approx(0.2 + 1e5 * (np.arange(1, 9) + 0.5) * NS, abs=2e-6)
+
+
+def test_interval_means_bad_bounds_fail():
+    time = np.linspace(0, 10 * NS, 101)
+    level = np.ones_like(time)
+    with pytest.raises(ValueError):
+        waves.interval_means(time, level, [1 * NS])
+    with pytest.raises(ValueError):
+        waves.interval_means(time, level, [2 * NS, 1 * NS, 3 * NS])
+    with pytest.raises(ValueError):
+        waves.interval_means(time, level, [5 * NS, 11 * NS])
+    with pytest.raises(ValueError):
+        waves.interval_means(time, np.where(time > 5 * NS, np.nan, level), [1 * NS, 2 * NS])
+
+
 # lock criterion
 
 SETTLED = np.concatenate((30 * np.exp(-np.arange(32) / 6), 2 + 3 * (-1.0) ** np.arange(8))) * PS
@@ -416,3 +440,46 @@ def test_high_in_windows_outside_trace_fails():
         waves.high_in_windows(time, np.zeros_like(time), 0.6, [5 * NS, 11 * NS])
     with pytest.raises(ValueError):
         waves.high_in_windows(time, np.zeros_like(time), 0.6, [5 * NS])
+
+
+# rise time
+
+def test_rise_time_of_trapezoid_clock():
+    time = uneven_grid(10 * NS, 0.5 * PS, 1.5 * PS, 7)
+    clock = square(time, 1 * NS, 0.5 * NS, 0.2 * NS, 40 * PS)
+    # a linear 0-to-1 edge of 40 ps spends 32 ps from 10 to 90%
+    assert waves.rise_time(time, clock, 0.0, 1.0) == pytest.approx(32 * PS, abs=0.3 * PS)
+    doubled = square(time, 1 * NS, 0.5 * NS, 0.2 * NS, 80 * PS)
+    assert waves.rise_time(time, doubled, 0.0, 1.0) == pytest.approx(64 * PS, abs=0.3 * PS)
+
+
+def test_rise_time_ignores_falling_edges():
+    time = np.linspace(0, 4 * NS, 40001)
+    # slow rises, fast falls
+    phase = (time % NS) / NS
+    ramp = np.clip(np.where(phase < 0.5, (phase - 0.1) / 0.05, (0.95 - phase) / 0.005), 0, 1)
+    assert waves.rise_time(time, ramp, 0.0, 1.0) == pytest.approx(40 * PS, rel=0.01)
+    assert waves.rise_time(time, 1 - ramp, 0.0, 1.0) == pytest.approx(4 * PS, rel=0.05)
+
+
+def test_rise_time_from_start_time():
+    time = np.linspace(0, 3 * NS, 30001)
+    first = np.clip((time - 0.5 * NS) / (100 * PS), 0, 1) * (time < 1.5 * NS)
+    second = np.clip((time - 2 * NS) / (50 * PS), 0, 1)
+    trace = first + second
+    assert waves.rise_time(time, trace, 0.0, 1.0, t_from=1.8 * NS) == pytest.approx(40 * PS, rel=0.01)
+
+
+@pytest.mark.parametrize("low, high", [(1.0, 0.0), (0.5, 0.5)])
+def test_rise_time_bad_levels_fail(low, high):
+    time = np.linspace(0, 1 * NS, 101)
+    with pytest.raises(ValueError):
+        waves.rise_time(time, time / NS, low, high)
+
+
+def test_rise_time_needs_an_edge():
+    time = np.linspace(0, 1 * NS, 101)
+    with pytest.raises(ValueError):
+        waves.rise_time(time, np.zeros_like(time), 0.0, 1.0)
+    with pytest.raises(ValueError):
+        waves.rise_time(time, np.full_like(time, np.nan), 0.0, 1.0)
