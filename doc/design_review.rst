@@ -399,8 +399,72 @@ with the run that shows it. Runs are schematic unless they say extracted.
      - On the drawn divider, about 20 fF of wiring on each latch output
        stopped it dividing at ss_hot.
      - high
-     - Each latch has six units of tail current, wider pairs and its drains on
-       the inner stripes. The extracted divider divides at 5.2 GHz at every
-       corner, but at ss_hot only up to about 5.35 GHz
-       (``doc/failures/qdiv-layout-wire-load.md``).
-     - Row ``qdiv_open_phase`` in ``signoff/qdiv.toml`` (extracted).
+     - Repaired by the redesign of finding 29. Each latch's outputs and the
+       gates they drive meet in one channel, with no device ring beside a
+       drain, and the latch outputs carry 10.6 to 11.7 fF
+       (``doc/failures/qdiv-clock-steering.md``).
+     - Rows ``qdiv_divides_fast``, ``qdiv_swing`` and ``qdiv_open_phase`` in
+       ``signoff/qdiv.toml`` (extracted, five corners).
+
+Review of the quadrature revision
+---------------------------------
+
+The rewritten plan for the quadrature path (a sensor of identical halves,
+output buffers that keep their duty, an adjust off the clock lines) was read by
+a reviewer who worked cases by hand and with short scripts on ideal sources.
+Findings 26 to 29 are that review's four findings. Those on the sensor and the
+output buffers belong to the corrector, which is not rebuilt yet, and stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - Two AC-coupled stages from the divider's 0.35 V at ss_hot leave a
+       partial swing at the first DC-coupled inverter, whose threshold
+       mismatch gives 0.45 to 0.9% duty sigma per buffer against a 0.1%
+       budget.
+     - high
+     - The stage count follows a swing rule: the first DC-coupled input swings
+       at least 0.9·vdd at ss_hot. The divider now gives 0.54 V or more at
+       5.2 GHz at every corner (row ``qdiv_swing``).
+     - Open. The output buffer's swing print and its mismatch run are not
+       built.
+   * - 27
+     - Half of each buffer's p-to-n skew enters ``iq_phase``, a term that the
+       error budget did not carry.
+     - high
+     - A p-to-n skew term in the budget and coupled stages sized for delay
+       matching.
+     - Open. The output buffer's mismatch run is not built, and rows
+       ``iq_phase``, ``duty_i`` and ``duty_q`` stay pending.
+   * - 28
+     - With the outputs held low the integrating OTA walks on its own offset
+       far enough to push ``dcc_ctl`` to where Q stops toggling.
+     - high
+     - The sequencer asserts ``dcc_hold`` whenever ``out_en`` is low, and the
+       divider must divide for any ``dcc_ctl`` from 0 to vdd.
+     - The divider part is met: row ``qdiv_divides_fast`` divides 5.2 GHz with
+       ``dcc_ctl`` at 0 and at vdd on the extracted cell at five corners. The
+       hold itself is open: ``pll_ctrl`` has no ``dcc_hold`` yet and the
+       ``qdiv`` bench has no 6 us hold case.
+   * - 29
+     - The adjust asked 5.74 GHz at either end of a ±8 degree range, and the
+       remedy of more current through the same devices lowers gm·R and slows
+       the latch.
+     - medium
+     - 5.74 GHz with the adjust at vmid and 5.22 GHz at its ends. The adjust
+       is a bounded bias offset on AC-coupled inputs of a two-stage clock
+       buffer, off the clock lines. The latches' tails moved to a
+       low-headroom mirror, so that 0.45 V of clock a side steers them, and
+       they run 1 mA into 1.4 times the unit load with wider devices at the
+       same current density.
+     - Rows ``qdiv_divides_fast``, ``qdiv_adjust_range`` (12.5 degrees at
+       ss_hot, the least) and ``qdiv_power`` (5.69 mW at tt) in
+       ``signoff/qdiv.toml``, extracted, five corners, in the clean-clone run
+       of ``.ci/run`` of commit 27d2382.

@@ -25,18 +25,15 @@ The oscillator gain is negative, so fb drives the detector's up input.
 
 ## Results
 
-Every figure in this table is from the schematic (transistor netlists with junction
-areas and estimated wire loads), simulated in ngspice by `signoff run
-signoff/pll.toml` in a clean-clone run of `.ci/run` on 2026-12-23 (commit d92c7cf),
-except `lock_time` and the two logic rows, which come from `signoff sim` runs of
-commit 13bf8b3 (`build/sim-model10-CORNER` and `build/sim-logic10`), and the loop
-rows, which come from `signoff sim` runs of the `loop` bench at commit d84640a, after
-the divider's latches were resized (`build/sim-loop11-CORNER-NSEL`). Nothing has been
-laid out or extracted yet. The `model` rows come from the fitted behavioural model,
-fitted at each corner from block simulations of the schematic; jitter and the flicker
-corner are estimates from simulated sensitivities and device noise, not random jitter
-of a run. The closed-loop rows come from the `loop` bench. The logic rows are judged
-once, at tt, because they simulate RTL.
+Every figure in this table comes from `signoff run signoff/pll.toml` in a clean-clone
+run of `.ci/run` on 2026-12-24 (commit 27d2382; the final commit differs from it
+only in documents and the sign-off's job count). The blocks are schematics (transistor
+netlists with junction areas and estimated wire loads), except the quadrature divider,
+which is simulated from its drawn layout extracted with capacitance only. The `model`
+rows come from the fitted behavioural model, fitted at each corner from block
+simulations; jitter and the flicker corner are estimates from simulated sensitivities
+and device noise, not random jitter of a run. The closed-loop rows come from the `loop`
+bench. The logic rows are judged once, at tt, because they simulate RTL.
 
 | row | bench | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
@@ -48,107 +45,121 @@ once, at tt, because they simulate RTL.
 | jitter (ps rms, estimate) | model | ≤ 1.5 | 0.398 | 0.477 | 0.436 | met |
 | flicker_corner (kHz, estimate, stretch) | model | ≤ 200 | 60.9 | 38.6 | 402.1 | missed at ff_cold (stretch) |
 | lock_time (us) | model | ≤ 8 | 4.064 | 3.744 | 4.104 | met |
-| ref_spur (dBc) | pfdcp | ≤ −45 | −88.6 | −82.4 | −88.9 | met |
+| ref_spur (dBc) | pfdcp | ≤ −45 | −88.5 | −82.4 | −88.9 | met |
 | static_phase_error (ps, stretch) | pfdcp | ±5 | +1.98 | −3.30 | +2.73 | met |
 | lock_typical (N = 25) | loop | 1 | 1 | | | met |
-| lock_corners (N = 26) | loop | 1 | 1 | 1 | 1 | met, 19.4% at ff_cold |
-| model_agreement (%, N = 26) | loop | ≤ 20 | 9.27 | 7.38 | 8.84 | met |
-| power_analog (mW, N = 26) | loop | ≤ 40 | 21.33 | | | met |
+| lock_corners (N = 26) | loop | 1 | 1 | 1 | 1 | met |
+| model_agreement (%, N = 26) | loop | ≤ 20 | 9.97 | 9.21 | 9.51 | met |
+| power_analog (mW, N = 26) | loop | ≤ 40 | 22.49 | | | met |
 | pump_match (%) | cp | ≤ 5 | 1.89 | 3.43 | 1.89 | met |
 | divider_n25 (cycles at 5.74 GHz) | divider | 25 | 25 | 25 | 25 | met |
 | divider_n26 (cycles at 5.74 GHz) | divider | 26 | 26 | 26 | 26 | met |
-| outbuf_hold (V) | outbuf_hold | ±0.06 | 0.004 | 0.004 | 0.006 | met |
+| outbuf_hold (V) | outbuf_hold | ±0.06 | 0.005 | 0.004 | 0.006 | met |
 | outbuf_release | outbuf_hold | 1 | 1 | 1 | 1 | met |
 | preset_step (mV) | preset | ≤ 2 | 0.64 | 1.07 | 0.37 | met |
 | vco_temperature_reach (MHz) | vco_temp | ≥ 0 | 48.2 | 31.6 | 26.1 | met |
 | logic_bench (failed checks) | logic | 0 | 0 | | | met |
 | logic_reset (unknown outputs) | logic | 0 | 0 | | | met |
+| iq_phase, duty_i, duty_q | qdiv | ±1.5 deg, 49 to 51% | | see Pending | | open |
 
 Seven rows are the project's own, from the design review: pump match over the vctrl
 window, the divider's count at 5.74 GHz, outputs held low at power-up and released
 cleanly, the preset buffer's settling 100 ns after a 0.2 V tap step, and the margin of
-the chosen band over −40 to 125 °C. The quadrature, duty and runt-pulse rows and the
-logic's flow are not built yet (see Pending). Three planted faults are caught by the
-sign-off: `lf_swapped_plate_switch` fails `preset_step`, `lf_half_r1` fails
-`bandwidth`, and `ctrl_farther_band` (the band search keeps the farther of its two
-candidates) fails `logic_bench`. The other figures that the benches print are in the datasheet
+the chosen band over −40 to 125 °C. The duty and runt-pulse rows and the logic's flow
+are not built yet (see Pending). Three planted faults are caught by the sign-off:
+`lf_swapped_plate_switch` fails `preset_step`, `lf_half_r1` fails `bandwidth`, and
+`ctrl_farther_band` (the band search keeps the farther of its two candidates) fails
+`logic_bench`. The other figures that the benches print are in the datasheet
 (`doc/datasheet.md`), and the phase noise estimate by source in `doc/noise.md`.
 
-The quadrature divider is drawn (`layout/qdiv.tcl`, Magic from the kit's device
-generators) and judged on its own in `signoff/qdiv.toml`, extracted with capacitance
-only. `signoff run signoff/qdiv.toml` (run folder `build/signoff/qdiv`, commit
-7638b3d) ended SIGNOFF PASS:
+The quadrature divider is the drawn block (`layout/qdiv.tcl`, Magic from the kit's
+device generators), judged on its own in `signoff/qdiv.toml` at five corners: the
+three above, and ff and ss transistors at 1.14 V and 125 °C with best-case passives.
+The clock enters through cap_cmim couplers whose rhigh-biased gates carry the duty
+adjustment as a bounded bias offset, a two-stage CML buffer drives the latches' clock
+switches with about 0.45 V a side, and nothing of the adjustment loads the clock lines
+(`doc/failures/qdiv-clock-steering.md`). The same clean-clone run ended SIGNOFF PASS
+for it:
 
-| check | limit | tt | ss_hot | ff_cold | status |
-|---|---|---|---|---|---|
-| drc (KLayout deck) | 0 errors | pass | | | met |
-| lvs | match | matched (39 devices) | | | met |
-| qdiv_open_phase (deg, extracted) | ±1.5 | −0.598 | −0.602 | −0.558 | met |
+| row | limit | tt | ss_hot | ff_cold | ff_hot_low | ss_hot_bcs |
+|---|---|---|---|---|---|---|
+| drc (KLayout deck), lvs | 0 errors, match | pass, match (55 devices) | | | | |
+| qdiv_open_phase (deg) | ±1.5 | −0.261 | −0.268 | −0.244 | −0.228 | −0.244 |
+| qdiv_divides_fast | 1 | 1 | 1 | 1 | 1 | 1 |
+| qdiv_adjust_range (deg) | ≥ 8 | 22.2 | 12.5 | 29.2 | 17.5 | 16.6 |
+| qdiv_swing (V, 5.2 GHz) | ≥ 0.35 | 0.610 | 0.541 | 0.640 | 0.553 | 0.549 |
+| qdiv_power (mW) | ≤ 6 | 5.69 | | | | |
 
-The cell is 132.2 × 53.1 um (7021 um²), with the I and Q halves mirrored about the
-clock spine. Each latch carries 24 to 25 fF of wiring on its outputs, so its tail
-was doubled to six units to keep it dividing at ss_hot; the extracted divider divides
-at 5.2 GHz at every corner from power-up with no kick, but at ss_hot only up to
-about 5.35 GHz (`doc/failures/qdiv-layout-wire-load.md`). The layout fault
-`qdiv_adjust_drain` (an adjust cascode's drain on the wrong clock line) is caught by
-LVS. The main configuration simulates the same extracted divider (capacitance only) in
-every bench that places it, and the wire loads on its nets keep only the wiring outside
-the cell. The qdiv (then named quad) and loop runs at tt (`build/sim-wire-quad-tt` and
-`build/sim-wire-loop-tt`, commit 8dda2a4) show the extracted subcircuit with its 209
-capacitors in their `cells.spice`.
+`qdiv_divides_fast` holds when the extracted divider divides 5.74 GHz with `dcc_ctl`
+at vmid, 5.22 GHz with `dcc_ctl` at vmid ∓ 0.25 V (the adjustment's ends, inside the
+corrector's output range), and 5.2 GHz with `dcc_ctl` at 0 and at vdd, each with at
+least 0.2 V on both outputs. The least swing over those cases was 0.456 V, at ss_hot.
+The cell is 57.7 × 71.5 um (4120 um²), with 10.6 to 11.7 fF of wiring on each latch
+output and 8.7 and 9.1 fF on the clock lines. The layout fault `qdiv_adjust_drain`
+(the converter pair's drain on the wrong bias line) is caught by LVS. The main
+configuration simulates the same extracted divider in every bench that places it, and
+the wire loads on its port nets keep only the wiring outside the cell.
 
 ## Closed loop
 
 The loop is judged in two runs at every corner, as the specification splits it. Both
 start from the fit of the `model` bench (band by binary search on the oscillator alone,
 tuning curve and Kvco read after vctrl and the varactor gates settle, pump trim chosen
-so that Icp·Kvco lies near 50 uA·GHz/V, filter, detector, pump and divider delays).
+so that Icp·Kvco lies near 50 uA·GHz/V, filter, detector, pump and divider delays, and
+the rise time of fb on the swallow counter's output).
 
 - The settling run puts transistor refbuf, bias, detector, pump and filter around a
-  Verilog-A oscillator whose integrated phase gives fb straight into the detector. It
-  starts with fb 30 ps late and runs 100 reference cycles. `locked` follows the plan:
-  the last 8 errors within ±5 ps of their mean, their trend under 0.5 ps a cycle, every
-  count right and `pe_flag`, cleared in cycle 90, low over those 8 cycles.
-  `step_error_pct` compares its step response with the model deck's.
+  Verilog-A oscillator whose integrated phase gives fb straight into the detector, with
+  fb's measured rise time. It starts with fb 30 ps late and runs 100 reference cycles.
+  `locked` follows the plan: the last 8 errors within ±5 ps of their mean, their trend
+  under 0.5 ps a cycle, every count right and `pe_flag`, cleared in cycle 90, low over
+  those 8 cycles. `step_error_pct` compares its step response with the model deck's.
 - The in-lock run puts every block on transistors at the fitted band, trims vctrl open
-  loop to within 0.3 MHz of N × 200 MHz (with C1's plate within 0.2 mV of vctrl), moves
-  the reference 20 ps from the settled phase and runs 10 cycles. It passes when every
-  count is N and the error after 10 cycles lies within 20% of the model's prediction
+  loop to within 0.3 MHz of N × 200 MHz (with C1's plate within 0.2 mV of vctrl and the
+  varactor bias node preset where the restart leaves it), closes the loop at the first
+  steady fb edge after 14 ns with the reference 20 ps from the settled phase, and runs
+  10 cycles. It passes when every count is N, `i_p` and `q_p` swing rail to rail at
+  N × 100 MHz, and the error after 10 cycles lies within 20% of the model's prediction
   from the same start. `locked` is 1 when both runs pass.
 
-| point | settling run | in-lock run: after 10 cycles, transistors and model | locked | CPU |
-|---|---|---|---|---|
-| tt, N = 25 | locked, offset +5.52 ps, step error 8.00% | +15.76 and +13.50 ps (17%) | 1 | 1666 s |
-| tt, N = 26 | locked, offset +3.25 ps, step error 9.27% | +17.68 and +14.94 ps (18%) | 1 | 1701 s |
-| ss_hot, N = 26 | locked, offset +3.27 ps, step error 7.38% | +12.05 and +12.35 ps (2%) | 1 | 1649 s |
-| ff_cold, N = 26 | locked, offset +0.23 ps, step error 8.84% | +18.74 and +15.69 ps (19.4%) | 1 | 1784 s |
+Logic inputs are driven through 1 kΩ, as a logic output would drive them, and
+`dcc_ctl` starts at its parked level, since the corrector's integrator gives it no DC
+level of its own.
 
-Figures from the `loop` runs `build/sim-loop11-CORNER-NSEL` of commit d84640a
-(schematic; the model column from the fitted model). At ff_cold the transistor loop
-returns more slowly than the model and passes with 0.6% to spare. Before the divider's
-latches were resized it ended at 21% and failed; the in-lock run then started 0.2 ps
-nearer the settled phase, which moved the model's prediction more than the
-transistors' result (`doc/failures/loop-in-lock-ff-cold.md`, which also records the
-cause, the restarted tank still drifting when the loop closes, and a later closing
-that passed at ff_cold and tt but stopped on a time step at ss_hot). The plot below is the settling run at tt
-with N = 25 (schematic, drawn by `doc/plots.py` from a `signoff sim` run of the `loop`
-bench at tt with N = 25 of commit 8757933, whose figures equal the CI run's).
+| point | settling run | in-lock run: after 10 cycles, transistors and model | locked | power | CPU |
+|---|---|---|---|---|---|
+| tt, N = 25 | offset +4.33 ps, step error 9.30% | +11.81 and +12.63 ps (6.5%) | 1 | 22.37 mW | 1630 s |
+| tt, N = 26 | offset +2.01 ps, step error 9.97% | +14.41 and +15.10 ps (4.6%) | 1 | 22.49 mW | 1921 s |
+| ss_hot, N = 26 | offset −1.82 ps, step error 9.21% | +11.31 and +12.25 ps (7.7%) | 1 | 18.13 mW | 1793 s |
+| ff_cold, N = 26 | offset +1.54 ps, step error 9.51% | +15.03 and +15.69 ps (4.2%) | 1 | 27.51 mW | 2067 s |
+
+Figures from the `loop` bench in the same clean-clone run (schematic blocks, extracted
+divider; the model column from the fitted model). The in-lock run once closed while
+the restarted tank's frequency still fell, which made the loop look slow at every
+corner and hid, at ss_hot, a start 7.8 ps farther from the whole loop's rest than the
+settling run said (`doc/failures/loop-in-lock-ff-cold.md`,
+`doc/failures/loop-in-lock-reference-offset.md`). The plot below is the settling run at
+tt with N = 25 (schematic, drawn by `doc/plots.py` from a `signoff sim` run of the
+`loop` bench at tt with N = 25 of commit 8757933, before these changes).
 
 ![phase error and vctrl of the tt settling run](doc/lock_tt.png)
 
 `make loop-whole` runs the whole 40-cycle loop on transistors at tt with N = 25,
-outside CI. Its last run (commit 8757933, schematic) started 30 ps late, chose band 5
-and icp code 1, and ended with its last eight errors at +10.34 ps within ±0.50 ps,
-trend −0.126 ps a cycle, every count 25 and `pe_flag` low: `locked` 1. Supply power
-over the last 8 cycles was 19.83 mW, and the run took 2221 s of CPU on one thread
-(fit included). The whole loop rests about 5 ps later than the settling run at tt.
+outside CI. Its last run (commit 8757933, schematic, before the divider was drawn)
+started 30 ps late, chose band 5 and icp code 1, and ended with its last eight errors
+at +10.34 ps within ±0.50 ps, trend −0.126 ps a cycle, every count 25 and `pe_flag`
+low: `locked` 1. Supply power over the last 8 cycles was 19.83 mW, and the run took
+2221 s of CPU on one thread (fit included). It has not been run since.
 
-The sign-off's benches took these CPU times on one thread each in the same CI run,
-which shared the machine's 8 cores with two other loop runs: `loop` 1597 to 1770 s a
-point, `model` 540 to 583 s, `pfdcp` 286 to 316 s, `vco` 203 to 246 s, `vco_temp` 125
-to 133 s, `outbuf_hold` 81 to 96 s, `divider` 55 to 70 s, `preset` 9 to 13 s and `cp`
-under 4 s a corner. The whole `.ci/run` took 48 minutes. `.ci/run` prints each bench's
-CPU time.
+In the same clean-clone run, which took 75.5 minutes on 8 cores with the sign-off at
+8 jobs, the benches took these CPU times on one thread each: `loop` 1630 to 2067 s a
+point, the `qdiv` mismatch bench about 870 s a sample, `model` 605 to 646 s, `logic`
+586 s, `pfdcp` 295 to 332 s, `vco` 207 to 249 s, `vco_temp` 100 to 104 s,
+`outbuf_hold` 64 to 72 s, `divider` 44 to 55 s, `preset` 9 to 12 s and `cp` under 4 s
+a corner, and `qdiv_open` about 4 minutes a corner. The main configuration's benches
+took 49.4 minutes, its faults 21.6 minutes (the `lf_half_r1` fault reruns the `model`
+bench at each corner, two at a time) and the divider's configuration 4.3 minutes.
+`.ci/run` prints each bench's CPU time.
 
 ## Control logic
 
@@ -205,8 +216,12 @@ in CI; `make` draws the divider (`make layout`) and runs `signoff run
 signoff/pll.toml` and `signoff run signoff/qdiv.toml`. Its last line is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`, so the design is not signed off while that file has rows
-(it has rows now: see Pending below). `signoff/pll.limits.toml` and
-`signoff/qdiv.limits.toml` are the specification's locked limits, copied unchanged.
+(it has rows now: see Pending below). `signoff/pll.limits.toml`,
+`signoff/qdiv.limits.toml` and `signoff/crossings.limits.toml` are the specification's
+locked limits, copied unchanged. The crossings' configuration that includes the last
+one is not built yet, so that file is only copied. `make` gives the sign-off one job
+more than the machine has cores, so that the main configuration's three faults each
+rerun their corners at once.
 
 ## Commands
 
@@ -237,16 +252,12 @@ prints `signoff/pending` and the CPU time of every bench run.
 - The logic's OpenROAD flow (slack, route violations, the logic's power and with it
   the total power goal) is not built.
 - The output enable-phase sweep (runt-free) is not built.
-- `lock_corners` and `model_agreement` are open at the corners. At ff_cold the in-lock error
-  is 22% from the model's (limit 20%) since the divider's adjust pair grew. At ss_hot the
-  in-lock run stops because `i_p` does not toggle, and in 7 of the 10 mismatch samples an
-  output does not toggle either, probably from the divider's smaller swing at ss_hot.
 - The I/Q phase and duty rows run on the extracted divider (`qdiv` bench, 10 samples at
-  ss_hot), but the corrector is still the NOR/NAND one, which does not correct at ss_hot
-  and ff_cold (`doc/failures/dcc-ss-hot-sensor.md`). A half-rate phase detector ended
-  −1.8 degrees at tt and −6.1 at ss_hot from quadrature (nominal, commit 8eafebb,
-  `build/sim-dcc4-tt`, `build/sim-dcc4-ss_hot`), but it kept the whole loop's operating
-  point from converging at ff_cold and was taken out (`doc/failures/dcc-half-rate-sensor.md`).
+  ss_hot). In the clean-clone run every sample divided and toggled all four outputs,
+  but the corrector is still the NOR/NAND one, which does not correct at ss_hot: the
+  samples ended 16.8 to 23.8 degrees from quadrature with I duty 47.7 to 49.0%, and 7
+  of them failed the bench's check that `dcc_ctl` has stopped moving
+  (`doc/failures/dcc-ss-hot-sensor.md`, `doc/failures/dcc-half-rate-sensor.md`).
 
 The stretch row `flicker_corner` is missed at ff_cold (402 kHz, estimate), and
 `signoff` prints it as a note; `doc/failures/noise-ff-cold-flicker-corner.md` says why.

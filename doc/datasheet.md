@@ -154,9 +154,9 @@ The closed loop is judged in a settling run (transistor detector, pump and filte
 around the fitted Verilog-A oscillator, 100 cycles from fb 30 ps late) and an in-lock
 run (every block on transistors, trimmed open loop, 20 ps from the settled phase, 10
 cycles); the README gives both at every corner. Supply power in lock, from the
-in-lock runs `build/sim-loop11-CORNER-NSEL` of commit d84640a (after the divider's
-latches were resized), was 21.20 mW at tt with N = 25, 21.33 mW at tt with N = 26,
-16.81 mW at ss_hot and 25.98 mW at ff_cold (N = 26). The detector-and-pump
+in-lock runs of the `loop` bench in the clean-clone CI run of commit 27d2382 (schematic
+blocks, divider extracted), was 22.37 mW at tt with N = 25, 22.49 mW at tt with
+N = 26, 18.13 mW at ss_hot and 27.51 mW at ff_cold (N = 26). The detector-and-pump
 bench (`pfdcp`) gives a reference spur of −88.6, −82.4 and −88.9 dBc at the I output
 and a static phase error of +1.98, −3.30 and +2.73 ps at tt, ss_hot and ff_cold.
 
@@ -178,10 +178,10 @@ run in it; `signoff sim signoff/pll.toml NAME` runs one.
 | presc | CML divide-by-2/3 with CML-to-CMOS output | 2.45 mW | counts 25 and 26 at 5.74 GHz at every corner, swing 0.50 V |
 | swallow | TSPC program and swallow counters, three-inverter fb buffer | 0.32 mW | fb edge 32 ps from 10 to 90% in the whole loop at tt (scratch run of the in-lock deck) |
 | fcount | gated 11-bit ripple counter | 0.23 mW | count error 0 at every corner |
-| qdiv | 5 GHz buffer with crossing adjustment, CML divide-by-2 | see total | |
+| qdiv | AC-coupled two-stage 5 GHz buffer with a bias-offset duty adjustment, CML divide-by-2 (drawn) | 5.69 mW | divides 5.74 GHz at five corners, extracted; see Drawn divider |
 | dcc | rising-edge quadrature sensor and integrator | see total | |
 | outbuf | CML-to-CMOS buffer with retimed enable and static hold | see total | held below 6 mV at power-up and released cleanly at every corner |
-| total | whole loop in lock, N = 26 (`loop` bench, in-lock run of commit d84640a) | 21.33 mW | 16.81 mW at ss_hot, 25.98 mW at ff_cold |
+| total | whole loop in lock, N = 26 (`loop` bench, in-lock run of commit 27d2382) | 22.49 mW | 18.13 mW at ss_hot, 27.51 mW at ff_cold |
 
 The oscillator bench reads each frequency after the tank and its common mode have
 settled (the gm cell's gates return to the coil's centre tap) and fails if its window
@@ -192,82 +192,82 @@ to 125 °C with 48.2, 31.6 and 26.1 MHz to spare at tt, ss_hot and ff_cold
 ## Drawn divider
 
 `qdiv` is the one drawn block. `make layout` runs `layout/qdiv.tcl` in Magic with the
-kit's tech file and writes `build/layout/qdiv.mag` and `build/layout/qdiv.gds`, and
-`layout/extblock.py` then adds the EXTBlock layer that Magic leaves off the rppd
-resistors. Every transistor and resistor comes from the kit's Magic generators at
-the sizes of `spice/qdiv.sp`, each in its own substrate-tie ring, and a further ring
-surrounds the block and is tied to vss. You can sign the block off on its own with
+kit's tech file and writes `build/layout/qdiv.gds`, and `layout/extblock.py` then adds
+the EXTBlock layer that Magic leaves off the resistors and the nSD layer that it
+leaves off the rhigh resistors. Every device comes from the kit's Magic generators at
+the sizes of `spice/qdiv.sp`. You can sign the block off on its own with
 `signoff run signoff/qdiv.toml`.
 
 ![Drawn divider](qdiv_layout.png)
 
-The block is 132.2 um wide and 53.1 um high (7021 um²). The transistors lie in two
-rows. The lower row holds the tails, the latches' clock switches and the clock
-buffer with the cascodes of its adjustment pair; the adjustment pair and its tail are
-split into halves at both ends of the row. The upper row holds the latch pairs and the I and Q
-output buffers, with the I half (master latch) left of the clock spine and the Q half
-(slave latch) its mirror image on the right, so that both halves see the same clock
-load and wiring. The ten load resistors lie above. The wiring runs in metal3 columns
-beside each device to metal4 tracks in three channels, and the two lines of every
-differential pair are kept off neighbouring tracks. Every device with two or more
-fingers has its drains on the inner diffusion stripes and its sources on the outer
-ones, so that no drain lies beside the device's substrate-tie ring. The clock
-buffer's load resistors sit on the spine and drop through the gap in the upper row
-to the clock tracks. Every port is labelled on its metal4 track, and so are mp and mn
-for the benches.
+The 5.2 GHz clock from the oscillator buffer enters through two 122 fF cap_cmim
+couplers. Each coupled gate is biased through a 60 kΩ rhigh resistor from `vbp` or
+`vbn`, near 0.95 V at ss_hot, and `dcc_ctl` moves one against the other. A
+differential pair compares `dcc_ctl` with `vmid` and steers its whole 25 uA tail into
+rppd loads, so the offset `vbp − vbn` rises monotonically with `dcc_ctl` and is
+bounded at about 80 mV for any `dcc_ctl` from 0 to vdd. Raising `dcc_ctl` lengthens
+the clock's high phase and moves Q later. Nothing of the adjustment touches the clock
+lines that the latches see. A two-stage CML buffer (3 and 7 units) drives the
+latches' clock switches with about 0.45 V a side. Each latch runs about 1 mA at tt
+into loads of 1.4 times the unit, a 0.5 V swing, from a tail on `vlt`, a mirror of a
+vcml-biased unit finger that needs under 0.2 V of headroom. The I and Q output stages
+run 2 units each into the output buffers. The divider has no reset, and its master
+hold device `xmmh1` is drawn 20 nm wider than `xmmh2`, so that it leaves its balance
+point at power-up in a defined direction with no start-up current.
 
-Each latch runs on 6 units of tail current (about 1.2 mA at tt) with rppd loads of
-6 um width, so the replica bias keeps its swing at 0.35 V. The divider has no reset.
-Its master hold device `xmmh1` is drawn 20 nm wider than `xmmh2` (31.22 against
-31.2 um), so that the latches leave their balance point at power-up in a defined
-direction. The divider then divides from its operating point with no start-up
-current at every corner, extracted and schematic.
+The block is 57.7 um wide and 71.5 um high (4120 um², 55 devices). Each latch lies
+in two rows with one channel between them, so that its outputs and the gates they
+drive meet in that channel, and the I half (master latch) and the Q half (slave
+latch) are mirror images about the clock spine. The latch, switch and buffer
+transistors carry no rings of their own beside their drains. The converter, the bias
+mirrors, the couplers and the rhigh resistors lie below the latch core and at its
+sides. Every port is labelled on metal, and so are `mp`, `mn`, `sp`, `sn`, `ckp` and
+`ckn` for probes.
 
 The wiring capacitance below is from the extracted layout (Magic, capacitance only)
-of the `signoff run signoff/qdiv.toml` of commit 7638b3d (`build/signoff/qdiv`). Each value counts every wiring capacitor on the
-net, to ground and to other nets.
+that `signoff extract signoff/qdiv.toml` writes. Each value counts every wiring
+capacitor on the net, to ground and to other nets.
 
 | nets | wiring each |
 |---|---|
-| latch outputs mp, mn, sp, sn | 23.9 to 25.3 fF |
-| clock lines ckp, ckn | 16.5, 16.2 fF |
-| outputs ip, in, qp, qn | 4.1 to 4.4 fF |
-| latch sources ms1, ms2, ss1, ss2 | 19.2 to 20.8 fF |
-| tails mt, st, it, qt, bt | 7.5 to 16.9 fF |
-| adjustment pair's sources at, drains an, ap | 37.5, 16.7, 16.7 fF |
-| clock inputs inp, inn | 2.7, 3.0 fF |
-| dcc_ctl, vmid | 19.4, 19.5 fF |
-| vcml | 35.7 fF |
-| all wiring | 361 fF |
+| latch outputs mp, mn, sp, sn | 10.6 to 11.7 fF |
+| clock lines ckp, ckn | 8.7, 9.1 fF |
+| first stage outputs bp, bn | 5.6 fF |
+| coupled gates gp, gn (with the coupler's plate) | 5.8 fF |
+| outputs ip, in, qp, qn | 1.7 fF |
+| latch sources ms1, ms2, ss1, ss2 | 8.8 to 9.7 fF |
+| latch tails mt, st | 17.6 fF |
+| clock inputs inp, inn | 1.9 fF |
+| dcc_ctl, vmid | 4.1, 6.9 fF |
+| vcml, vlt | 50.3, 48.0 fF |
+| all wiring | 350 fF |
 
-The row `qdiv_open_phase` runs the extracted divider alone (`benches/qdiv_open.sp`).
-A 5.2 GHz sine through 100 Ω a side at the CML levels of the oscillator buffer
-drives it, `dcc_ctl` sits at vmid, the bias block sets vcml and vmid, and two outbuf
-schematics load the outputs. The bench applies no start-up current. It fails when
-the differential swing of either output over the measured window is under 0.1 V or
-cannot be measured, and otherwise measures the Q rising crossing after each I rising
-crossing over 12 output cycles, with at least 200 time steps a clock cycle.
+The extracted divider is judged alone by `benches/qdiv_open.sp` at five corners: the
+three of the PLL, and ff and ss at 1.14 V and 125 °C with best-case passives. A sine of
+the oscillator buffer's 0.35 V swing drives it through 100 Ω a side, the bias block
+sets vcml and vmid, and two outbuf schematics load the outputs. The bench applies no
+start-up current and runs seven cases: 5.2 GHz with `dcc_ctl` at vmid, 5.74 GHz at
+vmid, 5.22 GHz at vmid and at vmid ∓ 0.25 V (the adjustment's ends, inside the
+corrector's output range at every corner), and 5.2 GHz with `dcc_ctl` at 0 and at vdd.
+Each case times 12 output cycles from 8 ns with 1 ps steps. It prints the ratio of
+input to output frequency and the least differential swing of I and Q for each case,
+the phase error at 5.2 GHz, the shift at each end, and the divider's supply power.
 
-| corner | phase error, extracted | I swing, extracted | phase error, schematic | I swing, schematic |
-|---|---|---|---|---|
-| tt | −0.60° | 0.47 V | −0.004° | 0.49 V |
-| ss_hot | −0.60° | 0.20 V | 0.000° | 0.29 V |
-| ff_cold | −0.56° | 0.55 V | −0.002° | 0.56 V |
+| corner | swing at 5.2 GHz | swing at 5.74 GHz | least swing, other cases | shift at low / high end | phase error |
+|---|---|---|---|---|---|
+| tt | 0.610 V | 0.600 V | 0.584 V | 22.2 / 22.3° | −0.26° |
+| ss_hot | 0.541 V | 0.481 V | 0.456 V | 12.5 / 12.5° | −0.27° |
+| ff_cold | 0.640 V | 0.634 V | 0.628 V | 29.2 / 29.3° | −0.24° |
+| ff_hot_low | 0.553 V | 0.533 V | 0.515 V | 17.5 / 17.6° | −0.23° |
+| ss_hot_bcs | 0.549 V | 0.522 V | 0.501 V | 16.6 / 16.9° | −0.24° |
 
-The swing is differential, peak to peak. The extracted figures come from
-`signoff run signoff/qdiv.toml` (run folder `build/signoff/qdiv`) and the schematic
-figures from `signoff sim signoff/qdiv.toml qdiv_open --schematic` (run folders
-`build/sim-qdivm-sch2-CORNER`). With both hold devices at 31.2 um and a 100 uA
-start-up current into mp instead, the extracted phase error is −0.59° at tt and
-−0.54° at ss_hot, so the wider hold device moves it by 0.01° at tt and 0.05° at
-ss_hot.
-
-The extracted divider still has little speed margin at ss_hot. Run in plain ngspice
-on the ss_hot deck of `build/signoff/qdiv` with the clock frequency changed, it divides
-a 5.35 GHz input there, but not a 5.5 GHz or 5.74 GHz one, and the latch outputs'
-wiring is what limits it (`doc/failures/qdiv-layout-wire-load.md`). DRC (the kit's KLayout deck)
-and LVS pass, and the layout fault `tests/faults/qdiv_adjust_drain.patch` (an adjust
-device's drain on the wrong clock line) fails LVS as it should.
+Every case divides by exactly two. The divider draws 5.69 mW at tt. The figures come
+from `signoff run signoff/qdiv.toml` in the clean-clone CI run of commit 27d2382. The swing is
+differential, peak to peak. The adjustment's effect on the I/Q phase is smallest at
+ss_hot, where the slow latches absorb about 60% of the clock's change of high time
+(`doc/failures/qdiv-clock-steering.md`). DRC (the kit's KLayout deck) and LVS pass,
+and the layout fault `tests/faults/qdiv_adjust_drain.patch` (the converter pair's
+drain on the wrong bias line) fails LVS as it should.
 
 ## Rules for the parts not built yet
 
