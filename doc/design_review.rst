@@ -467,4 +467,4 @@ output buffers belong to the corrector, which is not rebuilt yet, and stay open.
      - Rows ``qdiv_divides_fast``, ``qdiv_adjust_range`` (12.5 degrees at
        ss_hot, the least) and ``qdiv_power`` (5.69 mW at tt) in
        ``signoff/qdiv.toml``, extracted, five corners, in the clean-clone run
-       of ``.ci/run`` of commit 27d2382.
+       of ``.ci/run`` of commit 2cd0049.

@@ -26,8 +26,8 @@ The oscillator gain is negative, so fb drives the detector's up input.
 ## Results
 
 Every figure in this table comes from `signoff run signoff/pll.toml` in a clean-clone
-run of `.ci/run` on 2026-12-24 (commit 27d2382; the final commit differs from it
-only in documents and the sign-off's job count). The blocks are schematics (transistor
+run of `.ci/run` on 2026-12-24 (commit 2cd0049; the final commit differs from it
+only in documents and in the reasons of `signoff/pending`). The blocks are schematics (transistor
 netlists with junction areas and estimated wire loads), except the quadrature divider,
 which is simulated from its drawn layout extracted with capacitance only. The `model`
 rows come from the fitted behavioural model, fitted at each corner from block
@@ -128,10 +128,10 @@ level of its own.
 
 | point | settling run | in-lock run: after 10 cycles, transistors and model | locked | power | CPU |
 |---|---|---|---|---|---|
-| tt, N = 25 | offset +4.33 ps, step error 9.30% | +11.81 and +12.63 ps (6.5%) | 1 | 22.37 mW | 1630 s |
-| tt, N = 26 | offset +2.01 ps, step error 9.97% | +14.41 and +15.10 ps (4.6%) | 1 | 22.49 mW | 1921 s |
-| ss_hot, N = 26 | offset −1.82 ps, step error 9.21% | +11.31 and +12.25 ps (7.7%) | 1 | 18.13 mW | 1793 s |
-| ff_cold, N = 26 | offset +1.54 ps, step error 9.51% | +15.03 and +15.69 ps (4.2%) | 1 | 27.51 mW | 2067 s |
+| tt, N = 25 | offset +4.33 ps, step error 9.30% | +11.81 and +12.63 ps (6.5%) | 1 | 22.37 mW | 1650 s |
+| tt, N = 26 | offset +2.01 ps, step error 9.97% | +14.41 and +15.10 ps (4.6%) | 1 | 22.49 mW | 1926 s |
+| ss_hot, N = 26 | offset −1.82 ps, step error 9.21% | +11.31 and +12.25 ps (7.7%) | 1 | 18.13 mW | 1804 s |
+| ff_cold, N = 26 | offset +1.54 ps, step error 9.51% | +15.03 and +15.69 ps (4.2%) | 1 | 27.51 mW | 2032 s |
 
 Figures from the `loop` bench in the same clean-clone run (schematic blocks, extracted
 divider; the model column from the fitted model). The in-lock run once closed while
@@ -151,14 +151,17 @@ at +10.34 ps within ±0.50 ps, trend −0.126 ps a cycle, every count 25 and `pe
 low: `locked` 1. Supply power over the last 8 cycles was 19.83 mW, and the run took
 2221 s of CPU on one thread (fit included). It has not been run since.
 
-In the same clean-clone run, which took 75.5 minutes on 8 cores with the sign-off at
-8 jobs, the benches took these CPU times on one thread each: `loop` 1630 to 2067 s a
-point, the `qdiv` mismatch bench about 870 s a sample, `model` 605 to 646 s, `logic`
-586 s, `pfdcp` 295 to 332 s, `vco` 207 to 249 s, `vco_temp` 100 to 104 s,
-`outbuf_hold` 64 to 72 s, `divider` 44 to 55 s, `preset` 9 to 12 s and `cp` under 4 s
-a corner, and `qdiv_open` about 4 minutes a corner. The main configuration's benches
-took 49.4 minutes, its faults 21.6 minutes (the `lf_half_r1` fault reruns the `model`
-bench at each corner, two at a time) and the divider's configuration 4.3 minutes.
+In the same clean-clone run, which took 67.0 minutes on 8 cores with the sign-off at
+9 jobs, the benches took these CPU times on one thread each: `loop` 1650 to 2032 s a
+point, the `qdiv` mismatch bench 973 to 1113 s a sample (the three samples that
+printed a time), `model` 677 to 731 s, `logic` 548 s, `pfdcp` 317 to 388 s, `vco`
+302 to 368 s, `vco_temp` 106 to 120 s, `outbuf_hold` 81 to 88 s, `divider` 59 to
+60 s, `preset` 10 to 12 s and `cp` under 4 s a corner. Two other simulations shared
+the cores for most of that run, so these times are longer than on an idle machine.
+The main configuration's benches took 52.3 minutes, its faults 10.6 minutes (the
+`lf_half_r1` fault reruns the `model` bench at each corner, three at a time) and the
+divider's configuration 3.8 minutes, of which its five `qdiv_open` corners, run
+together, took 223 s.
 `.ci/run` prints each bench's CPU time.
 
 ## Control logic

@@ -154,7 +154,7 @@ The closed loop is judged in a settling run (transistor detector, pump and filte
 around the fitted Verilog-A oscillator, 100 cycles from fb 30 ps late) and an in-lock
 run (every block on transistors, trimmed open loop, 20 ps from the settled phase, 10
 cycles); the README gives both at every corner. Supply power in lock, from the
-in-lock runs of the `loop` bench in the clean-clone CI run of commit 27d2382 (schematic
+in-lock runs of the `loop` bench in the clean-clone CI run of commit 2cd0049 (schematic
 blocks, divider extracted), was 22.37 mW at tt with N = 25, 22.49 mW at tt with
 N = 26, 18.13 mW at ss_hot and 27.51 mW at ff_cold (N = 26). The detector-and-pump
 bench (`pfdcp`) gives a reference spur of −88.6, −82.4 and −88.9 dBc at the I output
@@ -181,7 +181,7 @@ run in it; `signoff sim signoff/pll.toml NAME` runs one.
 | qdiv | AC-coupled two-stage 5 GHz buffer with a bias-offset duty adjustment, CML divide-by-2 (drawn) | 5.69 mW | divides 5.74 GHz at five corners, extracted; see Drawn divider |
 | dcc | rising-edge quadrature sensor and integrator | see total | |
 | outbuf | CML-to-CMOS buffer with retimed enable and static hold | see total | held below 6 mV at power-up and released cleanly at every corner |
-| total | whole loop in lock, N = 26 (`loop` bench, in-lock run of commit 27d2382) | 22.49 mW | 18.13 mW at ss_hot, 27.51 mW at ff_cold |
+| total | whole loop in lock, N = 26 (`loop` bench, in-lock run of commit 2cd0049) | 22.49 mW | 18.13 mW at ss_hot, 27.51 mW at ff_cold |
 
 The oscillator bench reads each frequency after the tank and its common mode have
 settled (the gm cell's gates return to the coil's centre tap) and fails if its window
@@ -262,7 +262,7 @@ the phase error at 5.2 GHz, the shift at each end, and the divider's supply powe
 | ss_hot_bcs | 0.549 V | 0.522 V | 0.501 V | 16.6 / 16.9° | −0.24° |
 
 Every case divides by exactly two. The divider draws 5.69 mW at tt. The figures come
-from `signoff run signoff/qdiv.toml` in the clean-clone CI run of commit 27d2382. The swing is
+from `signoff run signoff/qdiv.toml` in the clean-clone CI run of commit 2cd0049. The swing is
 differential, peak to peak. The adjustment's effect on the I/Q phase is smallest at
 ss_hot, where the slow latches absorb about 60% of the clock's change of high time
 (`doc/failures/qdiv-clock-steering.md`). DRC (the kit's KLayout deck) and LVS pass,
