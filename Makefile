@@ -5,7 +5,7 @@ CONFIG := signoff/pll.toml
 APT_PACKAGES := make rsync python3 python3-pip
 STAMP := build/.setup
 
-.PHONY: all setup test signoff table model logic reset-test layout loop-whole plots clean
+.PHONY: all setup test signoff table model logic reset-test flow layout loop-whole plots clean
 
 all: signoff table
 
@@ -55,6 +55,10 @@ logic: setup layout
 
 reset-test: setup
 	bash tb/reset.sh
+
+# Run the logic through the OpenROAD flow alone
+flow: setup
+	signoff sim $(CONFIG) flow --corner tt -j 1 --out build/flow
 
 # Magic leaves EXTBlock off its resistors and nSD off its rhigh, so the layout's GDS gets them afterwards.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
