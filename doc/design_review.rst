@@ -81,9 +81,12 @@ First review
      - ``out_en`` reached the retimer at a fixed phase, and half an output
        period did not resolve metastability.
      - high
-     - Two rising-edge flip-flops and a latch transparent while the clock is
-       low.
-     - Row ``runt_free``, not run yet.
+     - Rising-edge flip-flops and a latch transparent while the clock is
+       low. Two flip-flops left a 74% pulse at ss_hot when the first resolved
+       late, so the buffer has three (``doc/failures/outbuf-enable-window.md``).
+     - Row ``runt_free`` (``outbuf`` bench, 16 phases and 1 ps steps across
+       each first flip-flop's window): narrowest pulse 96.1, 95.2 and 96.6% of
+       a half period at tt, ss_hot and ff_cold.
    * - 9
      - An XOR sensor nulled pulse centres, so duty errors moved the rising
        edges by 1.62 degrees.
@@ -332,8 +335,8 @@ simulated by the reviewers. Each case below held for the plan as written.
      - high
      - Each output has its own enable latch, transparent while its own clock
        phase is low.
-     - Row ``runt_free`` on all four outputs. Not run yet, because the
-       enable-phase sweep bench is not built.
+     - Row ``runt_free`` on all four outputs (``outbuf`` bench), met at
+       every corner with 95.2% of a half period or more.
 
 Review of the quadrature path
 -----------------------------
@@ -467,4 +470,4 @@ output buffers belong to the corrector, which is not rebuilt yet, and stay open.
      - Rows ``qdiv_divides_fast``, ``qdiv_adjust_range`` (12.5 degrees at
        ss_hot, the least) and ``qdiv_power`` (5.69 mW at tt) in
        ``signoff/qdiv.toml``, extracted, five corners, in the clean-clone run
-       of ``.ci/run`` of commit 2cd0049.
+       of ``.ci/run`` of commit e9b9eb0.

@@ -26,7 +26,7 @@ The oscillator gain is negative, so fb drives the detector's up input.
 ## Results
 
 Every figure in this table comes from `signoff run signoff/pll.toml` in a clean-clone
-run of `.ci/run` on 2026-12-24 (commit 2cd0049; the final commit differs from it
+run of `.ci/run` on 2026-12-24 (commit e9b9eb0; the final commit differs from it
 only in documents and in the reasons of `signoff/pending`). The blocks are schematics (transistor
 netlists with junction areas and estimated wire loads), except the quadrature divider,
 which is simulated from its drawn layout extracted with capacitance only. The `model`
@@ -50,7 +50,7 @@ bench. The logic rows are judged once, at tt, because they simulate RTL.
 | lock_typical (N = 25) | loop | 1 | 1 | | | met |
 | lock_corners (N = 26) | loop | 1 | 1 | 1 | 1 | met |
 | model_agreement (%, N = 26) | loop | ≤ 20 | 9.97 | 9.21 | 9.51 | met |
-| power_analog (mW, N = 26) | loop | ≤ 40 | 22.49 | | | met |
+| power_analog (mW, N = 26) | loop | ≤ 40 | 22.64 | | | met |
 | pump_match (%) | cp | ≤ 5 | 1.89 | 3.43 | 1.89 | met |
 | divider_n25 (cycles at 5.74 GHz) | divider | 25 | 25 | 25 | 25 | met |
 | divider_n26 (cycles at 5.74 GHz) | divider | 26 | 26 | 26 | 26 | met |
@@ -60,13 +60,19 @@ bench. The logic rows are judged once, at tt, because they simulate RTL.
 | vco_temperature_reach (MHz) | vco_temp | ≥ 0 | 48.2 | 31.6 | 26.1 | met |
 | logic_bench (failed checks) | logic | 0 | 0 | | | met |
 | logic_reset (unknown outputs) | logic | 0 | 0 | | | met |
+| slack_slow (ns, routed, slow corner) | flow | ≥ 0 | +0.203 | | | met |
+| slack_fast (ns, routed, fast corner) | flow | ≥ 0 | +0.097 | | | met |
+| route_violations | flow | 0 | 0 | | | met |
+| power_logic (mW, routed) | flow | ≤ 40 | 3.27 | | | met |
+| total_power_mw (goal, analog + logic) | loop, flow | ≤ 40 | 25.91 | | | met |
+| runt_free (% of half period) | outbuf | ≥ 90 | 96.1 | 95.2 | 96.6 | met |
 | iq_phase, duty_i, duty_q | qdiv | ±1.5 deg, 49 to 51% | | see Pending | | open |
 
 Seven rows are the project's own, from the design review: pump match over the vctrl
 window, the divider's count at 5.74 GHz, outputs held low at power-up and released
 cleanly, the preset buffer's settling 100 ns after a 0.2 V tap step, and the margin of
-the chosen band over −40 to 125 °C. The duty and runt-pulse rows and the logic's flow
-are not built yet (see Pending). Three planted faults are caught by the sign-off:
+the chosen band over −40 to 125 °C. The I/Q phase and duty rows are open (see
+Pending). Three planted faults are caught by the sign-off:
 `lf_swapped_plate_switch` fails `preset_step`, `lf_half_r1` fails `bandwidth`, and
 `ctrl_farther_band` (the band search keeps the farther of its two candidates) fails
 `logic_bench`. The other figures that the benches print are in the datasheet
@@ -100,6 +106,24 @@ output and 8.7 and 9.1 fF on the clock lines. The layout fault `qdiv_adjust_drai
 configuration simulates the same extracted divider in every bench that places it, and
 the wire loads on its port nets keep only the wiring outside the cell.
 
+## Output enable
+
+Each output buffer passes `out_en` through three rising-edge flip-flops and then a
+latch that is transparent while its own clock phase is low, so the output gate opens
+and closes only while that output is low. The `outbuf` bench drives both buffers from
+transistor CML stages at the divider's swing (I and Q a quarter period apart at
+2.6 GHz), with `out_en` and `hold` through 1 kΩ and 50 ps edges and 30 fF on each
+output. In one transient it toggles `out_en` at 16 phases of the clock, runs four
+sequences of the kind that an N or band change makes (`out_en` falls, `hold` rises
+10 ns later, then the reverse), and a second transient steps `out_en` in 1 ps steps
+across each buffer's first flip-flop window, which the bench finds from the coarse
+phases. `benches/outbuf_pulses.py` then times every high pulse and every low gap on
+the four outputs, and counts a glitch that leaves a rail without reaching the other
+one as a pulse of 0%. The narrowest pulse was 96.1% of a half period at tt, 95.2% at
+ss_hot and 96.6% at ff_cold, over about 2,800 pulses a corner. With two flip-flops,
+a first stage that resolved late left a 74% pulse at ss_hot
+(`doc/failures/outbuf-enable-window.md`).
+
 ## Closed loop
 
 The loop is judged in two runs at every corner, as the specification splits it. Both
@@ -128,10 +152,10 @@ level of its own.
 
 | point | settling run | in-lock run: after 10 cycles, transistors and model | locked | power | CPU |
 |---|---|---|---|---|---|
-| tt, N = 25 | offset +4.33 ps, step error 9.30% | +11.81 and +12.63 ps (6.5%) | 1 | 22.37 mW | 1650 s |
-| tt, N = 26 | offset +2.01 ps, step error 9.97% | +14.41 and +15.10 ps (4.6%) | 1 | 22.49 mW | 1926 s |
-| ss_hot, N = 26 | offset −1.82 ps, step error 9.21% | +11.31 and +12.25 ps (7.7%) | 1 | 18.13 mW | 1804 s |
-| ff_cold, N = 26 | offset +1.54 ps, step error 9.51% | +15.03 and +15.69 ps (4.2%) | 1 | 27.51 mW | 2032 s |
+| tt, N = 25 | offset +4.33 ps, step error 9.30% | +11.81 and +12.63 ps (6.5%) | 1 | 22.51 mW | 1883 s |
+| tt, N = 26 | offset +2.01 ps, step error 9.97% | +14.41 and +15.10 ps (4.6%) | 1 | 22.64 mW | 2169 s |
+| ss_hot, N = 26 | offset −1.82 ps, step error 9.21% | +11.32 and +12.25 ps (7.6%) | 1 | 18.25 mW | 2045 s |
+| ff_cold, N = 26 | offset +1.54 ps, step error 9.51% | +15.10 and +15.94 ps (5.3%) | 1 | 27.68 mW | 2304 s |
 
 Figures from the `loop` bench in the same clean-clone run (schematic blocks, extracted
 divider; the model column from the fitted model). The in-lock run once closed while
@@ -151,17 +175,16 @@ at +10.34 ps within ±0.50 ps, trend −0.126 ps a cycle, every count 25 and `pe
 low: `locked` 1. Supply power over the last 8 cycles was 19.83 mW, and the run took
 2221 s of CPU on one thread (fit included). It has not been run since.
 
-In the same clean-clone run, which took 67.0 minutes on 8 cores with the sign-off at
-9 jobs, the benches took these CPU times on one thread each: `loop` 1650 to 2032 s a
-point, the `qdiv` mismatch bench 973 to 1113 s a sample (the three samples that
-printed a time), `model` 677 to 731 s, `logic` 548 s, `pfdcp` 317 to 388 s, `vco`
-302 to 368 s, `vco_temp` 106 to 120 s, `outbuf_hold` 81 to 88 s, `divider` 59 to
-60 s, `preset` 10 to 12 s and `cp` under 4 s a corner. Two other simulations shared
-the cores for most of that run, so these times are longer than on an idle machine.
-The main configuration's benches took 52.3 minutes, its faults 10.6 minutes (the
-`lf_half_r1` fault reruns the `model` bench at each corner, three at a time) and the
-divider's configuration 3.8 minutes, of which its five `qdiv_open` corners, run
-together, took 223 s.
+In the same clean-clone run, which took 77.1 minutes on 8 cores with the sign-off at
+9 jobs, the benches took these CPU times on one thread each: `loop` 1883 to 2304 s a
+point, the `qdiv` mismatch bench 1137 to 1210 s a sample (the five samples that
+printed a time), `model` 804 to 847 s, `logic` 633 s, `outbuf` 419 to 432 s,
+`pfdcp` 389 to 460 s, `vco` 342 to 403 s, `vco_temp` 128 to 140 s, `outbuf_hold`
+99 to 101 s, `divider` 61 to 66 s, `preset` 10 to 12 s and `cp` under 5 s a corner.
+The `flow` bench took 6.8 minutes of wall time, of which the flow's stages took 347 s
+and 432 s of CPU on two threads. The main configuration's benches took 60.1 minutes,
+its faults 11.8 minutes (the `lf_half_r1` fault reruns the `model` bench at each
+corner, three at a time) and the divider's configuration 5.0 minutes.
 `.ci/run` prints each bench's CPU time.
 
 ## Control logic
@@ -212,6 +235,39 @@ path from reset to settling is 3.27 us of counts and waits, and settling then la
 declare lock. The cold start adds about 16 s of
 CPU to the `model` bench.
 
+## Logic flow
+
+`flow/run.sh` takes `pll_ctrl` through the stock OpenROAD flow of the kit
+(synthesis with the built-in slang reader, floorplan, placement, clock tree, routing
+and fill) and prints the `flow` bench's figures from the flow's own reports. The flow
+repairs and reports both Liberty corners (slow at 1.08 V and 125 °C, fast at 1.32 V
+and −40 °C), and the constraints (`flow/pll_ctrl.sdc`) derate every cell and net by
+5%. clk100 runs at 100 MHz and fb at 4.3 ns, the period at 5.74 GHz with N = 25. The
+crossings between them are single bits into two-stage synchronisers, bounded by one
+fb period with no hold check. `count[10:0]` is read two clk100 cycles after the gate
+closes, so it has a two-cycle setup path. The port delays count from the registers'
+mean clock arrival once the tree is built (`source /opt/signoff/sdc.tcl`, as the
+sign-off times ports), and `flow/post_cts.tcl` reads the constraints again before
+timing repair.
+
+| figure | value | limit |
+|---|---|---|
+| worst slack, slow corner | +0.203 ns (hold, clk100) | ≥ 0 |
+| worst slack, fast corner | +0.097 ns (hold, clk100) | ≥ 0 |
+| worst setup slack | +1.24 ns, slow corner | |
+| detailed router violations | 0 | 0 |
+| power, routed | 3.27 mW (fast corner; 2.14 mW at the slow one) | ≤ 40 |
+| size | 1,803 cells without fill, 190 flip-flops, 25,921 µm², 42% utilisation | |
+
+The flow loads no typical library, so the power row takes the larger of the two
+corners. The activity is clk100 at 100 MHz, fb at 232.6 MHz (its constraint, above
+the real 200 MHz) and every data input toggling 0.1 times a clk100 cycle at half
+duty, propagated through the logic. The stock final report gives only the setup slack,
+worst over both corners, so `flow/final_report.tcl` writes each corner's setup and hold
+slack and power into `6_corners.rpt`, which `flow/reports.py` reads. A missing or
+unreadable section fails the bench. The flow's own `make lvs` fails as installed and
+is not used.
+
 ## Sign-off
 
 The project's sign-off is `signoff`, a command installed on the design machines and
@@ -236,6 +292,7 @@ rerun their corners at once.
 | `make model` | the `model` bench alone at tt, into `build/model` |
 | `make logic` | the `logic` bench (cases around the model fitted at tt and the reset test), into `build/logic` |
 | `make reset-test` | the Icarus reset test of `pll_ctrl` alone |
+| `make flow` | the `flow` bench alone: `pll_ctrl` through the OpenROAD flow to a routed design, into `build/flow` |
 | `make loop-whole` | the whole 40-cycle transistor loop at tt with N = 25, outside the sign-off, into `build/loop-whole` |
 | `make plots RUN=folder` | draws `doc/lock_tt.png` from a loop run folder (installs matplotlib from `doc/requirements.txt`) |
 | `make clean` | removes `build/` |
@@ -252,13 +309,10 @@ prints `signoff/pending` and the CPU time of every bench run.
 `signoff/pending` lists every row that is not met or not built, with its reason, and
 `.ci/run` prints it. In short:
 
-- The logic's OpenROAD flow (slack, route violations, the logic's power and with it
-  the total power goal) is not built.
-- The output enable-phase sweep (runt-free) is not built.
 - The I/Q phase and duty rows run on the extracted divider (`qdiv` bench, 10 samples at
   ss_hot). In the clean-clone run every sample divided and toggled all four outputs,
   but the corrector is still the NOR/NAND one, which does not correct at ss_hot: the
-  samples ended 16.8 to 23.8 degrees from quadrature with I duty 47.7 to 49.0%, and 7
+  samples ended 15.0 to 23.1 degrees from quadrature with I duty 47.2 to 48.9%, and 5
   of them failed the bench's check that `dcc_ctl` has stopped moving
   (`doc/failures/dcc-ss-hot-sensor.md`, `doc/failures/dcc-half-rate-sensor.md`).
 
@@ -274,6 +328,7 @@ The stretch row `flicker_corner` is missed at ff_cold (402 kHz, estimate), and
 | `model/` | the behavioural model: Verilog-A oscillator and filter, the XSPICE deck, the deck with the logic, the fit, the linear loop and the noise estimate |
 | `rtl/` | the control logic `pll_ctrl` |
 | `tb/` | the logic bench around the model and the Icarus reset test |
+| `flow/` | the OpenROAD flow's configuration, constraints and hooks for `pll_ctrl`, its script `run.sh` and the report reader `reports.py` |
 | `layout/` | the Magic script that draws the quadrature divider, and the GDS fix-up for its resistors |
 | `signoff/` | `pll.limits.toml` and `qdiv.limits.toml` (the locked limits), `pll.toml`, `qdiv.toml` and `pending` |
 | `doc/` | datasheet, design review, noise estimate, plots and their scripts, design failure notes |

@@ -154,9 +154,9 @@ The closed loop is judged in a settling run (transistor detector, pump and filte
 around the fitted Verilog-A oscillator, 100 cycles from fb 30 ps late) and an in-lock
 run (every block on transistors, trimmed open loop, 20 ps from the settled phase, 10
 cycles); the README gives both at every corner. Supply power in lock, from the
-in-lock runs of the `loop` bench in the clean-clone CI run of commit 2cd0049 (schematic
-blocks, divider extracted), was 22.37 mW at tt with N = 25, 22.49 mW at tt with
-N = 26, 18.13 mW at ss_hot and 27.51 mW at ff_cold (N = 26). The detector-and-pump
+in-lock runs of the `loop` bench in the clean-clone CI run of commit e9b9eb0 (schematic
+blocks, divider extracted), was 22.51 mW at tt with N = 25, 22.64 mW at tt with
+N = 26, 18.25 mW at ss_hot and 27.68 mW at ff_cold (N = 26). The detector-and-pump
 bench (`pfdcp`) gives a reference spur of −88.6, −82.4 and −88.9 dBc at the I output
 and a static phase error of +1.98, −3.30 and +2.73 ps at tt, ss_hot and ff_cold.
 
@@ -180,8 +180,9 @@ run in it; `signoff sim signoff/pll.toml NAME` runs one.
 | fcount | gated 11-bit ripple counter | 0.23 mW | count error 0 at every corner |
 | qdiv | AC-coupled two-stage 5 GHz buffer with a bias-offset duty adjustment, CML divide-by-2 (drawn) | 5.69 mW | divides 5.74 GHz at five corners, extracted; see Drawn divider |
 | dcc | rising-edge quadrature sensor and integrator | see total | |
-| outbuf | CML-to-CMOS buffer with retimed enable and static hold | see total | held below 6 mV at power-up and released cleanly at every corner |
-| total | whole loop in lock, N = 26 (`loop` bench, in-lock run of commit 2cd0049) | 22.49 mW | 18.13 mW at ss_hot, 27.51 mW at ff_cold |
+| outbuf | CML-to-CMOS buffer, enable retimed by three flip-flops and a latch, static hold | see total | held below 6 mV at power-up and released cleanly at every corner; narrowest pulse 96.1%, 95.2% and 96.6% of a half period while `out_en` toggles at every phase (`outbuf` bench) |
+| pll_ctrl | control logic, routed by the OpenROAD flow | 3.27 mW | slack +0.203 ns slow, +0.097 ns fast, 0 route violations (`flow` bench; power at the fast corner, the larger) |
+| total | whole loop in lock, N = 26 (`loop` bench, in-lock run of commit e9b9eb0) | 22.64 mW | 18.25 mW at ss_hot, 27.68 mW at ff_cold |
 
 The oscillator bench reads each frequency after the tank and its common mode have
 settled (the gm cell's gates return to the coil's centre tap) and fails if its window
@@ -262,7 +263,7 @@ the phase error at 5.2 GHz, the shift at each end, and the divider's supply powe
 | ss_hot_bcs | 0.549 V | 0.522 V | 0.501 V | 16.6 / 16.9° | −0.24° |
 
 Every case divides by exactly two. The divider draws 5.69 mW at tt. The figures come
-from `signoff run signoff/qdiv.toml` in the clean-clone CI run of commit 2cd0049. The swing is
+from `signoff run signoff/qdiv.toml` in the clean-clone CI run of commit e9b9eb0. The swing is
 differential, peak to peak. The adjustment's effect on the I/Q phase is smallest at
 ss_hot, where the slow latches absorb about 60% of the clock's change of high time
 (`doc/failures/qdiv-clock-steering.md`). DRC (the kit's KLayout deck) and LVS pass,

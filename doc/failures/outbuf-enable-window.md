@@ -7,3 +7,5 @@ The enable passed two flip-flops before the latch that gates the output. At ss_h
 Two smaller changes were tried in scratch runs of the falling window at ss_hot, and neither was enough. Clocking the flip-flops from `fn` on side n, which is complementary to `fp` without the inverter delay of `ep`, shortened the clock-to-output time by about 20 ps but still gave a 62% pulse, because the second stage's window then sat where `s1` arrived. Doubling the keepers as well gave 68%.
 
 The fix adds a third stage, a copy of the second, between the second stage and the latch. The first stage now has a whole period more to resolve before anything reaches the latch, and the second stage's output drives only the next master, so it is back to the first stage's 2u/4u. The latch and the gate are unchanged. The cost is one more period from out_en to the outputs, on enable and on disable, and about a third more load on `ep` and `fp`.
+
+With the fix the bench prints `min_pulse_pct` of 96.1 at tt, 95.2 at ss_hot and 96.6 at ff_cold (schematic). The narrowest pulse at each corner is the last one before a disable, not one near a window, although the first stage now resolves up to 196 ps late at ss_hot within the 1 ps steps. The `outbuf_hold` bench still meets `outbuf_hold` and `outbuf_release` at all three corners. At ss_hot the outputs now reach full swing 5.0 periods after out_en rises, against the 6 that `outbuf_release` allows, and each buffer draws 3.03 mW at tt instead of 2.95 mW.
