@@ -40,12 +40,10 @@ def edges(t, v, vdd):
     without reaching 10%; first and last are then the samples where it
     left and regained its rail.  The trace must begin and end low.
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
-        raise PulseError("time and values must be 1-D arrays of one length, at least two samples")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise PulseError("non-finite sample")
+    try:
+        t, v = waves.check_trace(t, v)
+    except ValueError as error:
+        raise PulseError(str(error)) from None
     if not vdd > 0:
         raise PulseError(f"vdd {vdd} is not positive")
     zone = np.where(v < 0.1 * vdd, 0, np.where(v > 0.9 * vdd, 2, 1))

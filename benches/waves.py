@@ -78,7 +78,7 @@ def read_wrdata(path, names):
     return time, values
 
 
-def _check_trace(t, v):
+def check_trace(t, v):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape:
@@ -99,7 +99,7 @@ def crossings(t, v, level, edge="rise"):
     above to at or below, so a sample lying on the level is counted once.
     The time is linearly interpolated between the two samples.
     """
-    t, v = _check_trace(t, v)
+    t, v = check_trace(t, v)
     if edge == "rise":
         index = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
     elif edge == "fall":
@@ -213,7 +213,7 @@ def high_in_windows(t, v, level, edges):
     Both window ends are interpolated, so a flag that is high at an edge
     counts in the windows on both sides of it.
     """
-    t, v = _check_trace(t, v)
+    t, v = check_trace(t, v)
     edges = _edge_times(edges, "window")
     if len(edges) < 2:
         raise ValueError("need 2 window edges")
@@ -296,7 +296,7 @@ def average_power(t, i_supply, vdd, t_from, t_to):
     the power is -vdd * mean(i).  The mean is trapezoidal on the simulator's
     own time grid, with both window ends interpolated.
     """
-    t, i_supply = _check_trace(t, i_supply)
+    t, i_supply = check_trace(t, i_supply)
     if not t_to > t_from:
         raise ValueError("window must have t_to > t_from")
     if t_from < t[0] or t_to > t[-1]:
@@ -319,7 +319,7 @@ def interval_means(t, v, bounds):
     ends of each interval interpolated.  The bounds must increase and lie
     inside the trace.
     """
-    t, v = _check_trace(t, v)
+    t, v = check_trace(t, v)
     bounds = _edge_times(bounds, "interval")
     if len(bounds) < 2:
         raise ValueError("need at least two interval bounds")
@@ -348,7 +348,7 @@ def check_toggle(t, values, name, vdd, t_from, t_to, frequency, tolerance=0.01):
     """
     if name not in values:
         raise ValueError(f"{name} was not saved")
-    t, v = _check_trace(t, values[name])
+    t, v = check_trace(t, values[name])
     if not t_to > t_from:
         raise ValueError("window must have t_to > t_from")
     if t_from < t[0] or t_to > t[-1]:
