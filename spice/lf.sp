@@ -53,16 +53,16 @@ xtlp target enlob vmid_lo vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.6
 xthn target enhi vmid_hi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xthp target enhib vmid_hi vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* buffer tail, three pump units from ib_cp
+* buffer tail, four pump units from ib_cp
 * The gate stays on ib_cp and a drain switch turns the tail off, so the pump's
 * bias line sees no step when preset changes.
-xbt tail_source ib_cp vss vss sg13_lv_nmos w=60u l=1u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u $ three times the pump's unit device, 75 uA at tt
-xbts tail on tail_source vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u $ a few mV at 75 uA
+xbt tail_source ib_cp vss vss sg13_lv_nmos w=80u l=1u ng=8 as=17.0p ad=13.6p ps=103.4u pd=82.72u $ four times the pump's unit device, three were too slow at ss, 1.14 V, -40 C
+xbts tail on tail_source vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
 
 * input pair, feedback from C1's plate
 * Sensing n1 rather than the output puts the output switch inside the loop, so
 * its resistance adds no time constant on C1.
-xb1 fold_a n1 tail vss sg13_lv_nmos w=64u l=0.35u ng=16 as=12.24p ad=10.88p ps=78.12u pd=69.44u $ weak inversion at 37.5 uA, most gm per current
+xb1 fold_a n1 tail vss sg13_lv_nmos w=64u l=0.35u ng=16 as=12.24p ad=10.88p ps=78.12u pd=69.44u $ low current density, most gm per current
 xb2 fold_b target tail vss sg13_lv_nmos w=64u l=0.35u ng=16 as=12.24p ad=10.88p ps=78.12u pd=69.44u
 
 * output mirrors, 1 : 6, low-voltage cascodes on both sides
@@ -72,7 +72,7 @@ xb3 fold_a_c fold_a vdd vdd sg13_lv_pmos w=24u l=1u ng=6 as=5.44p ad=4.08p ps=34
 xb3c fold_a vbp fold_a_c vdd sg13_lv_pmos w=24u l=0.5u ng=6 as=5.44p ad=4.08p ps=34.72u pd=26.04u
 xb4 fold_b_c fold_b vdd vdd sg13_lv_pmos w=24u l=1u ng=6 as=5.44p ad=4.08p ps=34.72u pd=26.04u
 xb4c fold_b vbp fold_b_c vdd sg13_lv_pmos w=24u l=0.5u ng=6 as=5.44p ad=4.08p ps=34.72u pd=26.04u
-xb5 sink_p fold_a vdd vdd sg13_lv_pmos w=144u l=1u ng=36 as=25.84p ad=24.48p ps=164.92u pd=156.24u $ 225 uA, 450 uA when the pair is fully switched
+xb5 sink_p fold_a vdd vdd sg13_lv_pmos w=144u l=1u ng=36 as=25.84p ad=24.48p ps=164.92u pd=156.24u $ three tail currents, six when the pair is fully switched
 xb5c sink vbp sink_p vdd sg13_lv_pmos w=144u l=0.5u ng=36 as=25.84p ad=24.48p ps=164.92u pd=156.24u $ wide, stays saturated at the top tap at 1.14 V
 xb6 drive_p fold_b vdd vdd sg13_lv_pmos w=144u l=1u ng=36 as=25.84p ad=24.48p ps=164.92u pd=156.24u
 xb6c drive vbp drive_p vdd sg13_lv_pmos w=144u l=0.5u ng=36 as=25.84p ad=24.48p ps=164.92u pd=156.24u
@@ -103,11 +103,16 @@ xbpd vbn onb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * up to 80 nA onto the filter when fast and hot.
 xpark vdd onb drive vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* output switches
+* plate switch
 xsnn n1 close drive vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u $ three times wider gained 0.1 mV at ss_hot and more than doubled the off leakage
 xsnp n1 closeb drive vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
-xsvn vctrl close drive vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ vctrl carries about 3 pF, a twentieth of C1
-xsvp vctrl closeb drive vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+
+* vctrl switch across R1
+* vctrl is tied to C1's plate, not to the buffer output. While C1 charges, the
+* output runs ahead of the plate by the charging current times the plate
+* switch's resistance (over 100 mV at ss, 1.14 V, -40 C), and vctrl followed it.
+xsvn vctrl close n1 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ about balances the pmos's release charge
+xsvp vctrl closeb n1 vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u $ both junctions leak onto the filter when hot, so no wider
 .ends lf
 
 .subckt lf_inv a y vdd vss
