@@ -5,7 +5,7 @@ CONFIG := signoff/pll.toml
 APT_PACKAGES := make rsync python3 python3-pip
 STAMP := build/.setup
 
-.PHONY: all setup test signoff table model logic reset-test flow layout loop-whole plots clean
+.PHONY: all setup test signoff table crossings model logic reset-test flow layout loop-whole plots clean
 
 all: signoff table
 
@@ -30,20 +30,29 @@ $(STAMP): requirements.txt
 test: setup
 	$(PYTHON) -m pytest -v tests
 
-# Both configurations run even when the first fails, so that CI prints both.
+# Every configuration runs even when one fails, so that CI prints them all.
 # The sign-off splits its jobs among the three faults of the main
 # configuration, so one job more than the cores gives each fault a third of
 # them and the model's three corners rerun at once.
 JOBS ?= $(shell expr $$(nproc) + 1)
+CONFIGS := $(CONFIG) signoff/qdiv.toml signoff/crossings.toml
 
 signoff: setup layout
 	@status=0; \
-	signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
-	signoff run signoff/qdiv.toml -j $(JOBS) || status=$$?; \
+	for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  signoff run $$config -j $(JOBS) || status=$$?; \
+	  echo "$$config: $$(( $$(date +%s) - start )) s wall"; \
+	done; \
 	exit $$status
 
 table:
-	@cat build/signoff/pll/spec/table.md build/signoff/qdiv/spec/table.md
+	@cat build/signoff/pll/spec/table.md build/signoff/qdiv/spec/table.md build/signoff/crossings/spec/table.md
+
+# Run the short block benches at the crossings of the supply, temperature,
+# process and passive ranges
+crossings: setup layout
+	signoff run signoff/crossings.toml -j $(JOBS)
 
 # Run one bench at tt outside the sign-off
 model: setup layout
@@ -83,13 +92,42 @@ loop-whole: setup layout
 	  printf '        "fcount", "dcc", "qdiv", "outbuf"]\nminutes = 90\n'; } > $(WHOLE_CONFIG)
 	signoff sim $(WHOLE_CONFIG) loop_whole --corner tt --at nsel=0 -j 1 --out build/loop-whole
 
-# The lock transient of a loop run folder, the sign-off's tt run at N = 25 unless
-# RUN names another
-RUN ?= build/signoff/pll/spec/loop/tt_nsel_0
+# Datasheet plots from one sign-off build folder and the tuning sweep. COMMIT
+# names the commit that RUN was built from, and goes into the plots as given.
+RUN ?= build/signoff/pll/spec
+COMMIT ?=
+SOURCE ?= clean-clone CI of commit $(COMMIT)
+TUNING_COMMIT ?=
+TUNING_SOURCE ?= make tuning$(if $(TUNING_COMMIT), at commit $(TUNING_COMMIT))
+LOCK_RUN := $(RUN)/loop/tt_nsel_1
+NOISE_RUN := $(RUN)/model/tt
+QDIV_GDS := $(RUN)/../../../layout/qdiv.gds
 
 plots: setup
+	@[ -n "$(COMMIT)" ] || { echo "plots: give COMMIT, the commit that $(RUN) was built from" >&2; exit 1; }
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r doc/requirements.txt
-	$(PYTHON) doc/plots.py $(RUN)
+	$(PYTHON) doc/plots.py $(LOCK_RUN) --source "$(SOURCE)"
+	$(PYTHON) doc/noise_plot.py $(NOISE_RUN) --source "$(SOURCE)"
+	$(PYTHON) doc/qdiv_layout.py $(QDIV_GDS) doc/qdiv_layout.png --source "$(SOURCE)"
+	$(PYTHON) doc/tuning_plot.py $(TUNING_DIR) --source "$(TUNING_SOURCE)"
+
+# The tuning sweep runs 80 oscillator points a corner, about 11 CPU minutes
+# each, so it stays out of CI. Its bench lives in a configuration made here
+# from the sign-off's own, and the corners run one after another on one core.
+TUNING_CONFIG := build/tuning.toml
+TUNING_DIR := build/tuning
+TUNING_CORNERS := tt ss_hot ff_cold
+
+.PHONY: tuning
+tuning: setup
+	@mkdir -p build
+	@{ cat $(CONFIG); printf '\n[[bench]]\nname = "vco_tuning"\ndeck = "benches/vco_tuning.sp"\nminutes = 30\n'; } > $(TUNING_CONFIG)
+	@for corner in $(TUNING_CORNERS); do \
+	  echo "tuning: corner $$corner"; \
+	  signoff sim $(TUNING_CONFIG) vco_tuning --corner $$corner -j 1 --out $(TUNING_DIR)/$$corner || exit 1; \
+	done
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r doc/requirements.txt
+	$(PYTHON) doc/tuning_plot.py $(TUNING_DIR) --source "$(TUNING_SOURCE)"
 
 clean:
 	rm -rf build
