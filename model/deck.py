@@ -35,7 +35,7 @@ LOCK_WINDOW = 55e-12
 
 
 def log(message):
-    print(f"model: {message}", flush=True)
+    sim.log(message, "model")
 
 
 def divider_count(fit, fb_rise):

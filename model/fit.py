@@ -48,7 +48,7 @@ LINEAR_ERROR = 100e-12
 
 
 def log(message):
-    print(f"fit: {message}", flush=True)
+    sim.log(message, "fit")
 
 
 def includes(c):
@@ -291,11 +291,13 @@ def choose_band(c, folder, target, vmid, seen=None):
 
 
 def tuning_points(c, folder, band, vmid, f_mid, preset):
-    """The band at vmid - SPAN, vmid and vmid + SPAN, each read once settled."""
-    points = [[vmid, f_mid]]
-    for vctrl in (vmid - SPAN, vmid + SPAN):
-        frequency, preset = settled_frequency(c, folder, band, vctrl, preset)
-        points.append([vctrl, frequency])
+    """The band at vmid - SPAN, vmid and vmid + SPAN, each read once settled.
+    Both outer points start from the state at vmid and run at once, and the
+    state at vmid + SPAN is returned."""
+    (low, _), (high, preset) = sim.together(
+        lambda: settled_frequency(c, folder, band, vmid - SPAN, preset),
+        lambda: settled_frequency(c, folder, band, vmid + SPAN, preset))
+    points = [[vmid - SPAN, low], [vmid, f_mid], [vmid + SPAN, high]]
     return sorted(points), preset
 
 
@@ -740,9 +742,15 @@ def divider_delay(c, folder, band, vlock, preset, ndiv):
 
 # whole fit
 
-def fit(run):
+def fit(run, tuned=None):
     """Fit every block at the corner of `run` (a corner from model.sim.corner())
-    and write fit.json into its folder."""
+    and write fit.json into its folder. `tuned`, when given, is called with the
+    band, the tuning curve and vlock as soon as they are known."""
+    with sim.metered() as meter:
+        return fit_corner(run, tuned, meter)
+
+
+def fit_corner(run, tuned, meter):
     folder = Path(run["dir"])
     folder.mkdir(parents=True, exist_ok=True)
     sim.write_spiceinit(folder)
@@ -750,7 +758,6 @@ def fit(run):
     vmid = vdd / 2
     ndiv = 25 + run["nsel"]
     target = ndiv * FREF
-    cpu_before = sim.cpu_seconds()
     log(f"corner {run['name']}, {vdd:g} V, {run['temp']:g} C, N = {ndiv}, target {target / 1e9:.3f} GHz")
 
     # band and tuning curve
@@ -769,22 +776,32 @@ def fit(run):
     if not 0.3 <= vlock <= vdd - 0.3:
         raise BenchError(f"vlock {vlock:.3f} V lies outside the pump window 0.30 V to {vdd - 0.3:.2f} V")
 
-    # pump trim as the logic sets it
-    # The logic counts at vmid - SPAN and vmid + SPAN and knows only the nominal
-    # currents, so the code follows that secant slope and the nominal table.
-    secant = poly[1]
-    code = choose_icp_code(NOMINAL_ICP, secant)
-    currents = pump_currents(run, folder, vlock)
-    icp_up, icp_dn = currents[code]
-    icp = (icp_up + icp_dn) / 2
-    log(f"icp code {code}: nominal {NOMINAL_ICP[code] * 1e6:.0f} uA times {abs(secant) / 1e6:.1f} MHz/V "
-        f"is {NOMINAL_ICP[code] * abs(secant) / 1e3:.1f} uA*GHz/V; measured {icp * 1e6:.2f} uA "
-        f"times {abs(kvco) / 1e6:.1f} MHz/V at vlock is {icp * abs(kvco) / 1e3:.1f} uA*GHz/V")
+    # divider beside the pump, loads and detector, which it does not need
+    divider = sim.start(divider_delay, run, folder, band, vlock, preset, ndiv)
+    try:
+        if tuned is not None:
+            tuned({"corner": run["name"], "vdd": vdd, "temp": run["temp"], "nsel": run["nsel"], "ndiv": ndiv,
+                   "fref": FREF, "band": band, "vmid": vmid, "vco_points": points, "vco_poly": poly,
+                   "vlock": vlock, "kvco": kvco})
 
-    # filter, loads and timing
-    loads = small_signal_loads(run, folder, band, vlock)
-    timing = detector(run, folder, vlock, code, loads)
-    div_delay, fb_edge = divider_delay(run, folder, band, vlock, preset, ndiv)
+        # pump trim as the logic sets it
+        # The logic counts at vmid - SPAN and vmid + SPAN and knows only the nominal
+        # currents, so the code follows that secant slope and the nominal table.
+        secant = poly[1]
+        code = choose_icp_code(NOMINAL_ICP, secant)
+        currents = pump_currents(run, folder, vlock)
+        icp_up, icp_dn = currents[code]
+        icp = (icp_up + icp_dn) / 2
+        log(f"icp code {code}: nominal {NOMINAL_ICP[code] * 1e6:.0f} uA times {abs(secant) / 1e6:.1f} MHz/V "
+            f"is {NOMINAL_ICP[code] * abs(secant) / 1e3:.1f} uA*GHz/V; measured {icp * 1e6:.2f} uA "
+            f"times {abs(kvco) / 1e6:.1f} MHz/V at vlock is {icp * abs(kvco) / 1e3:.1f} uA*GHz/V")
+
+        # filter, loads and timing
+        loads = small_signal_loads(run, folder, band, vlock)
+        timing = detector(run, folder, vlock, code, loads)
+    finally:
+        divider.wait()
+    div_delay, fb_edge = divider.result()
 
     result = {
         "corner": run["name"], "vdd": vdd, "temp": run["temp"], "nsel": run["nsel"], "ndiv": ndiv,
@@ -796,7 +813,7 @@ def fit(run):
         **loads, **timing, "div_delay": div_delay, "fb_edge": fb_edge,
     }
     (folder / "fit.json").write_text(json.dumps(result, indent=2) + "\n")
-    log(f"fit written to {folder / 'fit.json'}, {sim.cpu_seconds() - cpu_before:.1f} s CPU")
+    log(f"fit written to {folder / 'fit.json'}, {meter.cpu:.1f} s CPU in {meter.runs} runs")
     return result
 
 

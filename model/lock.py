@@ -2,7 +2,6 @@
 
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -75,7 +74,7 @@ COUNT_BITS = tuple(f"c{bit}" for bit in range(10, -1, -1))
 
 
 def log(message):
-    print(f"lock: {message}", flush=True)
+    sim.log(message, "lock")
 
 
 # oscillator and pump
@@ -336,10 +335,9 @@ def compile_logic(folder, source=None):
     if not source.exists():
         raise BenchError(f"missing {source}")
     target = Path(folder) / "pll_ctrl.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(target), str(source)],
-                            capture_output=True, text=True)
-    if result.returncode != 0 or not target.exists():
-        raise BenchError(f"iverilog failed on {source}: {(result.stdout + result.stderr).strip()}")
+    code, stdout, stderr, _, _ = sim.run_child(["iverilog", "-g2012", "-o", str(target), str(source)])
+    if code != 0 or not target.exists():
+        raise BenchError(f"iverilog failed on {source}: {(stdout + stderr).strip()}")
     return target.name
 
 

@@ -47,7 +47,7 @@ BIAS_NODES = ["outp", "outn", "sa", "xa", "va", "vvar"]
 
 
 def log(message):
-    print(f"noise: {message}", flush=True)
+    sim.log(message, "noise")
 
 
 # netlist access
@@ -72,10 +72,10 @@ def instance(lines, name):
 
 # oscillator decks
 
-def shared_lines(c, fit):
+def shared_lines(c, fit, solver="sparse"):
     vdd = c["vdd"]
     bits = "\n".join(f"vb{bit} b{bit} 0 {vdd * ((fit['band'] >> bit) & 1):g}" for bit in range(4))
-    return f"""{includes(c)}
+    return f"""{includes(c, solver)}
 vdd vdd 0 {vdd:g}
 vctrl vctrl 0 {fit['vlock']:.6g}
 {bits}
@@ -84,9 +84,13 @@ xcp_in ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 xdcc_in ib_dcc ib_dcc 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"""
 
 
-def includes(c):
-    # Pin the Sparse solver in every deck, because .noise refuses to run under KLU.
-    return f".include {c['header']}\n.include {c['netlist']}\n.option sparse"
+def includes(c, solver="sparse"):
+    # Pin the Sparse solver in the decks with .noise, which refuses to run under
+    # KLU, and in the kicked run, whose .ic names nodes that KLU's matrix lacks.
+    # The other transients take KLU, which runs them about a tenth faster.
+    if solver not in ("sparse", "klu"):
+        raise BenchError(f"unknown solver {solver}")
+    return f".include {c['header']}\n.include {c['netlist']}\n.option {solver}"
 
 
 def copy_lines(copy):
@@ -130,7 +134,7 @@ def settle(c, fit, folder):
     saved += [f"v({node})" for node in kept]
     step = f"pwl(0 0 {STEP_AT:g} 0 {STEP_AT + 50e-12:g} {{current:g}})"
     deck = f"""* oscillator settling at band {fit['band']}
-{shared_lines(c, fit)}
+{shared_lines(c, fit, "klu")}
 {copy_lines('r')}
 {copy_lines('d')}
 {copy_lines('g')}
@@ -906,7 +910,7 @@ def detector_deck(c, fit, start):
     code = int(fit["icp_code"])
     rise = period + 1e-9
     return f"""* detector edges
-{includes(c)}
+{includes(c, "klu")}
 vdd vdd 0 {vdd:g}
 xbias ib_cp ib_dcc vcml vmid vmid_lo vmid_hi vdd 0 bias
 xdcc_in ib_dcc ib_dcc 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -960,7 +964,7 @@ def divider_deck(c, fit, state, stop):
     middle = (state["nodes"]["tp{copy}"] + state["nodes"]["tn{copy}"]) / 2
     amplitude = state["swing"] / 2
     return f"""* divider edges
-{includes(c)}
+{includes(c, "klu")}
 vdd vdd 0 {vdd:g}
 xbias ib_cp ib_dcc vcml vmid vmid_lo vmid_hi vdd 0 bias
 xcp_in ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -1142,10 +1146,15 @@ def edge_variance(edge):
 def edge_floor(c, fit, folder, state):
     """Timing noise density (s^2/Hz) that the reference path, the feedback path
     through the detector and the divider add to the edges that reach the pump."""
+    paths = detector_paths(c, fit, folder)
+    paths.update(divider_path(c, fit, folder, state))
+    return edge_densities(fit, paths)
+
+
+def detector_paths(c, fit, folder):
+    """Noisy nets of the reference path and of the feedback path in the detector."""
     subcircuits = library(c["netlist"])
     period = 1 / fit["fref"]
-
-    # detector and reference buffer
     deck, rise = detector_deck(c, fit, period + 0.7e-9)
     sim.run_ngspice(folder, "detector_edges", deck, logger=log)
     names, values = read_table(folder / "detector_edges.txt")
@@ -1156,9 +1165,13 @@ def edge_floor(c, fit, folder, state):
                                 ("feedback path in the detector", rise + FB_LAG - FB_EDGE, "xcp.up_onb")):
         nets = trace_path(crossings, devices, switch, first_crossing(names, values, switch, start), start)
         paths[path] = edge_noise(c, folder, nets, devices, names, values, path.split()[0])
+    return paths
 
-    # prescaler and swallow counter
-    stop = 4 * period
+
+def divider_path(c, fit, folder, state):
+    """Noisy nets of the prescaler and swallow counter up to fb."""
+    subcircuits = library(c["netlist"])
+    stop = 4 / fit["fref"]
     sim.run_ngspice(folder, "divider_edges", divider_deck(c, fit, state, stop), logger=log)
     names, values = read_table(folder / "divider_edges.txt")
     rises = waves.crossings(values[:, 0], values[:, names.index("fb")], c["vdd"] / 2, "rise")
@@ -1166,8 +1179,10 @@ def edge_floor(c, fit, folder, state):
         raise BenchError("the divider gives no fb edge in its last reference period")
     devices = [device for line in DIVIDER_BLOCKS for device in flatten(subcircuits, line.split())]
     nets = trace_path(net_crossings(names, values), devices, "fb", rises[-1], rises[-1] - 2 * fit["div_delay"])
-    paths["divider"] = edge_noise(c, folder, nets, devices, names, values, "divider")
+    return {"divider": edge_noise(c, folder, nets, devices, names, values, "divider")}
 
+
+def edge_densities(fit, paths):
     densities = {}
     for path, edges in paths.items():
         densities[path] = timing_density(edges, fit["fref"])
@@ -1227,31 +1242,90 @@ def interpolate_dbc(offsets, density, offset):
     return float(np.interp(math.log10(offset), np.log10(offsets), to_dbc(density)))
 
 
-def estimate(run, fit):
+def noise_folder(run):
+    folder = Path(run["dir"]) / "noise"
+    folder.mkdir(parents=True, exist_ok=True)
+    sim.write_spiceinit(folder)
+    return folder
+
+
+class Oscillator:
+    """The settling run and the kicked run after it, which need only the band and vlock."""
+
+    def __init__(self, run, known, detached=False):
+        for key in ("band", "vlock"):
+            value = known.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise BenchError(f"the settling run needs a finite {key}, not {value!r}")
+        c = dict(run)
+        point = {"band": known["band"], "vlock": known["vlock"]}
+        folder = noise_folder(c)
+        self.operating_point = (point["band"], point["vlock"])
+        self.settle = sim.start(settle, c, point, folder, detached=detached)
+        self.isf = sim.start(self.kicked, c, point, folder, detached=detached)
+
+    def kicked(self, c, point, folder):
+        return run_isf(c, point, folder, self.settle.result())
+
+    @property
+    def cpu(self):
+        return self.settle.cpu + self.isf.cpu
+
+    def wait(self):
+        self.settle.wait()
+        self.isf.wait()
+
+
+def start_settle(run, known):
+    """Start the oscillator runs as soon as the band and vlock are known (`known`
+    holds them as the fit names them), for estimate() to take up."""
+    return Oscillator(run, known, detached=True)
+
+
+def estimate(run, fit, settling=None):
     """Phase noise and jitter estimate of the locked loop at one corner.
 
     run is the corner of model.sim.corner() (dir, header, netlist, vdd, temp);
-    fit is the block fit of that corner. The runs and the table of phase noise by
-    source go to a noise folder in the run folder."""
+    fit is the block fit of that corner, and settling what start_settle() gave
+    if the oscillator runs were started early. The runs and the table of phase
+    noise by source go to a noise folder in the run folder."""
     check_fit(fit)
-    start_cpu = sim.cpu_seconds()
+    if settling is not None and settling.operating_point != (fit["band"], fit["vlock"]):
+        settling.wait()
+        raise BenchError(f"the settling run at band {settling.operating_point[0]}, "
+                         f"{settling.operating_point[1]:.4f} V is not at the fit's operating point")
     c = dict(run)
-    folder = Path(c["dir"]) / "noise"
-    folder.mkdir(parents=True, exist_ok=True)
-    sim.write_spiceinit(folder)
+    folder = noise_folder(c)
     log(f"corner {c.get('name', '?')}, band {fit['band']}, vctrl {fit['vlock']:.4f} V, "
         f"N = {fit['ndiv']:g}; every figure below is an {CAVEAT}")
+    with sim.metered() as meter:
+        oscillator = settling or Oscillator(c, fit)
+        jobs = {"divider": sim.start(lambda: divider_path(c, fit, folder, oscillator.settle.result())),
+                "detector": sim.start(detector_paths, c, fit, folder),
+                "pump": sim.start(pump_noise, c, fit, folder),
+                "fm": sim.start(fm_noise, c, fit, folder)}
+        try:
+            result = estimate_parts(c, fit, folder, oscillator, jobs)
+        finally:
+            oscillator.wait()
+            for job in jobs.values():
+                job.wait()
+    result["cpu_s"] = meter.cpu + (settling.cpu if settling is not None else 0.0)
+    log(f"noise estimate took {result['cpu_s']:.0f} s of CPU")
+    return result
 
+
+def estimate_parts(c, fit, folder, runs, jobs):
     # free-running oscillator
-    state = settle(c, fit, folder)
-    t, traces, times, charges = run_isf(c, fit, folder, state)
+    state = runs.settle.result()
+    t, traces, times, charges = runs.isf.result()
     period = 1 / state["frequency"]
     push = fit_settling(state["centres"], state["tank rates"])
     pushing = bias_pushing(state)
     isf, tau = sensitivities(t, traces, times, charges, period, push)
     bias = cycle_bias(t, traces, times, period)
     low, carrier = element_noise(c, folder, bias, state["frequency"])
-    fm = fm_noise(c, fit, folder)
+    fm = jobs["fm"].result()
     closed, opened = band_cells(c["netlist"], fit["band"])
     oscillator = tank_noise(isf, tau, low, carrier, {"band switches on": closed, "band switches off": opened})
     oscillator.update(slow_node_noise(fm, fit["kvco"], pushing))
@@ -1269,10 +1343,12 @@ def estimate(run, fit):
     crossover, margin = linear.crossover(p)
     closed_loop = {name: (part[0] + part[1]) * np.abs(high) ** 2 for name, part in oscillator.items()}
     closed_loop["filter resistor R1"] = resistor_noise(OFFSETS, p, c["temp"]) * np.abs(high) ** 2
-    pump_thermal, pump_flicker = pump_noise(c, fit, folder)
+    pump_thermal, pump_flicker = jobs["pump"].result()
     to_phase = (2 * np.pi / p["icp"] * fit["ndiv"]) ** 2 * np.abs(low_pass) ** 2
     closed_loop["charge pump"] = (pump_thermal + pump_flicker) * to_phase
-    densities, _ = edge_floor(c, fit, folder, state)
+    paths = jobs["detector"].result()
+    paths.update(jobs["divider"].result())
+    densities, _ = edge_densities(fit, paths)
     for path, density in densities.items():
         closed_loop[path] = (2 * np.pi * fit["fref"] * fit["ndiv"]) ** 2 * density * np.abs(low_pass) ** 2
 
@@ -1295,7 +1371,6 @@ def estimate(run, fit):
                 for node, f in isf.items()},
         "slow_mode_ns": tau * 1e9,
         "gate_pushing_mhz_per_v": pushing["hertz_per_volt"] / 1e6,
-        "cpu_s": sim.cpu_seconds() - start_cpu,
     }
     write_table(Path(c["dir"]) / "phase_noise.csv", oscillator, closed_loop, free_running, total)
     report(result, oscillator, closed_loop)
@@ -1327,7 +1402,6 @@ def report(result, oscillator, closed_loop):
     for name, value in sorted(result["sources"].items(), key=lambda item: -item[1]):
         log(f"  {name:32s} {value * 1e3:8.1f} fs rms at the I output {note}")
     log(f"jitter at the I output, 10 kHz to 100 MHz: {result['jitter_ps']:.3f} ps rms {note}")
-    log(f"noise estimate took {result['cpu_s']:.0f} s of CPU")
 
 
 def main():

@@ -22,18 +22,18 @@ LOCK_STOP = 10e-6
 
 
 def log(message):
-    print(f"pll: {message}", flush=True)
+    sim.log(message, "pll")
 
 
 def figure(name, value, digits=3):
-    print(f"{name} = {value:.{digits}f}", flush=True)
+    sim.say(f"{name} = {value:.{digits}f}")
 
 
-def fitted(run):
-    """Fit the blocks and print the fitted figures."""
-    cpu_before = sim.cpu_seconds()
-    fit = fit_blocks(run)
-    log(f"fit: {sim.cpu_seconds() - cpu_before:.1f} s CPU")
+def fitted(run, tuned=None):
+    """Fit the blocks, print the fitted figures and return the fit with its CPU seconds."""
+    with sim.metered() as meter:
+        fit = fit_blocks(run, tuned=tuned)
+    log(f"fit: {meter.cpu:.1f} s CPU")
     figure("band", fit["band"], 0)
     figure("kvco_mhz_per_v", fit["kvco"] / 1e6, 2)
     figure("vlock_v", fit["vlock"], 4)
@@ -46,7 +46,7 @@ def fitted(run):
     figure("c2_pf", fit["c2"] * 1e12, 3)
     figure("varactor_pf", fit["varactor_c"] * 1e12, 3)
     figure("div_delay_ps", fit["div_delay"] * 1e12, 1)
-    return fit
+    return fit, meter.cpu
 
 
 def phase_step(run, fit, cycles, name):
@@ -82,18 +82,24 @@ def cold_start(run, fit):
     return rises[0] - lock.RESET_RELEASE
 
 
-def noise_estimate(run, fit):
-    """jitter_ps and flicker_corner_khz from model/noise.py, or None while it is not there."""
+def noise_model():
+    """model/noise.py, or None while it is not there."""
     if not (ROOT / "model" / "noise.py").exists():
         log("model/noise.py is not built yet, so jitter_ps and flicker_corner_khz are not given")
         return None
     from model import noise
-    return noise.estimate(run, fit)
+    return noise
 
 
 def model_bench(run):
     cpu_before = sim.cpu_seconds()
-    fit = fitted(run)
+    noise = noise_model()
+
+    # The noise estimate's oscillator runs need only the band and vlock, so they
+    # start while the fit goes on with the pump, detector and divider.
+    early = []
+    fit, fit_cpu = fitted(run, tuned=None if noise is None else
+                          lambda known: early.append(noise.start_settle(run, known)))
 
     # linear loop with every load on vctrl, and with the filter alone
     # The pump's pulse gain, not its DC current, sets the loop gain.
@@ -109,22 +115,29 @@ def model_bench(run):
     figure("filter_only_bandwidth_mhz", bandwidth_alone / 1e6)
     figure("filter_only_phase_margin_deg", margin_alone, 2)
 
-    # phase step in the model deck
-    result, conditions = phase_step(run, fit, STEP_CYCLES, "model_step")
-    figure("model_locked", conditions["locked"], 0)
-    figure("model_final_error_ps", result["errors"][-1] * 1e12, 2)
-    figure("model_offset_ps", conditions["offset"] * 1e12, 2)
-    log(f"fit and model deck: {sim.cpu_seconds() - cpu_before:.1f} s CPU")
+    # noise budget beside the model deck runs
+    estimate = None if noise is None else sim.start(noise.estimate, run, fit, early[0] if early else None,
+                                                    detached=True)
+    try:
+        # phase step in the model deck
+        with sim.metered() as stepped:
+            result, conditions = phase_step(run, fit, STEP_CYCLES, "model_step")
+        figure("model_locked", conditions["locked"], 0)
+        figure("model_final_error_ps", result["errors"][-1] * 1e12, 2)
+        figure("model_offset_ps", conditions["offset"] * 1e12, 2)
+        log(f"fit and model deck: {fit_cpu + stepped.cpu:.1f} s CPU")
 
-    # lock from reset through the logic
-    lock_time = cold_start(run, fit)
-    figure("lock_time_us", lock_time * 1e6)
+        # lock from reset through the logic
+        lock_time = cold_start(run, fit)
+        figure("lock_time_us", lock_time * 1e6)
+    finally:
+        if estimate is not None:
+            estimate.wait()
 
-    # noise budget
-    noise = noise_estimate(run, fit)
-    if noise is not None:
-        figure("jitter_ps", noise["jitter_ps"], 4)
-        figure("flicker_corner_khz", noise["flicker_corner_khz"], 2)
+    if estimate is not None:
+        budget = estimate.result()
+        figure("jitter_ps", budget["jitter_ps"], 4)
+        figure("flicker_corner_khz", budget["flicker_corner_khz"], 2)
     figure("cpu_s", sim.cpu_seconds() - cpu_before, 1)
 
 
@@ -132,7 +145,7 @@ def loop_bench(run):
     import loop
 
     cpu_before = sim.cpu_seconds()
-    fit = fitted(run)
+    fit, _ = fitted(run)
     _, short = phase_step(run, fit, SHORT_CYCLES, "model_short")
     log(f"short model step: locked {short['locked']} after {SHORT_CYCLES} cycles")
 

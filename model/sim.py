@@ -1,9 +1,14 @@
 """Corner settings and ngspice runs"""
 
+import contextlib
+import contextvars
 import os
 import re
 import resource
 import subprocess
+import sys
+import tempfile
+import threading
 import time
 from pathlib import Path
 
@@ -11,13 +16,28 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)|simulation\(s\) aborted|timestep too small")
 
+# Other benches share the machine, so a bench keeps at most this many child
+# processes running, each on one thread.
+PARALLEL_RUNS = 3
+
+_slots = threading.BoundedSemaphore(PARALLEL_RUNS)
+_output = threading.Lock()
+_meters = contextvars.ContextVar("meters", default=())
+
 
 class BenchError(Exception):
     pass
 
 
+def say(line):
+    """Print one whole line, so that lines from concurrent runs never mix."""
+    with _output:
+        sys.stdout.write(f"{line}\n")
+        sys.stdout.flush()
+
+
 def log(message, name="bench"):
-    print(f"{name}: {message}", flush=True)
+    say(f"{name}: {message}")
 
 
 def corner():
@@ -46,7 +66,58 @@ def write_spiceinit(folder, osdi=()):
         if not path.exists():
             raise BenchError(f"missing device model {path}")
         lines.append(f"osdi {path}")
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    # Replace the file whole, because a run that starts meanwhile may be reading it.
+    path = Path(folder) / ".spiceinit"
+    partial = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    partial.write_text("\n".join(lines) + "\n")
+    os.replace(partial, path)
+
+
+# CPU accounting
+
+class Meter:
+    """CPU seconds of the child processes run inside a metered block."""
+
+    def __init__(self):
+        self.cpu = 0.0
+        self.runs = 0
+        self._lock = threading.Lock()
+
+    def add(self, cpu):
+        with self._lock:
+            self.cpu += cpu
+            self.runs += 1
+
+
+@contextlib.contextmanager
+def metered():
+    """Count the CPU of every child run in this block, in jobs started from it too."""
+    meter = Meter()
+    token = _meters.set(_meters.get() + (meter,))
+    try:
+        yield meter
+    finally:
+        _meters.reset(token)
+
+
+def run_child(args, cwd=None):
+    """Run one process in a free slot and return its exit code, stdout, stderr, CPU
+    seconds and wall seconds from the start. The process is reaped with wait4, which
+    gives its own CPU even while others run."""
+    with _slots, tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+        start = time.time()
+        process = subprocess.Popen(args, cwd=cwd, stdin=subprocess.DEVNULL, stdout=out, stderr=err)
+        _, status, usage = os.wait4(process.pid, 0)
+        wall = time.time() - start
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        stdout = out.read().decode(errors="replace")
+        stderr = err.read().decode(errors="replace")
+    cpu = usage.ru_utime + usage.ru_stime
+    for meter in _meters.get():
+        meter.add(cpu)
+    return process.returncode, stdout, stderr, cpu, wall
 
 
 def run_ngspice(folder, name, deck, logger=log):
@@ -54,17 +125,12 @@ def run_ngspice(folder, name, deck, logger=log):
     folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    start = time.time()
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                            capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = result.stdout + result.stderr
+    code, stdout, stderr, cpu, wall = run_child(["ngspice", "-b", path.name], cwd=folder)
+    text = stdout + stderr
     (folder / f"{name}.log").write_text(text)
-    if result.returncode != 0 or FAILURE.search(text):
+    if code != 0 or FAILURE.search(text):
         raise BenchError(f"ngspice failed on {name} (see {folder / (name + '.log')})")
-    logger(f"{name}: {cpu:.1f} s CPU, {time.time() - start:.1f} s wall")
+    logger(f"{name}: {cpu:.1f} s CPU, {wall:.1f} s wall")
     return text
 
 
@@ -78,9 +144,63 @@ def compile_osdi(source, folder, logger=log):
     """Compile a Verilog-A file with OpenVAF into folder and return the .osdi path."""
     source = Path(source)
     target = Path(folder) / (source.stem + ".osdi")
-    result = subprocess.run(["openvaf", str(source), "-o", str(target)],
-                            capture_output=True, text=True)
-    if result.returncode != 0 or not target.exists():
-        raise BenchError(f"openvaf failed on {source.name}: {(result.stdout + result.stderr).strip()}")
+    code, stdout, stderr, _, _ = run_child(["openvaf", str(source), "-o", str(target)])
+    if code != 0 or not target.exists():
+        raise BenchError(f"openvaf failed on {source.name}: {(stdout + stderr).strip()}")
     logger(f"compiled {source.name} into {target}")
     return target
+
+
+# concurrent runs
+
+class Job:
+    """A call run on its own thread, with the meters of the code that started it
+    unless it is detached, and a meter of its own."""
+
+    def __init__(self, call, *args, detached=False, **kwargs):
+        self.meter = Meter()
+        self._value = None
+        self._failure = None
+        context = contextvars.Context() if detached else contextvars.copy_context()
+        inherited = () if detached else _meters.get()
+
+        def body():
+            _meters.set(inherited + (self.meter,))
+            try:
+                self._value = call(*args, **kwargs)
+            except BaseException as failure:
+                self._failure = failure
+
+        # not a daemon, so that a failing bench still waits for the runs it started
+        self._thread = threading.Thread(target=context.run, args=(body,))
+        self._thread.start()
+
+    @property
+    def cpu(self):
+        return self.meter.cpu
+
+    def wait(self):
+        self._thread.join()
+        return self._failure
+
+    def result(self):
+        """The call's value once it has finished, or its exception raised here."""
+        failure = self.wait()
+        if failure is not None:
+            raise failure
+        return self._value
+
+
+def start(call, *args, **kwargs):
+    return Job(call, *args, **kwargs)
+
+
+def together(*calls):
+    """Run zero-argument calls at once and return their values in order. Every call
+    is left to finish before the first failure is raised, so no run is orphaned."""
+    jobs = [Job(call) for call in calls]
+    failures = [job.wait() for job in jobs]
+    for failure in failures:
+        if failure is not None:
+            raise failure
+    return [job.result() for job in jobs]

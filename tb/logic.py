@@ -38,7 +38,7 @@ READ_BITS = tuple(f"r{bit}" for bit in range(7, -1, -1))
 
 
 def log(message):
-    print(f"logic: {message}", flush=True)
+    sim.log(message, "logic")
 
 
 class Checks:
@@ -147,27 +147,56 @@ def check_lock(checks, name, result, fit, after, limit, ndiv, until=np.inf):
 
 # cases
 
+class Runs:
+    """Lock cases, all started at once and read back in the order of their checks."""
+
+    def __init__(self, fit, folder):
+        self.fit = fit
+        self.folder = folder
+        self.jobs = {}
+
+    def start(self, case):
+        if case["name"] in self.jobs:
+            raise BenchError(f"two cases are named {case['name']}")
+        self.jobs[case["name"]] = sim.start(lock.run, self.fit, case, self.folder / case["name"])
+
+    def result(self, name):
+        return self.jobs[name].result()
+
+    def wait(self):
+        for job in self.jobs.values():
+            job.wait()
+
+
 def cold_case(name, stop=COLD_STOP, **extra):
     case = {"name": name, "stop": stop}
     case.update(extra)
     return case
 
 
-def target_case(checks, folder, fit, ndiv, placement):
-    """Target on a band's count of 768, or midway between two bands, at N."""
+def target_placement(fit, ndiv, placement):
+    """Target on a band's count of 768, or midway between two bands, at N, and that band."""
     vmid = fit["vmid"]
     nominal = ndiv * lock.FREF
     frequencies = [lock.band_frequency(fit, b, vmid) for b in range(16)]
     band = min(range(15), key=lambda b: abs(frequencies[b] - nominal))
     if placement == "on_band":
-        target = frequencies[band]
-    else:
-        target = (frequencies[band] + frequencies[band + 1]) / 2
-    name = f"n{ndiv}_{placement}"
+        return frequencies[band], band
+    return (frequencies[band] + frequencies[band + 1]) / 2, band
+
+
+def target_case(fit, ndiv, placement):
+    target, _ = target_placement(fit, ndiv, placement)
     writes = [] if ndiv == 26 else [(40e-9, CTRL, CTRL_RESET & ~NSEL)]
+    return cold_case(f"n{ndiv}_{placement}", fref=target / ndiv, writes=writes)
+
+
+def check_target(checks, runs, fit, ndiv, placement):
+    target, band = target_placement(fit, ndiv, placement)
+    name = f"n{ndiv}_{placement}"
     log(f"{name}: target {target / 1e9:.5f} GHz (reference {target / ndiv / 1e6:.4f} MHz), "
-        f"band {band} at {frequencies[band] / 1e9:.5f} GHz")
-    result = lock.run(fit, cold_case(name, fref=target / ndiv, writes=writes), folder / name)
+        f"band {band} at {lock.band_frequency(fit, band, fit['vmid']) / 1e9:.5f} GHz")
+    result = runs.result(name)
     check_lock(checks, name, result, fit, lock.RESET_RELEASE, LOCK_LIMIT, ndiv)
     kept = lock.bus(result["events"], BAND_BITS, result["case"]["stop"])
     if placement == "on_band":
@@ -177,13 +206,18 @@ def target_case(checks, folder, fit, ndiv, placement):
                f"band {kept}, target between {band} and {band + 1}")
 
 
-def phase_cases(checks, folder, fit):
-    """Lock from starting phases spread over a reference period, with the
-    window comparators ignored while the loop pulls in."""
+def phase_cases():
+    """Lock from starting phases spread over a reference period."""
+    return [cold_case(f"phase_{index}", phase0=index / PHASES) for index in range(PHASES)]
+
+
+def check_phases(checks, runs, fit):
+    """One settling from every starting phase, with the window comparators
+    ignored while the loop pulls in."""
     fired = 0
     for index in range(PHASES):
         name = f"phase_{index}"
-        result = lock.run(fit, cold_case(name, phase0=index / PHASES), folder / name)
+        result = runs.result(name)
         events = result["events"]
         locked_at = check_lock(checks, name, result, fit, lock.RESET_RELEASE, LOCK_LIMIT, 26)
         settle = first(lock.falls(events, "presetd"), after=lock.RESET_RELEASE)
@@ -203,10 +237,17 @@ def phase_cases(checks, folder, fit):
            f"in {fired} of {PHASES} starting phases")
 
 
-def unreachable_cases(checks, folder, fit):
+UNREACHABLE = (("unreachable_low", LOW_REFERENCE), ("unreachable_high", HIGH_REFERENCE))
+
+
+def unreachable_cases():
+    return [cold_case(name, fref=reference) for name, reference in UNREACHABLE]
+
+
+def check_unreachable(checks, runs):
     """A reference that no band can reach sets cal_fail and holds the outputs."""
-    for name, reference in (("unreachable_low", LOW_REFERENCE), ("unreachable_high", HIGH_REFERENCE)):
-        result = lock.run(fit, cold_case(name, fref=reference), folder / name)
+    for name, _ in UNREACHABLE:
+        result = runs.result(name)
         events, stop = result["events"], result["case"]["stop"]
         failed = first(lock.rises(events, "cal_fail"))
         checks(name, "cal_fail", failed is not None and failed <= LOCK_LIMIT,
@@ -218,13 +259,19 @@ def unreachable_cases(checks, folder, fit):
                and lock.level(events, "cp_end", stop) == "0")
 
 
-def reference_stop_case(checks, folder, fit):
+REFERENCE_GAP = (7e-6, 8e-6)
+
+
+def reference_stop_case():
     """Reference stopped while locked at N = 25 and restarted."""
+    return cold_case("reference_stop", stop=17e-6, writes=[(40e-9, CTRL, CTRL_RESET & ~NSEL)],
+                     ref_gaps=[REFERENCE_GAP], reads=[(16.5e-6, CTRL)])
+
+
+def check_reference_stop(checks, runs, fit):
     name = "reference_stop"
-    gap = (7e-6, 8e-6)
-    case = cold_case(name, stop=17e-6, writes=[(40e-9, CTRL, CTRL_RESET & ~NSEL)],
-                     ref_gaps=[gap], reads=[(16.5e-6, CTRL)])
-    result = lock.run(fit, case, folder / name)
+    gap = REFERENCE_GAP
+    result = runs.result(name)
     events = result["events"]
     check_lock(checks, name, result, fit, lock.RESET_RELEASE, LOCK_LIMIT, 25, until=gap[0])
 
@@ -245,13 +292,19 @@ def reference_stop_case(checks, folder, fit):
         log(f"{name}: relocked {(relocked - gap[1]) * 1e6:.3f} us after the reference returned")
 
 
-def loss_of_lock_case(checks, folder, fit):
+LOSS_KICK, LOSS_CLEAR = 7e-6, 14.5e-6
+
+
+def loss_of_lock_case():
     """A charge kick into vctrl while locked: loss of lock, relock, sticky lol."""
+    return cold_case("loss_of_lock", stop=15.5e-6, kicks=[(LOSS_KICK, KICK)],
+                     writes=[(LOSS_CLEAR, STATUS, 0x02)], reads=[(LOSS_CLEAR + 200e-9, STATUS)])
+
+
+def check_loss_of_lock(checks, runs, fit):
     name = "loss_of_lock"
-    kick, clear = 7e-6, 14.5e-6
-    case = cold_case(name, stop=15.5e-6, kicks=[(kick, KICK)], writes=[(clear, STATUS, 0x02)],
-                     reads=[(clear + 200e-9, STATUS)])
-    result = lock.run(fit, case, folder / name)
+    kick, clear = LOSS_KICK, LOSS_CLEAR
+    result = runs.result(name)
     events = result["events"]
     check_lock(checks, name, result, fit, lock.RESET_RELEASE, LOCK_LIMIT, 26, until=kick)
     lol = first(lock.rises(events, "lol"), after=kick)
@@ -263,21 +316,32 @@ def loss_of_lock_case(checks, folder, fit):
     checks(name, "lol cleared", lock.level(events, "lol", result["case"]["stop"]) == "0")
 
 
-def register_case(checks, folder, fit):
-    """nsel and then the band written while locked."""
-    name = "register_writes"
-    vmid, vdd = fit["vmid"], fit["vdd"]
-    frequencies = [lock.band_frequency(fit, b, vmid) for b in range(16)]
+NSEL_AT, FORCE_AT = 7e-6, 14e-6
+
+
+def forced_band(fit):
+    """The band at N = 25 on its own and the next nearest, which the register case forces."""
+    frequencies = [lock.band_frequency(fit, b, fit["vmid"]) for b in range(16)]
     target = 25 * lock.FREF
     order = sorted(range(16), key=lambda b: abs(frequencies[b] - target))
-    forced = order[1]
-    log(f"{name}: N = 25 at band {order[0]} on its own, then band {forced} forced, "
-        f"{(frequencies[forced] - target) / 1e6:+.1f} MHz from the target at vmid")
-    nsel_at, force_at = 7e-6, 14e-6
-    case = cold_case(name, stop=20e-6,
-                     writes=[(nsel_at, CTRL, CTRL_RESET & ~NSEL), (force_at - 100e-9, BAND, forced),
-                             (force_at, CTRL, (CTRL_RESET & ~NSEL) | BAND_FORCE)])
-    result = lock.run(fit, case, folder / name)
+    return order[0], order[1], frequencies[order[1]] - target
+
+
+def register_case(fit):
+    """nsel and then the band written while locked."""
+    _, forced, _ = forced_band(fit)
+    return cold_case("register_writes", stop=20e-6,
+                     writes=[(NSEL_AT, CTRL, CTRL_RESET & ~NSEL), (FORCE_AT - 100e-9, BAND, forced),
+                             (FORCE_AT, CTRL, (CTRL_RESET & ~NSEL) | BAND_FORCE)])
+
+
+def check_register(checks, runs, fit):
+    name = "register_writes"
+    own, forced, offset = forced_band(fit)
+    log(f"{name}: N = 25 at band {own} on its own, then band {forced} forced, "
+        f"{offset / 1e6:+.1f} MHz from the target at vmid")
+    nsel_at, force_at = NSEL_AT, FORCE_AT
+    result = runs.result(name)
     events = result["events"]
     check_lock(checks, name, result, fit, lock.RESET_RELEASE, LOCK_LIMIT, 26, until=nsel_at)
     check_lock(checks, name + "_nsel", result, fit, nsel_at, LOCK_LIMIT, 25, until=force_at)
@@ -290,6 +354,26 @@ def register_case(checks, folder, fit):
     bad = held_changes(events, BAND_BITS + ("nseld",), start=lock.RESET_RELEASE + 1e-6)
     checks(name, "band and nsel change only while held", not bad,
            ", ".join(f"{signal} at {time * 1e6:.3f} us" for signal, time in bad))
+
+
+TARGETS = [(ndiv, placement) for ndiv in (26, 25) for placement in ("on_band", "between_bands")]
+
+
+def all_cases(fit):
+    """Every case of the bench, in the order of its checks."""
+    cases = [target_case(fit, ndiv, placement) for ndiv, placement in TARGETS]
+    return (cases + phase_cases() + unreachable_cases()
+            + [reference_stop_case(), loss_of_lock_case(), register_case(fit)])
+
+
+def check_all(checks, runs, fit):
+    for ndiv, placement in TARGETS:
+        check_target(checks, runs, fit, ndiv, placement)
+    check_phases(checks, runs, fit)
+    check_unreachable(checks, runs)
+    check_reference_stop(checks, runs, fit)
+    check_loss_of_lock(checks, runs, fit)
+    check_register(checks, runs, fit)
 
 
 # reset test
@@ -315,19 +399,22 @@ def main():
         unknown = reset_test()
         log(f"fitting the model at {run['name']}")
         fit = fit_blocks(run)
+
+        # run the cases a few at a time and check them in order
+        cases = all_cases(fit)
+        log(f"running {len(cases)} cases, {sim.PARALLEL_RUNS} at a time")
+        runs = Runs(fit, folder)
+        for case in cases:
+            runs.start(case)
         checks = Checks()
-        for ndiv in (26, 25):
-            for placement in ("on_band", "between_bands"):
-                target_case(checks, folder, fit, ndiv, placement)
-        phase_cases(checks, folder, fit)
-        unreachable_cases(checks, folder, fit)
-        reference_stop_case(checks, folder, fit)
-        loss_of_lock_case(checks, folder, fit)
-        register_case(checks, folder, fit)
+        try:
+            check_all(checks, runs, fit)
+        finally:
+            runs.wait()
         log(f"{checks.failures} of {checks.total} checks failed")
-        print(f"failures = {checks.failures}", flush=True)
-        print(f"reset_unknown_outputs = {unknown}", flush=True)
-        print(f"cpu_s = {sim.cpu_seconds() - cpu_before:.1f}", flush=True)
+        sim.say(f"failures = {checks.failures}")
+        sim.say(f"reset_unknown_outputs = {unknown}")
+        sim.say(f"cpu_s = {sim.cpu_seconds() - cpu_before:.1f}")
     except (BenchError, ValueError, OSError, KeyError) as failure:
         print(f"logic: FAILED: {failure}", file=sys.stderr, flush=True)
         sys.exit(1)

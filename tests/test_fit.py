@@ -259,3 +259,29 @@ def test_pump_charge_without_small_errors_fails():
     v["fb"] = np.roll(v["fb"], 400)
     with pytest.raises(BenchError):
         fit.pump_charge(t, v, 1.2, 1e-9)
+
+
+def test_tuning_points_start_both_sides_from_vmid(monkeypatch):
+    started = []
+
+    def settled(c, folder, band, vctrl, preset):
+        started.append((round(vctrl, 6), preset))
+        return 5.2e9 - 300e6 * (vctrl - 0.6), {"vctrl": vctrl}
+
+    monkeypatch.setattr(fit, "settled_frequency", settled)
+    points, preset = fit.tuning_points({}, None, 9, 0.6, 5.2e9, "state at vmid")
+    assert sorted(started) == [(0.5, "state at vmid"), (0.7, "state at vmid")]
+    assert points == [[pytest.approx(0.5), pytest.approx(5.23e9)], [0.6, 5.2e9],
+                      [pytest.approx(0.7), pytest.approx(5.17e9)]]
+    assert preset == {"vctrl": pytest.approx(0.7)}
+
+
+def test_a_failed_tuning_point_fails_the_curve(monkeypatch):
+    def settled(c, folder, band, vctrl, preset):
+        if vctrl > 0.6:
+            raise BenchError("still drifts")
+        return 5.2e9, {}
+
+    monkeypatch.setattr(fit, "settled_frequency", settled)
+    with pytest.raises(BenchError, match="still drifts"):
+        fit.tuning_points({}, None, 9, 0.6, 5.2e9, None)

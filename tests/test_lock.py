@@ -258,3 +258,33 @@ def test_settled_errors_known_answer():
     assert np.allclose(errors, 7e-12)
     with pytest.raises(BenchError):
         logic.settled_errors(events, 30e-9, cycles=16)
+
+
+# the logic bench's cases
+
+def test_logic_bench_plans_every_case_once_in_checking_order(tmp_path):
+    import logic
+    cases = logic.all_cases(FIT)
+    names = [case["name"] for case in cases]
+    assert names == (["n26_on_band", "n26_between_bands", "n25_on_band", "n25_between_bands"]
+                     + [f"phase_{index}" for index in range(8)]
+                     + ["unreachable_low", "unreachable_high", "reference_stop", "loss_of_lock",
+                        "register_writes"])
+    by_name = dict(zip(names, cases))
+    # band 9 sits at a0 and band 10 60 MHz above it
+    assert by_name["n26_on_band"]["fref"] * 26 == pytest.approx(5.2e9, rel=1e-9)
+    assert by_name["n26_between_bands"]["fref"] * 26 == pytest.approx(
+        (5.2e9 + lock.band_frequency(FIT, 10, 0.6)) / 2, rel=1e-9)
+    assert by_name["n26_on_band"]["writes"] == [] and by_name["n25_on_band"]["writes"]
+    assert by_name["phase_3"]["phase0"] == pytest.approx(3 / 8)
+    assert by_name["unreachable_low"]["fref"] < 200e6 < by_name["unreachable_high"]["fref"]
+    assert by_name["reference_stop"]["ref_gaps"] == [(7e-6, 8e-6)]
+    assert by_name["loss_of_lock"]["kicks"] == [(7e-6, logic.KICK)]
+    own, forced, _ = logic.forced_band(FIT)
+    assert own != forced
+    assert (14e-6 - 100e-9, logic.BAND, forced) in by_name["register_writes"]["writes"]
+
+    runs = logic.Runs(FIT, tmp_path)
+    runs.jobs["phase_0"] = None
+    with pytest.raises(BenchError, match="two cases are named phase_0"):
+        runs.start(by_name["phase_0"])

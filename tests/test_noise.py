@@ -254,3 +254,50 @@ def test_command_fails_without_a_fit(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "unreadable fit file" in result.stdout
+
+
+# solvers and the early settling run
+
+CORNER = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2, "temp": 27.0}
+
+
+def test_noise_decks_keep_sparse_and_transients_take_klu():
+    assert noise.includes(CORNER).endswith(".option sparse")
+    pump = noise.pump_lines(CORNER, FIT)
+    assert "\nnoise " in pump and ".option sparse" in pump and "klu" not in pump
+    detector, _ = noise.detector_deck(CORNER, FIT, 5e-9)
+    assert ".option klu" in detector and "sparse" not in detector
+    state = {"frequency": 5.2e9, "swing": 0.9, "nodes": {"tp{copy}": 0.6, "tn{copy}": 0.6}}
+    kicked, _ = noise.isf_deck(CORNER, FIT, state, *noise.kick_schedule(1 / 5.2e9))
+    assert "\n.ic " in kicked and ".option sparse" in kicked and "klu" not in kicked
+    with pytest.raises(BenchError):
+        noise.includes(CORNER, "dense")
+
+
+@pytest.mark.parametrize("known", [{"band": 9}, {"band": 9, "vlock": float("nan")},
+                                   {"band": 9, "vlock": "0.6"}, {"vlock": 0.6}])
+def test_settling_needs_a_band_and_vlock(tmp_path, known):
+    with pytest.raises(BenchError, match="settling run needs"):
+        noise.start_settle(dict(CORNER, dir=tmp_path), known)
+    assert not (tmp_path / "noise" / "settle.sp").exists()
+
+
+class SettlingJob:
+    cpu = 0.0
+
+    def __init__(self, band, vlock):
+        self.operating_point = (band, vlock)
+        self.waited = False
+
+    def wait(self):
+        self.waited = True
+
+
+def test_a_settling_run_at_another_operating_point_is_refused(tmp_path):
+    job = SettlingJob(FIT["band"], FIT["vlock"] + 0.01)
+    with pytest.raises(BenchError, match="not at the fit's operating point"):
+        noise.estimate(dict(CORNER, dir=tmp_path), FIT, job)
+    assert job.waited
+    job = SettlingJob(FIT["band"] + 1, FIT["vlock"])
+    with pytest.raises(BenchError, match="not at the fit's operating point"):
+        noise.estimate(dict(CORNER, dir=tmp_path), FIT, job)

@@ -1,0 +1,142 @@
+"""Child runs, their CPU accounting and concurrent jobs"""
+
+import re
+import resource
+import sys
+import threading
+import time
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import sim  # noqa: E402
+from model.sim import BenchError  # noqa: E402
+
+# a fixed amount of work, so that its CPU time does not depend on the load
+BURN = "total = 0\nfor k in range({count}):\n    total += k * k\n"
+COUNT = 3_000_000
+
+
+def burn(count=COUNT):
+    return [sys.executable, "-c", BURN.format(count=count)]
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def test_a_child_reports_its_own_output_exit_code_and_cpu():
+    code, stdout, stderr, cpu, wall = sim.run_child([sys.executable, "-c", "import sys; print('out'); "
+                                               "print('err', file=sys.stderr); sys.exit(3)"])
+    assert (code, stdout, stderr) == (3, "out\n", "err\n")
+    assert 0 <= cpu < 5 and cpu <= wall + 0.05
+
+
+def test_a_missing_program_fails():
+    with pytest.raises(OSError):
+        sim.run_child(["no-such-program-anywhere"])
+
+
+def test_concurrent_children_each_get_their_own_cpu():
+    # A single and a double amount of work at once. Were the CPU read from the
+    # children's shared total, the later run would also carry the earlier one's.
+    before = children_cpu()
+    with sim.metered() as meter:
+        (_, _, _, single, _), (_, _, _, double, _) = sim.together(lambda: sim.run_child(burn()),
+                                                            lambda: sim.run_child(burn(2 * COUNT)))
+    assert single > 0
+    assert 1.4 < double / single < 2.8
+    assert meter.runs == 2
+    assert meter.cpu == pytest.approx(single + double)
+    assert children_cpu() - before == pytest.approx(single + double, rel=0.05, abs=0.05)
+
+
+def test_nested_meters_and_detached_jobs():
+    with sim.metered() as outer:
+        with sim.metered() as inner:
+            inherited = sim.start(sim.run_child, burn(100_000))
+            detached = sim.start(sim.run_child, burn(100_000), detached=True)
+            inherited.result()
+            detached.result()
+        sim.run_child(burn(100_000))
+    assert inner.runs == 1 and outer.runs == 2
+    assert inherited.cpu == pytest.approx(inner.cpu)
+    assert detached.meter.runs == 1 and detached.cpu > 0
+    assert outer.cpu > inner.cpu
+
+
+def test_no_more_children_at_once_than_the_slots(tmp_path):
+    record = tmp_path / "record.txt"
+    script = (f"import os, time\n"
+              f"def note(word):\n"
+              f"    with open({str(record)!r}, 'a') as out:\n"
+              f"        out.write(f'{{word}} {{time.monotonic()}}\\n')\n"
+              f"note('start')\n" + BURN.format(count=400_000) + "note('end')\n")
+    sim.together(*[lambda: sim.run_child([sys.executable, "-c", script])] * (2 * sim.PARALLEL_RUNS))
+    events = sorted((float(moment), word) for word, moment in
+                    (line.split() for line in record.read_text().splitlines()))
+    assert len(events) == 4 * sim.PARALLEL_RUNS
+    running = peak = 0
+    for _, word in events:
+        running += 1 if word == "start" else -1
+        peak = max(peak, running)
+    assert peak <= sim.PARALLEL_RUNS
+    assert running == 0
+
+
+def test_a_failed_job_raises_where_its_result_is_read():
+    def fail():
+        raise BenchError("broken")
+
+    job = sim.start(fail)
+    with pytest.raises(BenchError, match="broken"):
+        job.result()
+
+
+def test_together_keeps_the_order_and_lets_every_call_finish():
+    finished = []
+
+    def slow():
+        time.sleep(0.2)
+        finished.append("slow")
+        return 1
+
+    def fail():
+        raise BenchError("first failure")
+
+    assert sim.together(lambda: 1, lambda: 2, lambda: 3) == [1, 2, 3]
+    with pytest.raises(BenchError, match="first failure"):
+        sim.together(fail, slow)
+    assert finished == ["slow"]
+
+
+def test_a_failed_deck_fails_the_run(tmp_path):
+    sim.write_spiceinit(tmp_path)
+    with pytest.raises(BenchError, match="ngspice failed on broken"):
+        sim.run_ngspice(tmp_path, "broken", "* broken deck\nr1 a 0 nonsense\n.tran\n.end\n")
+
+
+def test_lines_from_threads_stay_whole(capsys):
+    def talk(index):
+        for count in range(200):
+            sim.log(f"line {count} of thread {index}", "test")
+
+    threads = [threading.Thread(target=talk, args=(index,)) for index in range(4)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 800
+    assert all(re.fullmatch(r"test: line \d+ of thread \d", line) for line in lines)
+
+
+def test_spiceinit_is_replaced_whole(tmp_path):
+    sim.write_spiceinit(tmp_path)
+    text = (tmp_path / ".spiceinit").read_text()
+    assert text.startswith("set num_threads=1\n")
+    assert [path.name for path in tmp_path.iterdir()] == [".spiceinit"]
