@@ -62,6 +62,9 @@ vhold hold 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
 ven out_en 0 pwl(0 0 3n 0 3.05n {vdd})
 vdccen dcc_en 0 pwl(0 0 {ten} 0 {ten+50p} {vdd})
 
+* KLU solves this extracted netlist about 7% faster than the default solver
+.options klu
+
 * Force 1 ps steps over the measurement window
 vtick tick 0 pulse(0 1 {tmeas-1n} 1p 1p 0 2p)
 rtick tick 0 1k

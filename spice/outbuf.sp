@@ -1,23 +1,38 @@
 * CML to CMOS output buffer with gated enable
 .subckt outbuf inp inn out_en hold outp outn vdd vss
 
-* Couple and self-bias, side p
+* Bias the first three stages' pmos gates
+* With both gates on one node a stage settles at vdd/2, where at ss, 1.14 V, -40 C both devices
+* sit near threshold with about 14 uA and the stage has no gain at 2.6 GHz. So the pmos gates of
+* stages 1 to 3 are coupled on their own and mirror a resistor reference, and each nmos still
+* sets its stage's output level through its feedback resistor.
+xpbias pbias pbias vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ quarter of a stage pmos
+xrbias pbias vss vss rppd w=0.5u l=71.0u b=0 $ about 37 kohm, 17 uA at tt and 12 uA at ss, 1.14 V, -40 C
+xcbias vdd pbias cap_cmim w=6.0u l=6.0u $ holds pbias on vdd through supply steps
+
+* Couple and bias, side p
 * Side p starts from inp, so four inverting stages and the two square-up stages put kp in phase
 * with inp. Four stages give full swing at ss_hot from the divider's 0.16 V.
 xc1p inp a1p cap_cmim w=8.0u l=8.0u $ 96 fF, about ten gate loads
 xr1p b1p a1p vss rppd w=0.5u l=100.0u b=0 $ about 52 kohm, restores the bias within a few ns
-xn1p b1p a1p vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 1:2, trip point near vdd/2
-xp1p b1p a1p vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xn1p b1p a1p vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ self-biased, sets the stage output level
+xc1pg inp g1p cap_cmim w=8.0u l=8.0u $ own coupling, the pmos gate rests on pbias
+xr1pg pbias g1p vss rppd w=0.5u l=100.0u b=0
+xp1p b1p g1p vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ four times the bias device, about 45 uA at ss, 1.14 V, -40 C
 
 xc2p b1p a2p cap_cmim w=6.0u l=6.0u
 xr2p b2p a2p vss rppd w=0.5u l=100.0u b=0
 xn2p b2p a2p vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xp2p b2p a2p vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xc2pg b1p g2p cap_cmim w=6.0u l=6.0u
+xr2pg pbias g2p vss rppd w=0.5u l=100.0u b=0
+xp2p b2p g2p vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 xc3p b2p a3p cap_cmim w=6.0u l=6.0u
 xr3p b3p a3p vss rppd w=0.5u l=100.0u b=0
 xn3p b3p a3p vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xp3p b3p a3p vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xc3pg b2p g3p cap_cmim w=6.0u l=6.0u
+xr3pg pbias g3p vss rppd w=0.5u l=100.0u b=0
+xp3p b3p g3p vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 xc4p b3p a4p cap_cmim w=8.0u l=8.0u $ twice the gate load of the stages before
 xr4p cp a4p vss rppd w=0.5u l=100.0u b=0
@@ -38,21 +53,27 @@ xp5p ep kp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 xn6p fp dp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xp6p fp dp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Couple and self-bias, side n
+* Couple and bias, side n
 xc1n inn a1n cap_cmim w=8.0u l=8.0u
 xr1n b1n a1n vss rppd w=0.5u l=100.0u b=0
 xn1n b1n a1n vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xp1n b1n a1n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xc1ng inn g1n cap_cmim w=8.0u l=8.0u
+xr1ng pbias g1n vss rppd w=0.5u l=100.0u b=0
+xp1n b1n g1n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 xc2n b1n a2n cap_cmim w=6.0u l=6.0u
 xr2n b2n a2n vss rppd w=0.5u l=100.0u b=0
 xn2n b2n a2n vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xp2n b2n a2n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xc2ng b1n g2n cap_cmim w=6.0u l=6.0u
+xr2ng pbias g2n vss rppd w=0.5u l=100.0u b=0
+xp2n b2n g2n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 xc3n b2n a3n cap_cmim w=6.0u l=6.0u
 xr3n b3n a3n vss rppd w=0.5u l=100.0u b=0
 xn3n b3n a3n vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xp3n b3n a3n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xc3ng b2n g3n cap_cmim w=6.0u l=6.0u
+xr3ng pbias g3n vss rppd w=0.5u l=100.0u b=0
+xp3n b3n g3n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 xc4n b3n a4n cap_cmim w=8.0u l=8.0u
 xr4n cn a4n vss rppd w=0.5u l=100.0u b=0
