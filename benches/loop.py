@@ -1,8 +1,12 @@
 #!/usr/bin/env python3
 """Closed transistor loop runs"""
 
+import os
 import re
+import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +18,7 @@ import waves  # noqa: E402
 sys.path.insert(0, str(ROOT))
 from model import sim  # noqa: E402
 from model import fit as fitting  # noqa: E402
-from model.sim import BenchError, run_ngspice, write_spiceinit  # noqa: E402
+from model.sim import BenchError, write_spiceinit  # noqa: E402
 
 F_REF = 200e6
 T_REF = 1 / F_REF
@@ -68,16 +72,10 @@ OPEN_STOP = 20e-9
 STEADY_FROM = 14e-9
 FREQUENCY_FROM = 12e-9
 TRIM_RUNS = 5
-# The oscillator-alone points behind a trim step are rerun only for a step
-# of at least 5 mV, since their own drift of up to 0.1 MHz would spoil a
-# slope read over a smaller one.
+# The oscillator alone is settled again only behind a trim step of at least
+# 5 mV, so that the next restart starts from the tank's state at its vctrl.
 RESETTLE_STEP = 5e-3
 PLATE_TOLERANCE = 0.2e-3
-PLATE_DECAY = 0.6
-# A lower plate keeps vctrl lower through the counting window: the
-# open-loop frequency moves by about 0.36 of Kvco per volt of drop (tt,
-# N = 25, two open runs of the in-lock trim, schematic).
-PLATE_COUPLING = 0.36
 
 # The varactors' channel node sits on a divider with about 7 pF.  The
 # tank's restart lifts it by 3 to 7 mV, and as that decays over 10 to
@@ -88,13 +86,108 @@ PLATE_COUPLING = 0.36
 BIAS_FROM = 1e-9
 BIAS_CYCLES = 5
 BIAS_TOLERANCE = 0.2e-3
+# time constant of the bias gains until a run reads one, while no lift is preset
+BIAS_TAU_GUESS = 12e-9
+
+# The trim steers with the fitted filter and vctrl loads.  Of the varactor
+# network's capacitance, the varactors to the bias node hold about a fifth
+# and the coupling to the tank the rest.  That share reproduces how far a
+# bias preset pulls the plate mismatch (0.056 to 0.082 of the preset) in
+# the open runs of the in-lock trim at ff_cold, ss_hot and tt (N = 25 and
+# 26, schematic).
+VARACTOR_SHARE = 0.2
+NETWORK_STEP = 2e-12
+
+# Output of ngspice that fails a run
+FAILURE = re.compile(r"(?im)^\s*(error|fatal)|simulation\(s\) aborted|timestep too small")
+POLL = 0.5
 
 LOOP_BLOCKS = ("bias", "refbuf", "pfd", "cp", "lf")
 TOP = ROOT / "spice" / "pll.sp"
 
 
 def log(message):
-    print(f"loop: {message}", flush=True)
+    sys.stdout.write(f"loop: {message}\n")
+    sys.stdout.flush()
+
+
+# child processes
+
+# The settling run goes beside the in-lock trim, so two children may run at
+# once.  resource.getrusage counts a child only once it is reaped, so every
+# reaping and every call that reaps its own children holds this lock, and a
+# difference of sim.cpu_seconds() across such a call is that call's alone.
+REAPING = threading.Lock()
+
+
+def finish(process, cancel=None):
+    """Wait for a child without reaping it, then reap it alone; its exit code and CPU."""
+    while os.waitid(os.P_PID, process.pid, os.WEXITED | os.WNOWAIT | os.WNOHANG) is None:
+        if cancel is not None and cancel.is_set():
+            process.kill()
+        time.sleep(POLL)
+    with REAPING:
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def run_process(command, folder, log_path, cancel=None):
+    """Run a command in folder with its output in log_path; its exit code, CPU and wall time."""
+    start = time.time()
+    with open(log_path, "w") as handle:
+        process = subprocess.Popen(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    code, cpu = finish(process, cancel)
+    return code, cpu, time.time() - start
+
+
+def run_deck(folder, name, deck, cancel=None):
+    """Run one deck in folder, fail on any ngspice error; its log and CPU."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    log_path = folder / f"{name}.log"
+    code, cpu, wall = run_process(["ngspice", "-b", f"{name}.sp"], folder, log_path, cancel)
+    if cancel is not None and cancel.is_set():
+        raise BenchError(f"{name} was stopped")
+    text = log_path.read_text()
+    if code != 0 or FAILURE.search(text):
+        raise BenchError(f"ngspice failed on {name} (see {log_path})")
+    log(f"{name}: {cpu:.1f} s CPU, {wall:.1f} s wall")
+    return text, cpu
+
+
+def accounted(call, *args):
+    """Result of a call that runs and reaps its own children, and their CPU."""
+    with REAPING:
+        before = sim.cpu_seconds()
+        result = call(*args)
+        return result, sim.cpu_seconds() - before
+
+
+class Background:
+    """A chain of runs on a thread of its own, stopped by setting `cancel`."""
+
+    def __init__(self, call, *args):
+        self.cancel = threading.Event()
+        self.result, self.failure = None, None
+        self.thread = threading.Thread(target=self.work, args=(call, args), daemon=True)
+        self.thread.start()
+
+    def work(self, call, args):
+        try:
+            self.result = call(*args, cancel=self.cancel)
+        except BaseException as failure:
+            self.failure = failure
+
+    def join(self):
+        self.thread.join()
+        if self.failure is not None:
+            raise self.failure
+        return self.result
+
+    def stop(self):
+        self.cancel.set()
+        self.thread.join()
 
 
 # netlist reading
@@ -431,38 +524,50 @@ def settling_run(run, fit, model):
     c = run
     folder = subfolder(run, "settling")
     vdd, ndiv = fit["vdd"], int(fit["ndiv"])
-    cpu_before = sim.cpu_seconds()
-    osdi = sim.compile_osdi(ROOT / "model" / "vco.va", folder)
-    write_spiceinit(folder, osdi=[osdi])
-    varactor, gate = varactor_load(c)
-    plate = filter_plate(c)
 
-    ref_first = FIRST_EDGE - fit["refbuf_delay"] - SETTLING_START
-    stop = FIRST_EDGE + SETTLING_CYCLES * T_REF
-    clear_at = FIRST_EDGE + (CLEAR_CYCLE + 0.3) * T_REF
-    log(f"settling run: band {fit['band']}, icp code {fit['icp_code']}, vctrl {fit['vlock']:.4f} V, "
-        f"fb {SETTLING_START * 1e12:.0f} ps late, {SETTLING_CYCLES} cycles, "
-        f"pe_clear in cycle {CLEAR_CYCLE}")
-    deck = settling_deck(c, fit, plate, varactor, gate, ref_first, stop, clear_at)
-    run_ngspice(folder, "settling", deck, logger=log)
-    t, v = waves.read_wrdata(folder / "settling.dat",
-                             ["refclk", "fb", "osc", "vctrl", "pe_flag", "isupply", "theta"])
+    # start the in-lock trim beside this run
+    # Only the in-lock run's reference placement needs the static offset, so
+    # the trim and its oscillator points run meanwhile as a second ngspice.
+    pending = Background(in_lock_trim, run, fit)
+    PENDING[str(run["dir"])] = (fit, pending)
+    try:
+        osdi, cpu = accounted(sim.compile_osdi, ROOT / "model" / "vco.va", folder)
+        write_spiceinit(folder, osdi=[osdi])
+        varactor, gate = varactor_load(c)
+        plate = filter_plate(c)
 
-    # judge the trajectory
-    half = vdd / 2
-    edges, errors, vctrl = trajectory(t, v, half, FIRST_EDGE, SETTLING_CYCLES)
-    fb_edges = waves.crossings(t, v["fb"], half, "rise")
-    window_fb = fb_edges[fb_edges > edges[-WINDOW] - T_REF / 2]
-    counts = waves.count_cycles(waves.crossings(t, v["osc"], half, "rise"), window_fb)
-    flags = waves.high_in_windows(t, v["pe_flag"], half, np.append(edges[-WINDOW:], t[-1]))
-    conditions = waves.lock_conditions(errors, counts, ndiv, flags)
+        ref_first = FIRST_EDGE - fit["refbuf_delay"] - SETTLING_START
+        stop = FIRST_EDGE + SETTLING_CYCLES * T_REF
+        clear_at = FIRST_EDGE + (CLEAR_CYCLE + 0.3) * T_REF
+        log(f"settling run: band {fit['band']}, icp code {fit['icp_code']}, vctrl {fit['vlock']:.4f} V, "
+            f"fb {SETTLING_START * 1e12:.0f} ps late, {SETTLING_CYCLES} cycles, "
+            f"pe_clear in cycle {CLEAR_CYCLE}")
+        deck = settling_deck(c, fit, plate, varactor, gate, ref_first, stop, clear_at)
+        _, run_cpu = run_deck(folder, "settling", deck)
+        cpu += run_cpu
+        t, v = waves.read_wrdata(folder / "settling.dat",
+                                 ["refclk", "fb", "osc", "vctrl", "pe_flag", "isupply", "theta"])
 
-    # compare with the model deck
-    model_errors = np.asarray(model.predict(fit, float(errors[0]), 0.0, SETTLING_CYCLES), dtype=float)
-    step_error_pct = step_error(errors, model_errors)
+        # judge the trajectory
+        half = vdd / 2
+        edges, errors, vctrl = trajectory(t, v, half, FIRST_EDGE, SETTLING_CYCLES)
+        fb_edges = waves.crossings(t, v["fb"], half, "rise")
+        window_fb = fb_edges[fb_edges > edges[-WINDOW] - T_REF / 2]
+        counts = waves.count_cycles(waves.crossings(t, v["osc"], half, "rise"), window_fb)
+        flags = waves.high_in_windows(t, v["pe_flag"], half, np.append(edges[-WINDOW:], t[-1]))
+        conditions = waves.lock_conditions(errors, counts, ndiv, flags)
+
+        # compare with the model deck
+        model_errors, model_cpu = accounted(model.predict, fit, float(errors[0]), 0.0, SETTLING_CYCLES)
+        model_errors = np.asarray(model_errors, dtype=float)
+        cpu += model_cpu
+        step_error_pct = step_error(errors, model_errors)
+    except BaseException:
+        PENDING.pop(str(run["dir"]), None)
+        pending.stop()
+        raise
     log_trajectory(errors, vctrl, model_errors)
     write_trajectory(folder, errors, vctrl, model_errors)
-    cpu = sim.cpu_seconds() - cpu_before
 
     log(f"settling run: static offset {conditions['offset'] * 1e12:+.2f} ps, last {WINDOW} within "
         f"+-{conditions['deviation'] * 1e12:.2f} ps, trend {conditions['trend'] * 1e12:+.3f} ps a cycle")
@@ -591,32 +696,81 @@ wrdata {name}.dat v(refclk) v(fb) v(tankp)-v(tankn) i(vdd) v(vctrl) v(pe_flag) v
 
 
 def run_whole(c, folder, fit, vctrl, drop, preset, plate, bias, ref_first, cp_en_at, clear_at, stop,
-              name, guess=None):
-    """One whole-loop deck; returns its waves and its operating point."""
+              name, guess=None, cancel=None):
+    """One whole-loop deck; returns its waves, its operating point and its CPU."""
     deck = whole_deck(c, fit, vctrl, drop, preset, plate, bias, ref_first, cp_en_at, clear_at, stop,
                       name, guess)
-    text = run_ngspice(folder, name, deck, logger=log)
+    text, cpu = run_deck(folder, name, deck, cancel)
     t, v = waves.read_wrdata(folder / f"{name}.dat",
                              ["refclk", "fb", "tank", "isupply", "vctrl", "pe_flag", "plate", "i_p",
                               "q_p", "bias"])
-    return t, v, operating_point(text)
+    return t, v, operating_point(text), cpu
 
 
-def trim_step(vctrl, drop, error, mismatch, slope, decay, coupling):
+def network_gains(fit, bias_tau):
+    """Open-loop gains of the fitted filter and vctrl loads.
+
+    The plate (C1), vctrl (C2 and the pump's node) and the varactor gates
+    (varactor_c behind varactor_r) form a linear network.  A plate preset
+    below vctrl relaxes through R1, and a varactor bias preset away from its
+    level relaxes over bias_tau and pulls the gates through the varactors'
+    share of varactor_c.  Returns, per volt of plate drop and per volt of
+    bias preset, the plate mismatch (plate less vctrl) over the reference
+    period before STEADY_FROM and the gates' mean from FREQUENCY_FROM to
+    OPEN_STOP.
+    """
+    capacitance = np.array([fit["c1"], fit["c2"] + fit["c_node"], fit["varactor_c"]], dtype=float)
+    resistance = np.array([fit["r1"], fit["varactor_r"]], dtype=float)
+    if not (np.all(np.isfinite(capacitance)) and np.all(capacitance > 0)
+            and np.all(np.isfinite(resistance)) and np.all(resistance > 0)):
+        raise BenchError("the fitted filter and vctrl loads need positive values")
+    if not bias_tau > 0:
+        raise BenchError(f"bias time constant {bias_tau} is not positive")
+
+    # exact step of the unforced network
+    g1, gv = 1 / resistance
+    conductance = np.array([[g1, -g1, 0], [-g1, g1 + gv, -gv], [0, -gv, gv]])
+    scale = 1 / np.sqrt(capacitance)
+    rates, modes = np.linalg.eigh(scale[:, None] * conductance * scale[None, :])
+    propagator = (scale[:, None] * modes) @ np.diag(np.exp(-rates * NETWORK_STEP)) \
+        @ (modes.T / scale[None, :])
+
+    # relax a plate drop and a bias preset
+    times = np.arange(0, OPEN_STOP + NETWORK_STEP / 2, NETWORK_STEP)
+    lift = np.diff(np.exp(-times / bias_tau))
+    drop_states, bias_states = np.zeros((len(times), 3)), np.zeros((len(times), 3))
+    drop_states[0] = (1.0, 0.0, 0.0)
+    for k in range(len(times) - 1):
+        drop_states[k + 1] = propagator @ drop_states[k]
+        bias_states[k + 1] = propagator @ (bias_states[k] + (0.0, 0.0, VARACTOR_SHARE * lift[k]))
+
+    # read them as the trim reads an open run
+    closing = (times > STEADY_FROM - T_REF) & (times < STEADY_FROM)
+    counting = times >= FREQUENCY_FROM
+    gains = {}
+    for label, states in (("drop", drop_states), ("bias", bias_states)):
+        gains[f"{label}_mismatch"] = float(np.mean(states[closing, 0] - states[closing, 1]))
+        gains[f"{label}_gate"] = float(np.mean(states[counting, 2]))
+    return gains
+
+
+def trim_step(vctrl, drop, error, mismatch, slope, gains, bias_step):
     """Next vctrl and plate drop of the open-loop trim.
 
-    error is the open loop's frequency less the target (Hz) and mismatch
-    C1's plate less vctrl where the loop would close (V).  The plate
-    mismatch follows the drop by `decay` (V/V), the frequency follows vctrl
-    by `slope` (Hz/V) and the drop by `coupling` (Hz/V).  The drop nulls
-    the mismatch, and vctrl takes up the frequency error left after the
-    plate's own correction, so that a plant of those three gains is trimmed
+    error is the open loop's frequency less the target (Hz), mismatch C1's
+    plate less vctrl where the loop would close (V), and bias_step the
+    change of the varactor bias preset that the next run makes (V).  The
+    frequency follows vctrl by `slope` (Hz/V) and the varactor gates, which
+    the plate drop and the bias preset move by `gains` (network_gains).
+    The drop nulls the mismatch left after the bias step, and vctrl takes up
+    the frequency error left after both, so that a linear plant is trimmed
     in one step.
     """
-    if slope == 0 or decay <= 0:
-        raise BenchError(f"trim needs a nonzero slope and a positive decay, got {slope} and {decay}")
-    moved = -mismatch / decay
-    expected = error + coupling * moved
+    if slope == 0 or not gains["drop_mismatch"] > 0:
+        raise BenchError(f"trim needs a nonzero slope and a positive plate decay, got {slope} and "
+                         f"{gains['drop_mismatch']}")
+    moved = -(mismatch + gains["bias_mismatch"] * bias_step) / gains["drop_mismatch"]
+    expected = error + slope * (gains["drop_gate"] * moved + gains["bias_gate"] * bias_step)
     return vctrl - expected / slope, drop + moved
 
 
@@ -656,7 +810,7 @@ def bias_means(t, v, t_from, t_to):
     return 0.5 * (bounds[1:] + bounds[:-1]), means
 
 
-def trim(c, folder, fit, plate, bias):
+def trim(c, folder, fit, plate, bias, cancel=None):
     """Settle the oscillator at the fitted vctrl, then move vctrl until the
     open loop, with the pump off, runs within 0.3 MHz of N x 200 MHz.
 
@@ -667,8 +821,8 @@ def trim(c, folder, fit, plate, bias):
     therefore preset below vctrl, by a drop that each run corrects, until
     the two stand within 0.2 mV where the loop would close.  A lower plate
     also speeds the open loop, so each step moves vctrl for the frequency
-    error left after the plate's correction (trim_step), and the three
-    gains are re-read from each pair of runs.
+    error left after the plate's correction (trim_step), with the gains of
+    the fitted network (network_gains).
 
     The same restart puts charge on the varactor bias node, which decays
     with a time constant of 10 to 15 ns.  The first run leaves that node to
@@ -681,12 +835,11 @@ def trim(c, folder, fit, plate, bias):
     vctrl that much lower.  Each run starts its operating point from the
     one before (nodeset_lines).  Returns vctrl, that drop, the settled
     state with the bias preset, the frequency offset left, the last open
-    run and its operating point.
+    run, its operating point and the CPU of every run.
     """
     target = fit["ndiv"] * F_REF
     vctrl, slope, drop = fit["vlock"], fit["kvco"], 0.0
-    decay, coupling, before = PLATE_DECAY, PLATE_COUPLING * fit["kvco"], None
-    alone, preset = fitting.settled_frequency(c, folder, fit["band"], vctrl, None)
+    (alone, preset), cpu = accounted(fitting.settled_frequency, c, folder, fit["band"], vctrl, None)
     guess, level, settled_bias, tau = None, None, None, None
     for attempt in range(TRIM_RUNS):
 
@@ -695,8 +848,9 @@ def trim(c, folder, fit, plate, bias):
         if level is not None:
             nodes[bias] = level
         run_preset = {**preset, "nodes": nodes}
-        t, v, guess = run_whole(c, folder, fit, vctrl, drop, run_preset, plate, bias, 1e-9, None,
-                                None, OPEN_STOP, f"open{attempt}", guess)
+        t, v, guess, run_cpu = run_whole(c, folder, fit, vctrl, drop, run_preset, plate, bias, 1e-9,
+                                         None, None, OPEN_STOP, f"open{attempt}", guess, cancel)
+        cpu += run_cpu
         if settled_bias is None:
             if bias not in guess:
                 raise BenchError(f"the operating point of open{attempt} has no {bias}")
@@ -724,25 +878,28 @@ def trim(c, folder, fit, plate, bias):
             f"{(settled - target) / 1e6:+.3f} MHz from target with it settled")
         if (abs(frequency - target) < TRIM_TOLERANCE and abs(mismatch) < PLATE_TOLERANCE
                 and abs(at_closing) < BIAS_TOLERANCE):
-            return vctrl, drop, run_preset, frequency - target, (t, v), guess
+            return {"vctrl": vctrl, "drop": drop, "preset": run_preset, "offset": frequency - target,
+                    "open": (t, v), "guess": guess, "cpu": cpu}
 
-        # re-read the plate's decay and its pull on the frequency
-        offset = settled - alone
-        if before is not None and abs(drop - before[0]) > 1e-4:
-            decay = min(max((mismatch - before[1]) / (drop - before[0]), 0.3), 1.0)
-            ratio = ((offset - before[2]) / (drop - before[0])) / slope
-            coupling = min(max(ratio, 0.0), 1.0) * slope
-        before = (drop, mismatch, offset)
-        step_to, drop = trim_step(vctrl, drop, settled - target, mismatch, slope, decay, coupling)
+        # step vctrl, the plate and the bias preset together
+        gains = network_gains(fit, BIAS_TAU_GUESS if tau is None else tau)
+        if attempt == 0:
+            log(f"fitted network: plate mismatch {gains['drop_mismatch']:.4f} and varactor gates "
+                f"{gains['drop_gate']:.4f} per volt of plate drop, {gains['bias_mismatch']:+.4f} and "
+                f"{gains['bias_gate']:+.4f} per volt of bias preset")
+        step_to, drop = trim_step(vctrl, drop, settled - target, mismatch, slope, gains, -amplitude)
         level = (settled_bias if level is None else level) - amplitude
 
         # settle the oscillator alone again only after a large step
         if abs(step_to - vctrl) < RESETTLE_STEP:
             vctrl, alone = step_to, alone + slope * (step_to - vctrl)
             continue
-        moved, preset = fitting.settled_frequency(c, folder, fit["band"], step_to, preset)
-        slope = (moved - alone) / (step_to - vctrl)
-        vctrl, alone = step_to, moved
+        if cancel is not None and cancel.is_set():
+            raise BenchError("the trim was stopped")
+        (alone, preset), point_cpu = accounted(fitting.settled_frequency, c, folder, fit["band"],
+                                               step_to, preset)
+        cpu += point_cpu
+        vctrl = step_to
     raise BenchError(f"open loop did not come within 0.3 MHz of the target with C1 and the "
                      f"varactor bias settled in {TRIM_RUNS} runs")
 
@@ -757,13 +914,29 @@ def first_steady_edge(t, v, half, period):
     raise BenchError("fb never settled open loop")
 
 
-def closed_run(c, folder, fit, start_error, cycles, clear_cycle, name):
-    """Trim open loop, place the reference start_error ahead of a steady fb
-    edge, close the loop half a period before that edge and run `cycles`."""
+def in_lock_trim(run, fit, cancel=None):
+    """The in-lock run's trim, in its own folder."""
+    folder = subfolder(run, "in_lock")
+    write_spiceinit(folder)
+    start = time.time()
+    trimmed = trim(run, folder, fit, filter_plate(run), varactor_bias(run), cancel)
+    log(f"in-lock trim: {trimmed['cpu']:.1f} s CPU, {time.time() - start:.1f} s wall")
+    return trimmed
+
+
+# trims started beside the settling run, by run folder
+PENDING = {}
+
+
+def closed_run(c, folder, fit, trimmed, start_error, cycles, clear_cycle, name):
+    """Place the reference start_error ahead of a steady fb edge of the
+    trimmed open loop, close the loop half a period before that edge and
+    run `cycles`."""
     half = c["vdd"] / 2
     plate = filter_plate(c)
     bias = varactor_bias(c)
-    vctrl, drop, preset, offset, (t, v), guess = trim(c, folder, fit, plate, bias)
+    t, v = trimmed["open"]
+    offset = trimmed["offset"]
 
     # align the reference to a steady fb edge
     refbuf_delay = waves.crossings(t, v["refclk"], half, "rise")[0] - 1e-9
@@ -775,14 +948,14 @@ def closed_run(c, folder, fit, start_error, cycles, clear_cycle, name):
     log(f"first compared fb edge {start * 1e9:.4f} ns, refbuf delay {refbuf_delay * 1e12:.1f} ps, "
         f"fb {start_error * 1e12:.2f} ps late")
 
-    t, v, _ = run_whole(c, folder, fit, vctrl, drop, preset, plate, bias, ref_first, cp_en_at,
-                        clear_at, stop, name, guess)
+    t, v, _, cpu = run_whole(c, folder, fit, trimmed["vctrl"], trimmed["drop"], trimmed["preset"], plate,
+                             bias, ref_first, cp_en_at, clear_at, stop, name, trimmed["guess"])
     edges, errors, levels = trajectory(t, v, half, start, cycles)
     fb_edges = waves.crossings(t, v["fb"], half, "rise")
     fb_edges = fb_edges[fb_edges > start - T_REF / 2]
     counts = waves.count_cycles(waves.crossings(t, v["tank"], 0.0, "rise"), fb_edges)
     return {"t": t, "v": v, "edges": edges, "errors": errors, "vctrl": levels, "counts": counts,
-            "offset_hz": offset, "vlock": vctrl, "stop": stop}
+            "offset_hz": offset, "vlock": trimmed["vctrl"], "stop": stop, "cpu": cpu}
 
 
 def in_lock_run(run, fit, settled, model):
@@ -797,22 +970,30 @@ def in_lock_run(run, fit, settled, model):
     distance from its own static offset (the mean of the last 8 errors of
     its settling trajectory) and its prediction is taken less that offset,
     so each loop is judged from its own settled phase.  power_mw is the
-    supply power over the last 8 cycles.
+    supply power over the last 8 cycles.  The trim is the one that the
+    settling run started, when it started one for this fit.
     """
     c = run
     folder = subfolder(run, "in_lock")
-    write_spiceinit(folder)
-    cpu_before = sim.cpu_seconds()
     offset = settled["static_offset"]
     log(f"in-lock run: band {fit['band']}, icp code {fit['icp_code']}, fb {IN_LOCK_START * 1e12:.0f} ps "
         f"late of the static offset {offset * 1e12:+.2f} ps, {IN_LOCK_CYCLES} cycles")
-    result = closed_run(c, folder, fit, offset + IN_LOCK_START, IN_LOCK_CYCLES + 1, None, "in_lock")
+    started, pending = PENDING.pop(str(run["dir"]), (None, None))
+    if pending is not None and started is fit:
+        trimmed = pending.join()
+    else:
+        if pending is not None:
+            pending.stop()
+        trimmed = in_lock_trim(run, fit)
+    result = closed_run(c, folder, fit, trimmed, offset + IN_LOCK_START, IN_LOCK_CYCLES + 1, None,
+                        "in_lock")
 
     errors = result["errors"] - offset
     start, final = float(errors[0]), float(errors[-1])
     model_offset = float(np.mean(settled["model_errors"][-WINDOW:]))
-    prediction = np.asarray(model.predict(fit, model_offset + start, float(result["offset_hz"]),
-                                          IN_LOCK_CYCLES + 1), dtype=float) - model_offset
+    prediction, model_cpu = accounted(model.predict, fit, model_offset + start,
+                                      float(result["offset_hz"]), IN_LOCK_CYCLES + 1)
+    prediction = np.asarray(prediction, dtype=float) - model_offset
     if len(prediction) != IN_LOCK_CYCLES + 1 or not np.all(np.isfinite(prediction)):
         raise BenchError(f"model gave {len(prediction)} errors, expected {IN_LOCK_CYCLES + 1}")
     predicted = float(prediction[-1])
@@ -833,7 +1014,7 @@ def in_lock_run(run, fit, settled, model):
             f"{toggle['rises']} rising edges, {toggle['expected']:.1f} expected")
     log_trajectory(result["errors"], result["vctrl"], [p + offset for p in prediction])
     write_trajectory(folder, result["errors"], result["vctrl"], [p + offset for p in prediction])
-    cpu = sim.cpu_seconds() - cpu_before
+    cpu = trimmed["cpu"] + result["cpu"] + model_cpu
 
     log(f"in-lock run: counts {result['counts']}, residual offset {result['offset_hz'] / 1e6:+.3f} MHz")
     log(f"in-lock run: error after {IN_LOCK_CYCLES} cycles {final * 1e12:+.2f} ps from a "
@@ -860,10 +1041,11 @@ def whole_run(run, fit):
     c = run
     folder = subfolder(run, "whole")
     write_spiceinit(folder)
-    cpu_before = sim.cpu_seconds()
     log(f"whole run: band {fit['band']}, icp code {fit['icp_code']}, fb {SETTLING_START * 1e12:.0f} ps "
         f"late, {WHOLE_CYCLES} cycles, pe_clear in cycle {WHOLE_CLEAR_CYCLE}")
-    result = closed_run(c, folder, fit, SETTLING_START, WHOLE_CYCLES, WHOLE_CLEAR_CYCLE, "whole")
+    trimmed = trim(c, folder, fit, filter_plate(c), varactor_bias(c))
+    result = closed_run(c, folder, fit, trimmed, SETTLING_START, WHOLE_CYCLES, WHOLE_CLEAR_CYCLE,
+                        "whole")
     t, v, edges = result["t"], result["v"], result["edges"]
     half = c["vdd"] / 2
     flags = waves.high_in_windows(t, v["pe_flag"], half, np.append(edges[-WINDOW:], t[-1]))
@@ -871,7 +1053,7 @@ def whole_run(run, fit):
     power = waves.average_power(t, v["isupply"], c["vdd"], edges[-WINDOW], t[-1])
     log_trajectory(result["errors"], result["vctrl"])
     write_trajectory(folder, result["errors"], result["vctrl"])
-    cpu = sim.cpu_seconds() - cpu_before
+    cpu = trimmed["cpu"] + result["cpu"]
     log(f"whole run: static offset {conditions['offset'] * 1e12:+.2f} ps, last {WINDOW} within "
         f"+-{conditions['deviation'] * 1e12:.2f} ps, trend {conditions['trend'] * 1e12:+.3f} ps a cycle")
     log(f"whole run: counts {result['counts'][-WINDOW:]}, pe_flag by cycle {flags}")

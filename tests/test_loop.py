@@ -163,38 +163,118 @@ def test_step_error_bad_input_fails():
 
 # open-loop trim
 
-def plant(vctrl, drop, slope=-265e6, decay=0.63, coupling=-95e6, v0=0.5841, m0=7.5e-3):
+GAINS = {"drop_mismatch": 0.6, "drop_gate": 0.4, "bias_mismatch": 0.07, "bias_gate": -0.09}
+
+
+def plant(vctrl, drop, bias, slope=-265e6, v0=0.5841, d0=-11.5e-3, m0=7.5e-3):
     """A linear open loop: frequency error and plate mismatch of a trim point."""
-    error = slope * (vctrl - v0) + coupling * (drop + m0 / decay)
-    return error, m0 + decay * drop
+    error = slope * (vctrl - v0 + GAINS["drop_gate"] * (drop - d0) + GAINS["bias_gate"] * bias)
+    return error, m0 + GAINS["drop_mismatch"] * drop + GAINS["bias_mismatch"] * bias
 
 
 def test_trim_step_trims_a_linear_plant_in_one_step():
     vctrl, drop = 0.5728, 0.0
-    error, mismatch = plant(vctrl, drop)
-    vctrl, drop = loop.trim_step(vctrl, drop, error, mismatch, -265e6, 0.63, -95e6)
-    error, mismatch = plant(vctrl, drop)
+    error, mismatch = plant(vctrl, drop, 0.0)
+    vctrl, drop = loop.trim_step(vctrl, drop, error, mismatch, -265e6, GAINS, -4.5e-3)
+    error, mismatch = plant(vctrl, drop, -4.5e-3)
+    print(f"vctrl {vctrl:.6f} V, C1 {drop * 1e3:+.4f} mV: {error:+.1f} Hz, {mismatch * 1e6:+.3f} uV")
     assert abs(error) < 1e3 and abs(mismatch) < 1e-6
-    assert vctrl == pytest.approx(0.5841, abs=1e-6)
+    assert drop == pytest.approx(-(7.5e-3 - 0.07 * 4.5e-3) / 0.6, rel=1e-9)
 
 
 def test_trim_step_moves_vctrl_against_the_error_for_either_sign_of_kvco():
     # a fast open loop with negative Kvco needs a higher vctrl, with positive Kvco a lower one
-    up, _ = loop.trim_step(0.6, 0.0, 1e6, 0.0, -250e6, 0.6, 0.0)
-    down, _ = loop.trim_step(0.6, 0.0, 1e6, 0.0, 250e6, 0.6, 0.0)
+    up, _ = loop.trim_step(0.6, 0.0, 1e6, 0.0, -250e6, GAINS, 0.0)
+    down, _ = loop.trim_step(0.6, 0.0, 1e6, 0.0, 250e6, GAINS, 0.0)
     assert up == pytest.approx(0.604) and down == pytest.approx(0.596)
 
 
 def test_trim_step_counts_the_plate_pull_on_the_frequency():
-    # a slow open loop: lowering the plate 10 mV speeds it by 1 MHz, onto the target
-    vctrl, drop = loop.trim_step(0.6, 0.0, -1e6, 6e-3, -250e6, 0.6, -100e6)
+    # a slow open loop: lowering the plate 10 mV lowers the gates 4 mV, 1 MHz onto the target
+    vctrl, drop = loop.trim_step(0.6, 0.0, -1e6, 6e-3, -250e6, GAINS, 0.0)
     assert drop == pytest.approx(-10e-3)
     assert vctrl == pytest.approx(0.6)
 
 
-def test_trim_step_refuses_a_flat_slope():
+def test_trim_step_counts_the_bias_pull():
+    # a bias preset 5 mV lower raises the gates 0.45 mV and lowers the mismatch 0.35 mV
+    vctrl, drop = loop.trim_step(0.6, 0.0, 0.0, 0.35e-3, -250e6, GAINS, -5e-3)
+    assert drop == pytest.approx(0.0, abs=1e-12)
+    assert vctrl == pytest.approx(0.6 - 0.45e-3)
+
+
+def test_trim_step_refuses_a_flat_slope_or_decay():
     with pytest.raises(BenchError):
-        loop.trim_step(0.6, 0.0, 1e6, 0.0, 0.0, 0.6, 0.0)
+        loop.trim_step(0.6, 0.0, 1e6, 0.0, 0.0, GAINS, 0.0)
+    with pytest.raises(BenchError):
+        loop.trim_step(0.6, 0.0, 1e6, 0.0, -250e6, {**GAINS, "drop_mismatch": 0.0}, 0.0)
+
+
+# fitted network behind the trim
+
+# With a tiny varactor resistance the gates and vctrl are one node, and the
+# plate relaxes into it over r1 (C1 in series with that node).
+MERGED = {"r1": 8e3, "c1": 80e-12, "c2": 0.3e-12, "c_node": 0.2e-12, "varactor_r": 1.0,
+          "varactor_c": 2.5e-12}
+
+
+def window_mean(function, t_from, t_to):
+    times = np.arange(0, loop.OPEN_STOP + loop.NETWORK_STEP / 2, loop.NETWORK_STEP)
+    inside = (times > t_from) & (times < t_to) if t_to < loop.OPEN_STOP else times >= t_from
+    return float(np.mean(function(times[inside])))
+
+
+def test_network_gains_of_a_merged_node():
+    node = MERGED["c2"] + MERGED["c_node"] + MERGED["varactor_c"]
+    c1 = MERGED["c1"]
+    tau = MERGED["r1"] * node * c1 / (node + c1)
+    gains = loop.network_gains(MERGED, 1e-15)
+    print(gains)
+    closing = (loop.STEADY_FROM - loop.T_REF, loop.STEADY_FROM)
+    counting = (loop.FREQUENCY_FROM, loop.OPEN_STOP)
+
+    # a plate drop decays on the mismatch and moves the node by C1's share
+    assert gains["drop_mismatch"] == pytest.approx(window_mean(lambda t: np.exp(-t / tau), *closing),
+                                                   rel=1e-3)
+    assert gains["drop_gate"] == pytest.approx(
+        window_mean(lambda t: c1 / (c1 + node) * (1 - np.exp(-t / tau)), *counting), rel=1e-3)
+
+    # an instant bias relaxation puts the varactors' share of charge on the node
+    start = loop.VARACTOR_SHARE * MERGED["varactor_c"] / node
+    end = loop.VARACTOR_SHARE * MERGED["varactor_c"] / (node + c1)
+    assert gains["bias_mismatch"] == pytest.approx(
+        window_mean(lambda t: start * np.exp(-t / tau), *closing), rel=1e-3)
+    assert gains["bias_gate"] == pytest.approx(
+        window_mean(lambda t: -end - (start - end) * np.exp(-t / tau), *counting), rel=1e-3)
+
+
+def test_network_gains_signs_and_a_slow_bias(monkeypatch):
+    fitted = {"r1": 8.03e3, "c1": 80.1e-12, "c2": 0.306e-12, "c_node": 0.197e-12,
+              "varactor_r": 1.11e3, "varactor_c": 2.73e-12}
+    gains = loop.network_gains(fitted, 13.6e-9)
+    print(gains)
+    assert 0.5 < gains["drop_mismatch"] < 0.7 and 0.3 < gains["drop_gate"] < 0.5
+    assert gains["bias_mismatch"] > 0 > gains["bias_gate"]
+
+    # the bias pull scales with the varactors' share and vanishes for a bias that stays put
+    monkeypatch.setattr(loop, "VARACTOR_SHARE", 2 * loop.VARACTOR_SHARE)
+    doubled = loop.network_gains(fitted, 13.6e-9)
+    assert doubled["bias_mismatch"] == pytest.approx(2 * gains["bias_mismatch"], rel=1e-9)
+    assert doubled["drop_mismatch"] == pytest.approx(gains["drop_mismatch"], rel=1e-9)
+    assert abs(loop.network_gains(fitted, 1.0)["bias_gate"]) < 1e-6
+
+
+@pytest.mark.parametrize("key,value", [("c1", 0.0), ("varactor_r", -1e3), ("c2", float("nan"))])
+def test_network_gains_bad_fit_fails(key, value):
+    with pytest.raises(BenchError):
+        loop.network_gains({**MERGED, key: value}, 12e-9)
+    with pytest.raises(KeyError):
+        loop.network_gains({k: v for k, v in MERGED.items() if k != key}, 12e-9)
+
+
+def test_network_gains_bad_time_constant_fails():
+    with pytest.raises(BenchError):
+        loop.network_gains(MERGED, 0.0)
 
 
 # varactor bias after the tank's restart
@@ -304,3 +384,88 @@ def test_fb_width_implausible_edge_fails(edge):
 def test_fb_width_missing_edge_fails():
     with pytest.raises(KeyError):
         loop.fb_width({"fref": 200e6})
+
+
+# child processes
+
+BURN = "import time\nwhile time.process_time() < {}: pass\n"
+
+
+def burn(seconds, folder, name, results):
+    results[name] = loop.run_process([sys.executable, "-c", BURN.format(seconds)], folder,
+                                     folder / f"{name}.log")
+
+
+def test_run_process_counts_each_of_two_concurrent_children(tmp_path):
+    import threading
+    results = {}
+    workers = [threading.Thread(target=burn, args=(seconds, tmp_path, name, results))
+               for seconds, name in ((0.3, "short"), (0.8, "long"))]
+    for worker in workers:
+        worker.start()
+    for worker in workers:
+        worker.join()
+    print(results)
+    for seconds, name in ((0.3, "short"), (0.8, "long")):
+        code, cpu, wall = results[name]
+        assert code == 0
+        assert seconds <= cpu < seconds + 0.2
+        assert wall >= cpu - 0.05
+
+
+def test_accounted_counts_its_own_children():
+    import subprocess
+    result, cpu = loop.accounted(subprocess.run, [sys.executable, "-c", BURN.format(0.3)])
+    assert result.returncode == 0
+    assert 0.3 <= cpu < 0.5
+
+
+def test_run_process_stops_on_cancel(tmp_path):
+    import threading
+    import time
+    cancel = threading.Event()
+    threading.Timer(0.3, cancel.set).start()
+    start = time.time()
+    code, _, _ = loop.run_process([sys.executable, "-c", "import time; time.sleep(30)"], tmp_path,
+                                  tmp_path / "sleep.log", cancel)
+    assert code != 0 and time.time() - start < 5
+
+
+RC_DECK = """* rc
+v1 in 0 pulse(0 1 0 1n 1n 5n 10n)
+r1 in out 1k
+c1 out 0 1p
+.control
+tran 10p 20n
+wrdata rc.dat v(out)
+.endc
+.end
+"""
+
+
+def test_run_deck_returns_the_log(tmp_path):
+    text, cpu = loop.run_deck(tmp_path, "rc", RC_DECK)
+    assert "rc" in (tmp_path / "rc.sp").read_text() and (tmp_path / "rc.dat").exists()
+    assert text == (tmp_path / "rc.log").read_text()
+    assert 0 <= cpu < 5
+
+
+def test_run_deck_garbled_deck_fails(tmp_path):
+    with pytest.raises(BenchError):
+        loop.run_deck(tmp_path, "bad", RC_DECK.replace("r1 in out 1k", "r1 in out 1k\nxbad in out nothere"))
+
+
+def test_run_deck_missing_folder_fails(tmp_path):
+    with pytest.raises(OSError):
+        loop.run_deck(tmp_path / "missing", "rc", RC_DECK)
+
+
+def test_background_hands_back_the_result_or_the_failure():
+    def chain(value, cancel=None):
+        if value < 0:
+            raise BenchError("negative")
+        return 2 * value
+
+    assert loop.Background(chain, 21).join() == 42
+    with pytest.raises(BenchError):
+        loop.Background(chain, -1).join()
