@@ -1,7 +1,10 @@
 * program and swallow counters
 
 * TSPC flip-flop, o = not d
-.subckt swallow_dff d clk o vdd vss
+* The output stage floats while clk is low. Each flop sinks a fraction of a microamp
+* from o, so that o has a DC level when the clock stops. At ff and 125 C leakage
+* otherwise held o, and mc with it, near mid-rail, and the operating point failed.
+.subckt swallow_dff d clk o rest vdd vss
 xp1 a1 d vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xp2 x clk a1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xn1 x d vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
@@ -9,13 +12,14 @@ xp3 y clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn2 y x a2 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xn3 a2 clk vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xp4 o y vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpd o rest vss vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ rest level, mirrors the rest bias
 xn4 o clk a3 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xn5 a3 y vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends swallow_dff
 
 * TSPC flip-flop with doubled devices, o = not d
 * It clocks the first stage and drives mc without a buffer.
-.subckt swallow_dff_wide d clk o vdd vss
+.subckt swallow_dff_wide d clk o rest vdd vss
 xp1 a1 d vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ every device twice the plain flip-flop
 xp2 x clk a1 vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
 xn1 x d vss vss sg13_lv_nmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u
@@ -23,12 +27,13 @@ xp3 y clk vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xn2 y x a2 vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u
 xn3 a2 clk vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u
 xp4 o y vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ full-rail q1 at 3 GHz, ss_hot
+xpd o rest vss vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ rest level, mirrors the rest bias
 xn4 o clk a3 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
 xn5 a3 y vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
 .ends swallow_dff_wide
 
 * TSPC flip-flop, o = a nor b
-.subckt swallow_dnor a b clk o vdd vss
+.subckt swallow_dnor a b clk o rest vdd vss
 xp1a a1 a vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xp1b a0 b a1 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xp2 x clk a0 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -38,26 +43,33 @@ xp3 y clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn2 y x a2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn3 a2 clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xp4 o y vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xpd o rest vss vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ rest level, mirrors the rest bias
 xn4 o clk a3 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xn5 a3 y vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 .ends swallow_dnor
 
 .subckt swallow pin nsel mc fb vdd vss
 
+* rest bias
+* A narrow pull-down mirror gives each flop output its DC level. A long pull-down
+* with its gate at vdd loaded o with its channel and cost the N = 26 count at ss and 125 C.
+xrestp rest vss vdd vdd sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 0.16 to 0.47 uA over the corners
+xrestn rest rest vss vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
 * first stage, toggles on every prescaler pulse
-xq1 q1 pin q1 vdd vss swallow_dff_wide
+xq1 q1 pin q1 rest vdd vss swallow_dff_wide
 xiq1p q1b q1 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ feeds both flags
 xiq1n q1b q1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * divide by 3 on q1
 * States x y run 00, 10, 01. The unused 11 falls into 01 on the next edge.
-xx x y q1 x vdd vss swallow_dnor
+xx x y q1 x rest vdd vss swallow_dnor
 xixp xb x vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xixn xb x vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xy xb q1 y vdd vss swallow_dff
+xy xb q1 y rest vdd vss swallow_dff
 
 * divide by 2 on x
-xfb fbq x fbq vdd vss swallow_dff
+xfb fbq x fbq rest vdd vss swallow_dff
 * Three inverters, each about three times the last, so that fb reaches the
 * detector and the output pin (about 30 fF) with an edge near 25 ps, close
 * to the reference's.  A 115 ps edge from one small inverter moved the
@@ -78,7 +90,7 @@ xe3p earlyb fbq vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 xe1n earlyb q1b ea vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xe2n ea x eb vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xe3n eb fbq vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xearly earlyb pin early vdd vss swallow_dff
+xearly earlyb pin early rest vdd vss swallow_dff
 
 * swallow decode
 * The flag is y and q1b while fb is low, which lasts one pin period, and with nsel
@@ -99,5 +111,5 @@ xf5n fd early vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 * modulus register on pin
 * mc comes straight from the register, because the two buffer inverters put it past
 * the prescaler's next decision at ss_hot.
-xmc flagb pin mc vdd vss swallow_dff_wide
+xmc flagb pin mc rest vdd vss swallow_dff_wide
 .ends swallow

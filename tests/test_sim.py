@@ -43,13 +43,16 @@ def test_a_missing_program_fails():
 
 def test_concurrent_children_each_get_their_own_cpu():
     # A single and a double amount of work at once. Were the CPU read from the
-    # children's shared total, the later run would also carry the earlier one's.
+    # children's shared total, the later run would also carry the earlier one's,
+    # more than its own wall time. The cores' speed varies too much here for a
+    # fixed ratio of the two CPU times.
     before = children_cpu()
     with sim.metered() as meter:
-        (_, _, _, single, _), (_, _, _, double, _) = sim.together(lambda: sim.run_child(burn()),
-                                                            lambda: sim.run_child(burn(2 * COUNT)))
-    assert single > 0
-    assert 1.4 < double / single < 2.8
+        (_, _, _, single, single_wall), (_, _, _, double, double_wall) = sim.together(
+            lambda: sim.run_child(burn()), lambda: sim.run_child(burn(2 * COUNT)))
+    assert single > 0 and double > 0
+    assert single <= single_wall + 0.05
+    assert double <= double_wall + 0.05
     assert meter.runs == 2
     assert meter.cpu == pytest.approx(single + double)
     assert children_cpu() - before == pytest.approx(single + double, rel=0.05, abs=0.05)
