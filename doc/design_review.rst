@@ -291,7 +291,7 @@ simulated by the reviewers. Each case below held for the plan as written.
        SETTLE.
      - Logic bench cases from eight starting phases across a reference
        period: each locks with one settling and no band change, and the
-       comparators fire inside the blanking in four of them (tt fit, `build/sim-logic10`).
+       comparators fire inside the blanking in four of them (tt fit, a scratch ``signoff sim`` run of the ``logic`` bench).
    * - 17
      - The qdiv bench measured 50 ns after a start near the settled value,
        about 0.7 of the corrector's time constant, so half of a sensor offset
@@ -302,7 +302,7 @@ simulated by the reviewers. Each case below held for the plan as written.
      - The ``qdiv`` bench (extracted divider) parks the corrector until 60 ns,
        measures from 360 ns and fails a run whose 5 ns average of ``dcc_ctl``
        moves more than 2 mV over the last 50 ns. At ss_hot and tt it still
-       moves 4.7 and 5.2 mV (``build/sim-dcc4-ss_hot``, ``build/sim-dcc4-tt``),
+       moves 4.7 and 5.2 mV (scratch ``signoff sim`` runs of the ``qdiv`` bench, nominal),
        so the rows ``iq_phase``, ``duty_i`` and ``duty_q`` stay pending.
    * - 18
      - ``ref_lost`` held the register block in reset, so a short loss of the
@@ -368,8 +368,8 @@ with the run that shows it. Runs are schematic unless they say extracted.
        systematic offset of 2 to 3 mV and the detector's residual. It also kept
        the whole loop's operating point from converging at ff_cold, so the
        NOR/NAND sensor is back in ``spice/dcc.sp``. Open.
-     - ``qdiv`` bench, extracted divider, nominal (``build/sim-dcc4-tt``,
-       ``build/sim-dcc4-ss_hot``); rows ``iq_phase``, ``duty_i`` and
+     - ``qdiv`` bench, extracted divider, nominal (scratch ``signoff sim``
+       runs at tt and ss_hot); rows ``iq_phase``, ``duty_i`` and
        ``duty_q`` pending.
    * - 22
      - The OTA's 8u/1u pair and 2u/2u load give about a degree of phase sigma.
@@ -391,7 +391,7 @@ with the run that shows it. Runs are schematic unless they say extracted.
      - ``signoff run signoff/qdiv.toml`` (extracted, every corner), the ``qdiv``
        bench, and the loop bench's in-lock run, which now fails when ``i_p`` or
        ``q_p`` does not swing rail to rail at N × 100 MHz
-       (``build/sim-wire-loop-tt``).
+       (a scratch ``signoff sim`` run at tt).
    * - 24
      - Each output buffer draws about 2.6 mW for a 30 fF load.
      - medium

@@ -6,14 +6,18 @@ devices. It takes a 200 MHz reference and delivers I and Q clocks at 2.5 or 2.6 
 each driving a 30 fF sampler input. The oscillator is a stacked Colpitts LC
 oscillator at twice the output frequency, biased by level shifting instead of a tail
 source so that little flicker noise is up-converted. A CML master-slave divider
-makes the quadrature pair, and a rising-edge corrector trims its phase.
+makes the quadrature pair, and a corrector trims its phase through the divider's adjust
+input (`dcc_ctl`).
 
 ```
  ref ─► refbuf ─┬─► pfd ─► cp ─► lf ─► vctrl ─► vco ═► vcobuf ═╤═► presc (÷2/3) ═╤═► swallow (P=12, S) ─► fb ─┐
  200 MHz        │    ▲                                         ║                 └─► fcount ─► count[10:0]  │
                 │    └─────────────────────────────────────────╫────────────────────────────────────────────┘
-                │                                              ╚═► qdiv (adjust + ÷2) ═► outbuf I, Q ─► i_p i_n q_p q_n
-                └─► clk100 ─► pll_ctrl (sequencer, band search, trim, lock)   ▲ dcc ◄─ i_p, q_p
+                │                                              ╚═► qdiv (÷2) ═╤═► outbuf I ─► i_p, i_n
+                │                                                  ▲ adjust   ╚═► outbuf Q ─► q_p, q_n
+                │                                                  │ dcc_ctl                   │
+                │                                                  └──── dcc (corrector) ◄─────┘ i_p, q_p
+                └─► clk100 ─► pll_ctrl (sequencer, band search, trim, lock) ─► band, icp, nsel, preset, out_en, hold, dcc_en
  bias ─► PTAT pump and corrector currents, replica-biased CML tails (vcml), vmid taps     ═ CML   ─ CMOS
 ```
 
@@ -25,86 +29,133 @@ The oscillator gain is negative, so fb drives the detector's up input.
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/pll.toml` in a clean-clone
-run of `.ci/run` on 2026-12-24 (commit e9b9eb0; the final commit differs from it
-only in documents and in the reasons of `signoff/pending`). The blocks are schematics (transistor
-netlists with junction areas and estimated wire loads), except the quadrature divider,
-which is simulated from its drawn layout extracted with capacitance only. The `model`
-rows come from the fitted behavioural model, fitted at each corner from block
-simulations; jitter and the flicker corner are estimates from simulated sensitivities
-and device noise, not random jitter of a run. The closed-loop rows come from the `loop`
-bench. The logic rows are judged once, at tt, because they simulate RTL.
+Every figure in the tables below comes from one clean-clone run of `.ci/run` (which
+calls `make`) at commit b2817e9, and `signoff/pending` agrees with it row by row. The
+blocks are schematics (transistor netlists with junction areas and estimated wire
+loads), except the quadrature divider, which is simulated from its drawn layout
+extracted with capacitance only. The `model` rows come from the behavioural model,
+fitted at each corner from block simulations, and jitter and the flicker corner are
+estimates from simulated sensitivities and device noise, not random jitter of a run.
+The logic rows are judged once, at tt, because they simulate RTL, and the flow rows
+come from the routed logic. The margin is the worst distance inside the nearer limit
+over the corners, in the row's unit. `flicker_corner` and `static_phase_error` are
+stretch rows, printed as `signoff` prints them and gating nothing.
 
-| row | bench | limit | tt | ss_hot | ff_cold | status |
-|---|---|---|---|---|---|---|
-| vco_low (GHz) | vco | ≤ 4.98 | 4.696 | 4.649 | 4.686 | met |
-| vco_high (GHz) | vco | ≥ 5.22 | 5.683 | 5.743 | 5.541 | met |
-| vco_overlap (% of step) | vco | ≥ 30 | 175 | 139 | 210 | met |
-| bandwidth (MHz) | model | 1.5 to 5 | 1.762 | 2.592 | 1.579 | met |
-| phase_margin (deg) | model | ≥ 55 | 64.8 | 56.8 | 66.6 | met |
-| jitter (ps rms, estimate) | model | ≤ 1.5 | 0.398 | 0.477 | 0.436 | met |
-| flicker_corner (kHz, estimate, stretch) | model | ≤ 200 | 60.9 | 38.6 | 402.1 | missed at ff_cold (stretch) |
-| lock_time (us) | model | ≤ 8 | 4.064 | 3.744 | 4.104 | met |
-| ref_spur (dBc) | pfdcp | ≤ −45 | −88.5 | −82.4 | −88.9 | met |
-| static_phase_error (ps, stretch) | pfdcp | ±5 | +1.98 | −3.30 | +2.73 | met |
-| lock_typical (N = 25) | loop | 1 | 1 | | | met |
-| lock_corners (N = 26) | loop | 1 | 1 | 1 | 1 | met |
-| model_agreement (%, N = 26) | loop | ≤ 20 | 9.97 | 9.21 | 9.51 | met |
-| power_analog (mW, N = 26) | loop | ≤ 40 | 22.64 | | | met |
-| pump_match (%) | cp | ≤ 5 | 1.89 | 3.43 | 1.89 | met |
-| divider_n25 (cycles at 5.74 GHz) | divider | 25 | 25 | 25 | 25 | met |
-| divider_n26 (cycles at 5.74 GHz) | divider | 26 | 26 | 26 | 26 | met |
-| outbuf_hold (V) | outbuf_hold | ±0.06 | 0.005 | 0.004 | 0.006 | met |
-| outbuf_release | outbuf_hold | 1 | 1 | 1 | 1 | met |
-| preset_step (mV) | preset | ≤ 2 | 0.64 | 1.07 | 0.37 | met |
-| vco_temperature_reach (MHz) | vco_temp | ≥ 0 | 48.2 | 31.6 | 26.1 | met |
-| logic_bench (failed checks) | logic | 0 | 0 | | | met |
-| logic_reset (unknown outputs) | logic | 0 | 0 | | | met |
-| slack_slow (ns, routed, slow corner) | flow | ≥ 0 | +0.203 | | | met |
-| slack_fast (ns, routed, fast corner) | flow | ≥ 0 | +0.097 | | | met |
-| route_violations | flow | 0 | 0 | | | met |
-| power_logic (mW, routed) | flow | ≤ 40 | 3.27 | | | met |
-| total_power_mw (goal, analog + logic) | loop, flow | ≤ 40 | 25.91 | | | met |
-| runt_free (% of half period) | outbuf | ≥ 90 | 96.1 | 95.2 | 96.6 | met |
-| iq_phase, duty_i, duty_q | qdiv | ±1.5 deg, 49 to 51% | | see Pending | | open |
+<!-- results pll: generated by doc/results.py, do not edit -->
+Generated by doc/results.py from the clean-clone `.ci/run` of commit b2817e9 (`make`, configuration signoff/pll.toml).
 
-Seven rows are the project's own, from the design review: pump match over the vctrl
-window, the divider's count at 5.74 GHz, outputs held low at power-up and released
-cleanly, the preset buffer's settling 100 ns after a 0.2 V tap step, and the margin of
-the chosen band over −40 to 125 °C. The I/Q phase and duty rows are open (see
-Pending). Three planted faults are caught by the sign-off:
-`lf_swapped_plate_switch` fails `preset_step`, `lf_half_r1` fails `bandwidth`, and
-`ctrl_farther_band` (the band search keeps the farther of its two candidates) fails
-`logic_bench`. The other figures that the benches print are in the datasheet
-(`doc/datasheet.md`), and the phase noise estimate by source in `doc/noise.md`.
+| row | bench | limit | tt | ss_hot | ff_cold | margin | source | status |
+|---|---|---|---|---|---|---|---|---|
+| vco_low (GHz) | vco | ≤ 4.98 | 4.696 | 4.649 | 4.686 | 0.2842 | schematic | met |
+| vco_high (GHz) | vco | ≥ 5.22 | 5.683 | 5.743 | 5.541 | 0.3213 | schematic | met |
+| vco_overlap (% of step) | vco | ≥ 30 | 174.9 | 138.8 | 210 | 108.8 | schematic | met |
+| flicker_corner (kHz) | model | ≤ 200 | 61.3 | 38.62 | 406 | -206 | model | missed (stretch) |
+| bandwidth (MHz) | model | 1.5 to 5 | 1.762 | 2.592 | 1.58 | 0.08 | model | met |
+| phase_margin (deg) | model | ≥ 55 | 64.83 | 56.8 | 66.6 | 1.8 | model | met |
+| jitter (ps rms) | model | ≤ 1.5 | 0.3984 | 0.4765 | 0.4374 | 1.024 | model | met |
+| lock_time (us) | model | ≤ 8 | 4.064 | 3.744 | 4.104 | 3.896 | model | met |
+| ref_spur (dBc) | pfdcp | ≤ -45 | -88.51 | -82.41 | -88.86 | 37.41 | schematic | met |
+| static_phase_error (ps) | pfdcp | -5 to 5 | 1.953 | -3.316 | 2.719 | 1.684 | schematic | met (stretch) |
+| lock_typical | loop | ≥ 1 | 1 |  |  | 0 | schematic | met |
+| lock_corners | loop | ≥ 1 | 1 | 1 | 1 | 0 | schematic | met |
+| model_agreement (%) | loop | ≤ 20 | 9.85 | 8.71 | 9.5 | 10.15 | schematic | met |
+| power_analog (mW) | loop | ≤ 40 | 22.67 |  |  | 17.33 | schematic | met |
+| power_logic (mW) | flow | ≤ 40 | 3.269 |  |  | 36.73 | routed logic | met |
+| iq_phase (deg) | qdiv | -1.5 to 1.5 |  |  |  |  |  | pending |
+| duty_i (%) | qdiv | 49 to 51 |  |  |  |  |  | pending |
+| duty_q (%) | qdiv | 49 to 51 |  |  |  |  |  | pending |
+| runt_free (% of half period) | outbuf | ≥ 90 | 97.12 | 95.3 | 97.48 | 5.295 | schematic | met |
+| logic_bench | logic | ≤ 0 | 0 |  |  | 0 | RTL | met |
+| logic_reset | logic | ≤ 0 | 0 |  |  | 0 | RTL | met |
+| slack_slow (ns) | flow | ≥ 0 | 0.2026 |  |  | 0.2026 | routed logic | met |
+| slack_fast (ns) | flow | ≥ 0 | 0.0971 |  |  | 0.0971 | routed logic | met |
+| route_violations | flow | ≤ 0 | 0 |  |  | 0 | routed logic | met |
+| pump_match (%) | cp | ≤ 5 | 1.887 | 3.429 | 1.89 | 1.571 | schematic | met |
+| divider_n25 (cycles) | divider | 25 | 25 | 25 | 25 | 0 | schematic | met |
+| divider_n26 (cycles) | divider | 26 | 26 | 26 | 26 | 0 | schematic | met |
+| outbuf_hold (V) | outbuf_hold | -0.06 to 0.06 | 0.004985 | 0.004354 | 0.005738 | 0.05426 | schematic | met |
+| preset_step (mV) | preset | ≤ 2 | 0.4638 | 0.8675 | 0.4813 | 1.132 | schematic | met |
+| vco_temperature_reach (MHz) | vco_temp | ≥ 0 | 48.22 | 31.56 | 26.07 | 26.07 | schematic | met |
+| outbuf_release | outbuf_hold | ≥ 1 | 1 | 1 | 1 | 0 | schematic | met |
+<!-- results pll: end -->
+
+The goal `total_power_mw`, analog power in lock plus the routed logic's power at tt,
+was 25.94 mW against 40 mW. Seven rows are the project's own, from the design
+review: pump match over the vctrl window, the divider's count at 5.74 GHz, outputs
+held low at power-up and released cleanly, the preset buffer's settling 100 ns after a
+0.2 V tap step, and the margin of the chosen band over −40 to 125 °C. Three planted
+faults are caught by the sign-off: `lf_swapped_plate_switch` fails `preset_step`,
+`lf_half_r1` fails `bandwidth`, and `ctrl_farther_band` (the band search keeps the
+farther of its two candidates) fails `logic_bench`. The other figures that the benches
+print are in the datasheet (`doc/datasheet.md`), and the phase noise estimate by source
+in `doc/noise.md`.
 
 The quadrature divider is the drawn block (`layout/qdiv.tcl`, Magic from the kit's
-device generators), judged on its own in `signoff/qdiv.toml` at five corners: the
-three above, and ff and ss transistors at 1.14 V and 125 °C with best-case passives.
-The clock enters through cap_cmim couplers whose rhigh-biased gates carry the duty
-adjustment as a bounded bias offset, a two-stage CML buffer drives the latches' clock
-switches with about 0.45 V a side, and nothing of the adjustment loads the clock lines
-(`doc/failures/qdiv-clock-steering.md`). The same clean-clone run ended SIGNOFF PASS
-for it:
+device generators), judged on its own in `signoff/qdiv.toml` at five corners with DRC
+(the kit's KLayout deck) and LVS. The layout fault `qdiv_adjust_drain` (the converter
+pair's drain on the wrong bias line) is caught by LVS. The main configuration
+simulates the same extracted divider in every bench that places it.
 
-| row | limit | tt | ss_hot | ff_cold | ff_hot_low | ss_hot_bcs |
-|---|---|---|---|---|---|---|
-| drc (KLayout deck), lvs | 0 errors, match | pass, match (55 devices) | | | | |
-| qdiv_open_phase (deg) | ±1.5 | −0.261 | −0.268 | −0.244 | −0.228 | −0.244 |
-| qdiv_divides_fast | 1 | 1 | 1 | 1 | 1 | 1 |
-| qdiv_adjust_range (deg) | ≥ 8 | 22.2 | 12.5 | 29.2 | 17.5 | 16.6 |
-| qdiv_swing (V, 5.2 GHz) | ≥ 0.35 | 0.610 | 0.541 | 0.640 | 0.553 | 0.549 |
-| qdiv_power (mW) | ≤ 6 | 5.69 | | | | |
+<!-- results qdiv: generated by doc/results.py, do not edit -->
+Generated by doc/results.py from the clean-clone `.ci/run` of commit b2817e9 (`make`, configuration signoff/qdiv.toml).
 
-`qdiv_divides_fast` holds when the extracted divider divides 5.74 GHz with `dcc_ctl`
-at vmid, 5.22 GHz with `dcc_ctl` at vmid ∓ 0.25 V (the adjustment's ends, inside the
-corrector's output range), and 5.2 GHz with `dcc_ctl` at 0 and at vdd, each with at
-least 0.2 V on both outputs. The least swing over those cases was 0.456 V, at ss_hot.
-The cell is 57.7 × 71.5 um (4120 um²), with 10.6 to 11.7 fF of wiring on each latch
-output and 8.7 and 9.1 fF on the clock lines. The layout fault `qdiv_adjust_drain`
-(the converter pair's drain on the wrong bias line) is caught by LVS. The main
-configuration simulates the same extracted divider in every bench that places it, and
-the wire loads on its port nets keep only the wiring outside the cell.
+| row | bench | limit | tt | ss_hot | ff_cold | ff_hot_low | ss_hot_bcs | margin | source | status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| qdiv_open_phase (deg) | qdiv_open | -1.5 to 1.5 | -0.2656 | -0.2697 | -0.254 | -0.2293 | -0.2471 | 1.23 | extracted layout | met |
+| qdiv_divides_fast | qdiv_open | ≥ 1 | 1 | 1 | 1 | 1 | 1 | 0 | extracted layout | met |
+| qdiv_adjust_range (deg) | qdiv_open | ≥ 8 | 22.65 | 12.86 | 29.46 | 17.62 | 16.82 | 4.858 | extracted layout | met |
+| qdiv_swing (V) | qdiv_open | ≥ 0.35 | 0.5979 | 0.5252 | 0.6312 | 0.5487 | 0.5334 | 0.1752 | extracted layout | met |
+| qdiv_power (mW) | qdiv_open | ≤ 6 | 5.688 |  |  |  |  | 0.3117 | extracted layout | met |
+<!-- results qdiv: end -->
+
+The short block benches also run at the four crossings of the specification's ranges
+that the sign-off corners leave out (`signoff/crossings.toml`, `doc/crossings.md`).
+Three blocks failed there at first and were mended: the swallow counter had no DC
+level at ff, 1.14 V and 125 °C, the output buffer had no gain at ss, 1.14 V and
+−40 °C, and the preset left vctrl 4.2 mV from its tap at ss, 1.14 V and −40 °C.
+
+<!-- results crossings: generated by doc/results.py, do not edit -->
+Generated by doc/results.py from the clean-clone `.ci/run` of commit b2817e9 (`make`, configuration signoff/crossings.toml).
+
+| row | bench | limit | ss_cold | ff_hot_low | ss_hot_bcs | ff_cold_wcs | margin | source | status |
+|---|---|---|---|---|---|---|---|---|---|
+| vco_low (GHz) | vco | ≤ 4.98 | 4.677 | 4.755 | 4.882 | 4.507 | 0.09839 | schematic | met |
+| vco_high (GHz) | vco | ≥ 5.22 | 5.785 | 5.614 | 5.839 | 5.503 | 0.2833 | schematic | met |
+| vco_overlap (% of step) | vco | ≥ 30 | 131.3 | 169.6 | 175.2 | 172.1 | 101.3 | schematic | met |
+| pump_match (%) | cp | ≤ 5 | 1.426 | 3.375 | 4.564 | 1.952 | 0.4358 | schematic | met |
+| divider_n25 (cycles) | divider | 25 | 25 | 25 | 25 | 25 | 0 | schematic | met |
+| divider_n26 (cycles) | divider | 26 | 26 | 26 | 26 | 26 | 0 | schematic | met |
+| outbuf_hold (V) | outbuf_hold | -0.06 to 0.06 | 0.004634 | 0.004769 | 0.004377 | 0.005743 | 0.05426 | schematic | met |
+| outbuf_release | outbuf_hold | ≥ 1 | 1 | 1 | 1 | 1 | 0 | schematic | met |
+| preset_step (mV) | preset | ≤ 2 | 0.9936 | 1.028 | 0.7365 | 0.4813 | 0.9717 | schematic | met |
+<!-- results crossings: end -->
+
+![oscillator tuning, every band at three corners](doc/tuning.png)
+
+## Pending and release
+
+`signoff/pending` lists every row that is not met or not built, with its reason, and
+`.ci/run` prints it.
+
+- `iq_phase`, `duty_i` and `duty_q` run on the extracted divider (`qdiv` bench, 10
+  samples at ss_hot). In that run every sample toggled all four outputs,
+  but the corrector is still the NOR/NAND one, which does not correct at ss_hot. The
+  samples ended 13.8 to 22.2 degrees from quadrature, with I duty 47.2 to 49.8% and Q
+  duty 47.7 to 50.2%, and 8 of them failed the bench's check that `dcc_ctl` has stopped
+  moving, so `signoff` records no value for those. These rows have three recorded
+  attempts (`doc/failures/dcc-*.md`) and wait for the new corrector.
+- `quad_corrector`: the corrector of identical XOR halves with a held integrator, and
+  output buffers that keep 50% duty, are not built. The NOR/NAND sensor does not
+  correct at ss_hot (`doc/failures/dcc-ss-hot-sensor.md`), and its half-rate
+  replacement left the OTA's systematic offset (`doc/failures/dcc-half-rate-sensor.md`).
+
+`signoff run --release` was run once on the divider's and the crossings'
+configurations in the clean clone of commit b2817e9, and both ended SIGNOFF PASS. It
+was not run on `signoff/pll.toml`, because that run repeats the whole main
+configuration (65 minutes on 8 cores) and did not fit in the time left. Its release
+bars allow no open row, and the rows above have no `out_of_reach` record in the
+locked limits, so no release of the PLL can be cut while `iq_phase`, `duty_i`,
+`duty_q` and `quad_corrector` stand in `signoff/pending`.
 
 ## Output enable
 
@@ -119,8 +170,8 @@ sequences of the kind that an N or band change makes (`out_en` falls, `hold` ris
 across each buffer's first flip-flop window, which the bench finds from the coarse
 phases. `benches/outbuf_pulses.py` then times every high pulse and every low gap on
 the four outputs, and counts a glitch that leaves a rail without reaching the other
-one as a pulse of 0%. The narrowest pulse was 96.1% of a half period at tt, 95.2% at
-ss_hot and 96.6% at ff_cold, over about 2,800 pulses a corner. With two flip-flops,
+one as a pulse of 0%. The narrowest pulse was 97.1% of a half period at tt, 95.3% at
+ss_hot and 97.5% at ff_cold, over about 2,800 pulses a corner. With two flip-flops,
 a first stage that resolved late left a 74% pulse at ss_hot
 (`doc/failures/outbuf-enable-window.md`).
 
@@ -152,19 +203,23 @@ level of its own.
 
 | point | settling run | in-lock run: after 10 cycles, transistors and model | locked | power | CPU |
 |---|---|---|---|---|---|
-| tt, N = 25 | offset +4.33 ps, step error 9.30% | +11.81 and +12.63 ps (6.5%) | 1 | 22.51 mW | 1883 s |
-| tt, N = 26 | offset +2.01 ps, step error 9.97% | +14.41 and +15.10 ps (4.6%) | 1 | 22.64 mW | 2169 s |
-| ss_hot, N = 26 | offset −1.82 ps, step error 9.21% | +11.32 and +12.25 ps (7.6%) | 1 | 18.25 mW | 2045 s |
-| ff_cold, N = 26 | offset +1.54 ps, step error 9.51% | +15.10 and +15.94 ps (5.3%) | 1 | 27.68 mW | 2304 s |
+| tt, N = 25 | offset +4.31 ps, step error 9.46% | +12.79 and +13.53 ps (5.5%) | 1 | 22.56 mW | 1938 s |
+| tt, N = 26 | offset +2.00 ps, step error 9.85% | +14.66 and +15.53 ps (5.6%) | 1 | 22.67 mW | 1934 s |
+| ss_hot, N = 26 | offset −1.84 ps, step error 8.71% | +11.47 and +12.50 ps (8.2%) | 1 | 18.33 mW | 1877 s |
+| ff_cold, N = 26 | offset +1.52 ps, step error 9.50% | +14.10 and +14.69 ps (4.0%) | 1 | 27.61 mW | 2121 s |
 
 Figures from the `loop` bench in the same clean-clone run (schematic blocks, extracted
-divider; the model column from the fitted model). The in-lock run once closed while
+divider; the model column from the fitted model). The trim works out the plate drop,
+the varactor bias preset and the vctrl step from the fitted filter and varactor
+network, so that one step normally lands within the tolerances, and it takes another
+open run only when a step misses. The settling run runs beside the trim, so a point
+takes about two thirds of its CPU time in wall time. The in-lock run once closed while
 the restarted tank's frequency still fell, which made the loop look slow at every
 corner and hid, at ss_hot, a start 7.8 ps farther from the whole loop's rest than the
 settling run said (`doc/failures/loop-in-lock-ff-cold.md`,
 `doc/failures/loop-in-lock-reference-offset.md`). The plot below is the settling run at
-tt with N = 25 (schematic, drawn by `doc/plots.py` from a `signoff sim` run of the
-`loop` bench at tt with N = 25 of commit 8757933, before these changes).
+tt with N = 26 from the same clean-clone run (transistor reference buffer, detector,
+pump and filter around the fitted oscillator and divider), drawn by `doc/plots.py`.
 
 ![phase error and vctrl of the tt settling run](doc/lock_tt.png)
 
@@ -174,18 +229,6 @@ started 30 ps late, chose band 5 and icp code 1, and ended with its last eight e
 at +10.34 ps within ±0.50 ps, trend −0.126 ps a cycle, every count 25 and `pe_flag`
 low: `locked` 1. Supply power over the last 8 cycles was 19.83 mW, and the run took
 2221 s of CPU on one thread (fit included). It has not been run since.
-
-In the same clean-clone run, which took 77.1 minutes on 8 cores with the sign-off at
-9 jobs, the benches took these CPU times on one thread each: `loop` 1883 to 2304 s a
-point, the `qdiv` mismatch bench 1137 to 1210 s a sample (the five samples that
-printed a time), `model` 804 to 847 s, `logic` 633 s, `outbuf` 419 to 432 s,
-`pfdcp` 389 to 460 s, `vco` 342 to 403 s, `vco_temp` 128 to 140 s, `outbuf_hold`
-99 to 101 s, `divider` 61 to 66 s, `preset` 10 to 12 s and `cp` under 5 s a corner.
-The `flow` bench took 6.8 minutes of wall time, of which the flow's stages took 347 s
-and 432 s of CPU on two threads. The main configuration's benches took 60.1 minutes,
-its faults 11.8 minutes (the `lf_half_r1` fault reruns the `model` bench at each
-corner, three at a time) and the divider's configuration 5.0 minutes.
-`.ci/run` prints each bench's CPU time.
 
 ## Control logic
 
@@ -211,7 +254,7 @@ checked for a settled phase (the last 16 errors within the 55 ps lock window), t
 band nearest the target, a trim within one code of the nearest, and `hold` and
 `out_en` changing at least one fb cycle apart in the right order.
 
-| case | what it does | result (`build/sim-logic10`, tt fit) |
+| case | what it does | result (tt fit) |
 |---|---|---|
 | `n26_on_band`, `n25_on_band` | reference set so that one band's count at vmid is exactly 768 | band 9 and band 5 kept, lock 4.52 and 4.51 us after reset |
 | `n26_between_bands`, `n25_between_bands` | target midway between two bands' vmid frequencies | band 9 and band 5 kept, lock 4.23 and 4.79 us |
@@ -221,15 +264,15 @@ band nearest the target, a trim within one code of the nearest, and `hold` and
 | `loss_of_lock` | 2 pC kicked into vctrl while locked, then `lol` written 1 | `lol` 164 ns after the kick, relock 4.15 us after it, `lol` cleared by the write |
 | `register_writes` | N = 25 written while locked, then band 6 forced | relock at N = 25 in 3.69 us, then on band 6 in 2.17 us; band and N change only while `hold` is high |
 
-The bench printed `failures = 0` (0 of 123 checks failed) in 508 s of CPU, fit
-included. The logic fault `ctrl_farther_band` made 18 checks fail in a scratch run.
+The results are from the `logic` bench in the clean-clone run of commit b2817e9,
+which printed `failures = 0` (0 of 123 checks failed) in 613 s of CPU, fit included. The logic fault `ctrl_farther_band` made 18 checks fail in a scratch run.
 `tb/reset.sh` compiles the RTL with `tb/reset_tb.sv` in Icarus, releases reset with
 both clocks running, checks every output after each clk100 edge for 20 cycles and
 printed `reset_unknown_outputs = 0`. The same bench cases passed at the ss_hot and
-ff_cold fits in scratch runs.
+ff_cold fits in scratch runs of an earlier commit.
 
 Lock from reset in the model took 4.064 us at tt, 3.744 us at ss_hot and 4.104 us at
-ff_cold with N = 26 (`build/sim-model10-CORNER`), against the 8 us limit. The shortest
+ff_cold with N = 26 (`model` bench, same run), against the 8 us limit. The shortest
 path from reset to settling is 3.27 us of counts and waits, and settling then lasted
 0.5 to 1.6 us in the starting-phase cases, including the 0.32 us of clean cycles that
 declare lock. The cold start adds about 16 s of
@@ -271,30 +314,62 @@ is not used.
 ## Sign-off
 
 The project's sign-off is `signoff`, a command installed on the design machines and
-in CI; `make` draws the divider (`make layout`) and runs `signoff run
-signoff/pll.toml` and `signoff run signoff/qdiv.toml`. Its last line is the verdict, and
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-listed in `signoff/pending`, so the design is not signed off while that file has rows
-(it has rows now: see Pending below). `signoff/pll.limits.toml`,
+in CI. `make` draws the divider (`make layout`) and runs `signoff run` on
+`signoff/pll.toml`, `signoff/qdiv.toml` and `signoff/crossings.toml` in turn, printing
+each one's wall time. Its last line is the verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, so
+the design is not signed off while that file has rows. `signoff/pll.limits.toml`,
 `signoff/qdiv.limits.toml` and `signoff/crossings.limits.toml` are the specification's
-locked limits, copied unchanged. The crossings' configuration that includes the last
-one is not built yet, so that file is only copied. `make` gives the sign-off one job
-more than the machine has cores, so that the main configuration's three faults each
-rerun their corners at once.
+locked limits, copied unchanged. `make` gives the sign-off one job more than the
+machine has cores, so that the main configuration's three faults each rerun their
+corners at once.
+
+## CI time
+
+The clean-clone run of commit b2817e9 on 8 cores took 4637 s (77.3 minutes) against a
+target of 60 minutes. The main configuration took 3900 s, of which its benches took
+3389 s and its faults 510 s, the divider's configuration 341 s and the crossings
+367 s. The target is missed. The benches of the main configuration need about 28,000 s
+of CPU in all, which 8 cores cannot run in much under an hour, and the ten `qdiv`
+mismatch samples alone take about 12,000 s of it (1143 to 1381 s a sample), because
+each runs 370 ns of the extracted divider with its corrector at 50 steps a 5.2 GHz
+cycle. The faults phase fell from 706 s to 510 s once the `model` and `logic` benches
+ran their independent simulations three at a time.
+
+| bench | CPU a run (one thread a simulation) |
+|---|---|
+| `loop` | 1877 to 2121 s a point |
+| `qdiv` | 1143 to 1381 s a sample (two samples printed a time) |
+| `model` | 703 to 725 s |
+| `logic` | 613 s |
+| `outbuf` | 486 to 488 s |
+| `flow` | 424 s on two threads |
+| `pfdcp` | 347 to 412 s |
+| `vco` | 352 to 432 s |
+| `vco_temp` | 153 to 154 s |
+| `outbuf_hold` | 115 to 129 s |
+| `divider` | 68 to 76 s |
+| `preset`, `cp` | under 16 s |
+
+`.ci/run` prints each configuration's wall time, the wall time of its benches and
+faults, and each bench run's CPU time.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | installs what is missing, draws the divider, runs the sign-off of both configurations and prints their tables |
+| `make` | installs what is missing, draws the divider, runs the sign-off of the three configurations and prints their tables |
 | `make layout` | draws the quadrature divider with Magic into `build/layout/qdiv.gds` |
 | `make test` | installs what is missing and runs the tests of the project's measurement code (pytest) |
+| `make crossings` | the short block benches at the four crossings alone |
 | `make model` | the `model` bench alone at tt, into `build/model` |
 | `make logic` | the `logic` bench (cases around the model fitted at tt and the reset test), into `build/logic` |
 | `make reset-test` | the Icarus reset test of `pll_ctrl` alone |
 | `make flow` | the `flow` bench alone: `pll_ctrl` through the OpenROAD flow to a routed design, into `build/flow` |
 | `make loop-whole` | the whole 40-cycle transistor loop at tt with N = 25, outside the sign-off, into `build/loop-whole` |
-| `make plots RUN=folder` | draws `doc/lock_tt.png` from a loop run folder (installs matplotlib from `doc/requirements.txt`) |
+| `make tuning` | every band at five vctrl points at tt, ss_hot and ff_cold, outside the sign-off, into `build/tuning` (about 12 CPU minutes a corner) |
+| `make plots RUN=folder COMMIT=hash` | draws the lock transient, phase noise and layout plots from a sign-off build's `spec` folder and the tuning plot from `build/tuning` (installs matplotlib from `doc/requirements.txt`) |
+| `python3 doc/results.py build/signoff --commit hash README.md doc/datasheet.md` | rewrites the results tables of these documents from a sign-off build |
 | `make clean` | removes `build/` |
 
 On a fresh machine `make` and `make test` do all the set-up first: the Debian packages
@@ -302,22 +377,7 @@ On a fresh machine `make` and `make test` do all the set-up first: the Debian pa
 packages of `requirements.txt` (NumPy, pytest and the klayout module). They then check
 that ngspice, OpenVAF, Icarus (`iverilog`, `vvp`), Magic, `signoff` and the kit (`$PDK_ROOT/ihp-sg13g2`) are there and stop if one is
 missing. `.ci/run` installs `make` if it is missing, then calls `make test` and `make`,
-prints `signoff/pending` and the CPU time of every bench run.
-
-## Pending
-
-`signoff/pending` lists every row that is not met or not built, with its reason, and
-`.ci/run` prints it. In short:
-
-- The I/Q phase and duty rows run on the extracted divider (`qdiv` bench, 10 samples at
-  ss_hot). In the clean-clone run every sample divided and toggled all four outputs,
-  but the corrector is still the NOR/NAND one, which does not correct at ss_hot: the
-  samples ended 15.0 to 23.1 degrees from quadrature with I duty 47.2 to 48.9%, and 5
-  of them failed the bench's check that `dcc_ctl` has stopped moving
-  (`doc/failures/dcc-ss-hot-sensor.md`, `doc/failures/dcc-half-rate-sensor.md`).
-
-The stretch row `flicker_corner` is missed at ff_cold (402 kHz, estimate), and
-`signoff` prints it as a note; `doc/failures/noise-ff-cold-flicker-corner.md` says why.
+prints `signoff/pending`, the wall time of each configuration's benches and faults, the CPU time of every bench run and the wall time of the whole run.
 
 ## Layout of the repository
 
@@ -330,6 +390,6 @@ The stretch row `flicker_corner` is missed at ff_cold (402 kHz, estimate), and
 | `tb/` | the logic bench around the model and the Icarus reset test |
 | `flow/` | the OpenROAD flow's configuration, constraints and hooks for `pll_ctrl`, its script `run.sh` and the report reader `reports.py` |
 | `layout/` | the Magic script that draws the quadrature divider, and the GDS fix-up for its resistors |
-| `signoff/` | `pll.limits.toml` and `qdiv.limits.toml` (the locked limits), `pll.toml`, `qdiv.toml` and `pending` |
+| `signoff/` | the locked limits (`*.limits.toml`), the configurations `pll.toml`, `qdiv.toml` and `crossings.toml`, and `pending` |
 | `doc/` | datasheet, design review, noise estimate, plots and their scripts, design failure notes |
 | `tests/` | tests of the measurement code, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |

@@ -59,3 +59,33 @@ The three failures:
   check found no first edge.
 - At ss_cold the preset buffer left vctrl 4.22 mV from its tap 100 ns after the
   0.2 V step, against the 2 mV limit. It needed 131 ns to settle.
+
+## Fixes
+
+| failure | cause | fix | note |
+|---|---|---|---|
+| divider, ff_hot_low | With the clock stopped, the swallow counter's TSPC outputs had neither device on, and leakage held them and the modulus input near mid-rail. | A shared sub-microamp pull-down gives every flip-flop output a rest level. | `doc/failures/swallow-rest-level.md` |
+| outbuf_hold, ss_cold | The coupled inverter stages self-biased at vdd/2, where both devices sat near threshold, and had a gain below one at 2.6 GHz. | The pmos gates of the first three stages rest on their own bias through their own couplers. | `doc/failures/outbuf-ss-cold-gain.md` |
+| preset, ss_cold | vctrl was switched to the buffer output, which ran ahead of C1's plate while C1 charged and overshot the tap. | vctrl is switched to C1's plate, and the buffer's tail has a fourth unit. | `doc/failures/lf-cold-preset.md` |
+
+## Clean-clone run
+
+The clean-clone run of `.ci/run` at commit b2817e9 ran the configuration after the
+other two. It ended SIGNOFF PASS in 367 s of wall time, with every row met at every
+crossing. The same configuration then ended SIGNOFF PASS again under `signoff run
+--release` in the same clone.
+
+| bench | figure | ss_cold | ff_hot_low | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|---|---|
+| vco | f_min_ghz | 4.677 | 4.755 | 4.882 | 4.507 |
+| vco | f_max_ghz | 5.785 | 5.614 | 5.839 | 5.503 |
+| vco | overlap_pct | 131.3 | 169.6 | 175.2 | 172.1 |
+| cp | match_pct | 1.43 | 3.37 | 4.56 | 1.95 |
+| divider | count_n25, count_n26 | 25, 26 | 25, 26 | 25, 26 | 25, 26 |
+| outbuf_hold | hold_max_v | 0.0046 | 0.0048 | 0.0044 | 0.0057 |
+| outbuf_hold | hold_release_ok | 1 | 1 | 1 | 1 |
+| preset | preset_error_mv | 0.99 | 1.03 | 0.74 | 0.48 |
+
+The oscillator and the pump did not change between the two runs, and their figures
+are the same. The smallest margins are the lowest band's bottom at ss_hot_bcs
+(0.098 GHz under 4.98 GHz) and the pump's match at ss_hot_bcs (0.44% under 5%).

@@ -23,7 +23,7 @@ It reads `$SIGNOFF_DIR/fit.json` when no file is given, prints `jitter_ps` and `
 | `output_1mhz_dbc` | I output L(1 MHz), loop locked |
 | `phase_noise.csv` | L(f) in dBc/Hz by source, free-running at the oscillator and locked at the I output |
 
-`doc/noise_plot.py RUN` draws `phase_noise.csv` of a run folder into `doc/phase_noise.png`.
+`doc/noise_plot.py RUN --source TEXT` draws `phase_noise.csv` of a run folder into `doc/phase_noise.png`, and `make plots` calls it.
 
 ## Oscillator
 
@@ -79,17 +79,17 @@ The reference buffer, detector and divider are taken from their edges. One trans
 
 All three corners run at N = 26 (5.2 GHz) on the schematic. The specification's limit is 1.5 ps rms at the worst corner, and the stretch target for the 1/f^3 corner is 200 kHz.
 
-| corner | fit | jitter (ps rms) | 1/f^3 corner (kHz) | oscillator L(1 MHz) (dBc/Hz) | I output L(1 MHz) (dBc/Hz) | largest sources (fs rms) |
-|---|---|---|---|---|---|---|
-| tt | model bench | 0.428 | 61 | -110.7 | -111.1 | pump 344, divider 155, R1 89, gm gate resistor 87 |
-| ss_hot | from the fit log | 0.546 | 39 | -109.5 | -111.1 | pump 429, divider 201, reference path 149, fb in the detector 142 |
-| ff_cold | from the fit log | 0.438 | 404 | -104.2 | -110.9 | pump 322, gm gate resistor 197, source resistor 110, divider 109 |
+| corner | jitter (ps rms) | 1/f^3 corner (kHz) | oscillator L(1 MHz) (dBc/Hz) | I output L(1 MHz) (dBc/Hz) | largest sources (fs rms) |
+|---|---|---|---|---|---|
+| tt | 0.398 | 61 | -110.6 | -111.6 | pump 326, divider 132, R1 96, gm gate resistor 82 |
+| ss_hot | 0.477 | 39 | -109.5 | -111.9 | pump 376, divider 173, reference path 119, fb in the detector 116 |
+| ff_cold | 0.437 | 406 | -104.2 | -110.1 | pump 316, gm gate resistor 200, source resistor 132, gm cell 106 |
 
-At tt the estimate ran inside the `model` bench with the fit of that run. The fit stopped at ss_hot (pump charge not linear in the phase error) and at ff_cold (detector run without two cycles of each sign), so there `model/noise.py` ran on its own with a fit typed in from the values that the same bench had logged before it stopped: the pump current stands in for its pulse gain at both corners, and the divider delay (850 ps at ss_hot, 500 ps at ff_cold) and the ff_cold reset pulse (150 ps) are scaled from tt. Those values only set the pump's on-time and the window in which the divider path is traced. Each estimate took 265 to 312 s of CPU.
+Each estimate ran inside the `model` bench of the clean-clone CI run of commit b2817e9, with the fit of the same run, beside the fit's last runs and the cold start.
 
 The pump dominates at every corner. Its output noise with both branches on is near 25 pA/rtHz above 1 MHz at tt and 390 pA/rtHz of flicker at 1 kHz, mostly the reference branch (`xmref_s`, `xmpin_s`) mirrored into the output, and the loop's 45 degrees of margin (with the varactor load on vctrl) lifts it near the crossover. At ff_cold the tank's DC sensitivity is three times its fast value and still moving at the end of the settling run, so its 1/f^3 corner is a lower bound (`doc/failures/noise-ff-cold-flicker-corner.md`).
 
-The plot below is from the tt run of the `model` bench in the table (estimate, schematic, made by `doc/noise_plot.py` from that run's folder).
+The plot below is from the tt run of the `model` bench in the table (estimate, schematic, drawn by `doc/noise_plot.py` from that run's folder with `make plots`).
 
 ![phase noise by source at tt](phase_noise.png)
 
