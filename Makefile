@@ -30,19 +30,35 @@ $(STAMP): requirements.txt
 test: setup
 	$(PYTHON) -m pytest -v tests
 
-# Every configuration runs even when one fails, so that CI prints them all.
-# The sign-off splits its jobs among the three faults of the main
-# configuration, so one job more than the cores gives each fault a third of
-# them and the model's three corners rerun at once.
+# The configurations run at once and every one runs even when another fails,
+# so that CI prints them all. The two short ones write their own logs, which
+# follow the main configuration's, and fill the cores that it leaves idle in
+# its tail and its faults. The sign-off splits its jobs among the three faults
+# of the main configuration, so one job more than the cores gives each fault a
+# third of them and the model's three corners rerun at once.
 JOBS ?= $(shell expr $$(nproc) + 1)
-CONFIGS := $(CONFIG) signoff/qdiv.toml signoff/crossings.toml
+SIDE_CONFIGS := signoff/qdiv.toml signoff/crossings.toml
 
 signoff: setup layout
-	@status=0; \
-	for config in $(CONFIGS); do \
-	  start=$$(date +%s); \
-	  signoff run $$config -j $(JOBS) || status=$$?; \
-	  echo "$$config: $$(( $$(date +%s) - start )) s wall"; \
+	@mkdir -p build/logs; \
+	for config in $(SIDE_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "$$config: started beside $(CONFIG), log in build/logs/$$name.log"; \
+	  ( start=$$(date +%s); status=0; \
+	    signoff run $$config -j $(JOBS) > build/logs/$$name.log 2>&1 || status=$$?; \
+	    echo "$$config: $$(( $$(date +%s) - start )) s wall" >> build/logs/$$name.log; \
+	    exit $$status ) & \
+	  eval "pid_$$name=$$!"; \
+	done; \
+	status=0; \
+	start=$$(date +%s); \
+	signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
+	echo "$(CONFIG): $$(( $$(date +%s) - start )) s wall"; \
+	for config in $(SIDE_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  eval "wait \$$pid_$$name" || status=1; \
+	  printf '\n== %s\n' "$$config"; \
+	  cat build/logs/$$name.log; \
 	done; \
 	exit $$status
 

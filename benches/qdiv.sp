@@ -65,6 +65,9 @@ vdccen dcc_en 0 pwl(0 0 {ten} 0 {ten+50p} {vdd})
 * KLU solves this extracted netlist about 7% faster than the default solver
 .options klu
 
+* Keep only the measured vectors. Every node of 370 ns would hold about 2 GB a sample.
+.save v(i_p) v(i_n) v(q_p) v(q_n) v(dcc_ctl) v(vdd_out) i(vdd_qdiv) i(vdd_out) i(vdd_dcc)
+
 * Force 1 ps steps over the measurement window
 vtick tick 0 pulse(0 1 {tmeas-1n} 1p 1p 0 2p)
 rtick tick 0 1k

@@ -143,3 +143,124 @@ def test_spiceinit_is_replaced_whole(tmp_path):
     text = (tmp_path / ".spiceinit").read_text()
     assert text.startswith("set num_threads=1\n")
     assert [path.name for path in tmp_path.iterdir()] == [".spiceinit"]
+
+
+# runs shared between benches
+
+CELLS = """* cells of one corner
+.subckt divider a b vdd vss
+r1 a b {rdiv}
+x1 b vss leg
+.ends
+.subckt leg p n
+r1 p n 2k
+.ends
+.subckt unused p n
+r1 p n 5k
+.ends
+"""
+
+DECK = """divider point
+.include {folder}/cells.spice
+.param rdiv=1k
+.param nsel=1
+v1 a 0 1
+x1 a b 1 0 divider
+.control
+op
+wrdata {name}.txt v(b)
+echo "vb = $&v(b)"
+.endc
+.end
+"""
+
+
+def deck_in(folder, name="point", cells=CELLS):
+    folder.mkdir(exist_ok=True)
+    (folder / "cells.spice").write_text(cells)
+    sim.write_spiceinit(folder)
+    return DECK.format(folder=folder, name=name)
+
+
+def key_of(folder, **changes):
+    return sim.run_key(folder, deck_in(folder, **changes))
+
+
+def test_a_deck_keeps_what_it_reaches(tmp_path):
+    lines = sim.essential(deck_in(tmp_path), tmp_path)
+    assert ".subckt leg p n" in lines and ".subckt divider a b vdd vss" in lines
+    assert not any("unused" in line for line in lines)
+    assert ".param rdiv=1k" in lines and ".param nsel=1" not in lines
+    assert not any(line.startswith("*") or line.startswith(".include") for line in lines)
+
+
+def test_the_key_follows_only_what_decides_the_run(tmp_path):
+    base = key_of(tmp_path / "a")
+    assert key_of(tmp_path / "b") == base
+    assert key_of(tmp_path / "c", cells=CELLS.replace("* cells of one corner", "* another title")) == base
+    assert key_of(tmp_path / "d", cells=CELLS.replace("5k", "6k")) == base
+    assert key_of(tmp_path / "e", cells=CELLS.replace("2k", "3k")) != base
+    assert key_of(tmp_path / "f", name="other") != base
+
+
+def test_a_parameter_read_through_another_stays_in_the_key(tmp_path):
+    deck = "chain\n.param base=2\n.param rdiv={base*1k}\n.param idle=3\nr1 a 0 {rdiv}\n.end\n"
+    lines = sim.essential(deck, tmp_path)
+    assert ".param base=2" in lines and ".param rdiv={base*1k}" in lines
+    assert ".param idle=3" not in lines
+
+
+def test_a_missing_include_fails_the_key(tmp_path):
+    sim.write_spiceinit(tmp_path)
+    with pytest.raises(BenchError, match="does not exist"):
+        sim.run_key(tmp_path, "deck\n.include nothing-here.spice\n.end\n")
+
+
+def test_an_identical_deck_takes_the_first_run_outputs(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(sim, "STORE", tmp_path / "store")
+    first = sim.run_shared(tmp_path / "a", "point", deck_in(tmp_path / "a"))
+    second = sim.run_shared(tmp_path / "b", "point", deck_in(tmp_path / "b"))
+    assert second == first and re.search(r"vb = 0\.666", first)
+    assert (tmp_path / "b" / "point.txt").read_text() == (tmp_path / "a" / "point.txt").read_text()
+    lines = capsys.readouterr().out.splitlines()
+    assert re.fullmatch(r"bench: point: [\d.]+ s CPU, [\d.]+ s wall", lines[0])
+    assert lines[1].startswith(f"bench: point: the identical run of {tmp_path / 'a' / 'point'}")
+
+
+def test_a_changed_deck_runs_again(tmp_path, monkeypatch):
+    monkeypatch.setattr(sim, "STORE", tmp_path / "store")
+    sim.run_shared(tmp_path / "a", "point", deck_in(tmp_path / "a"))
+    text = sim.run_shared(tmp_path / "b", "point", deck_in(tmp_path / "b", cells=CELLS.replace("2k", "1k")))
+    assert re.search(r"vb = 0\.5\b", text)
+
+
+def test_a_claim_of_a_dead_process_is_taken_over(tmp_path, monkeypatch):
+    monkeypatch.setattr(sim, "STORE", tmp_path / "store")
+    monkeypatch.setattr(sim, "POLL", 0.01)
+    deck = deck_in(tmp_path / "a")
+    claim = tmp_path / "store" / f"{sim.run_key(tmp_path / 'a', deck)}.claim"
+    claim.mkdir(parents=True)
+    (claim / "owner").write_text("999999999 1\n")
+    assert "vb = 0.666" in sim.run_shared(tmp_path / "a", "point", deck)
+    assert not claim.exists()
+
+
+def test_a_failed_run_leaves_nothing_to_take(tmp_path, monkeypatch):
+    monkeypatch.setattr(sim, "STORE", tmp_path / "store")
+    folder = tmp_path / "a"
+    deck = deck_in(folder).replace("v1 a 0 1", "v1 a 0 nonsense")
+    with pytest.raises(BenchError, match="ngspice failed on point"):
+        sim.run_shared(folder, "point", deck)
+    assert list((tmp_path / "store").iterdir()) == []
+
+
+def test_an_entry_with_a_file_missing_runs_again(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(sim, "STORE", tmp_path / "store")
+    deck = deck_in(tmp_path / "a")
+    sim.run_shared(tmp_path / "a", "point", deck)
+    entry = tmp_path / "store" / sim.run_key(tmp_path / "a", deck)
+    (entry / "point.txt").unlink()
+    capsys.readouterr()
+    text = sim.run_shared(tmp_path / "b", "point", deck_in(tmp_path / "b"))
+    assert "vb = 0.666" in text and (tmp_path / "b" / "point.txt").is_file()
+    assert "identical run" not in capsys.readouterr().out
