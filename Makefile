@@ -32,8 +32,9 @@ test: setup
 
 # The configurations run at once and every one runs even when another fails,
 # so that CI prints them all. The two short ones write their own logs, which
-# follow the main configuration's, and fill the cores that it leaves idle in
-# its tail and its faults. The sign-off splits its jobs among the three faults
+# follow the main configuration's, and run at the lowest priority, so that they
+# take the cores that it leaves idle in its tail and its faults rather than
+# slow its longest benches. The sign-off splits its jobs among the three faults
 # of the main configuration, so one job more than the cores gives each fault a
 # third of them and the model's three corners rerun at once.
 JOBS ?= $(shell expr $$(nproc) + 1)
@@ -45,7 +46,7 @@ signoff: setup layout
 	  name=$$(basename $$config .toml); \
 	  echo "$$config: started beside $(CONFIG), log in build/logs/$$name.log"; \
 	  ( start=$$(date +%s); status=0; \
-	    signoff run $$config -j $(JOBS) > build/logs/$$name.log 2>&1 || status=$$?; \
+	    nice -n 19 signoff run $$config -j $(JOBS) > build/logs/$$name.log 2>&1 || status=$$?; \
 	    echo "$$config: $$(( $$(date +%s) - start )) s wall" >> build/logs/$$name.log; \
 	    exit $$status ) & \
 	  eval "pid_$$name=$$!"; \

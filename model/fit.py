@@ -64,6 +64,25 @@ def ports(c, block):
     return match.group(1).replace("\n+", " ").split()
 
 
+def internal_nets(c, block):
+    """Nets of a block's subcircuit that are not its ports, as ngspice names
+    them inside an instance x<block>."""
+    text = Path(c["netlist"]).read_text()
+    match = re.search(rf"(?ims)^\.subckt\s+{block}\s.*?^\.ends", text)
+    if match is None:
+        raise BenchError(f"block {block} is not in {c['netlist']}")
+    lines = sim.joined_lines(match.group(0))
+    outside = {name.lower() for name in lines[0].split()[2:]} | {"0"}
+    nets = set()
+    for line in lines[1:-1]:
+        words = line.split()
+        if line[0] in "xX":
+            nets |= {word.lower() for word in [word for word in words[1:] if "=" not in word][:-1]}
+        elif line[0] in "rRcClLvViIbBeEgG":
+            nets |= {word.lower() for word in words[1:3]}
+    return [f"x{block}.{net}" for net in sorted(nets - outside)]
+
+
 def place(c, block, name=None, **nets):
     """Instance line of a block with every port on the net of its own name,
     except those given, and vss on ground."""
@@ -228,7 +247,9 @@ def oscillator_point(c, folder, band, vctrl, preset, stop=POINT_STOP):
     """Frequency over the last WINDOW of a run, its drift between the two halves
     of that window, and the settled state at the end."""
     name = f"osc_b{band}_{vctrl:.4f}"
-    record = (f"tran {OSC_STEP:g} {stop:.4g} {stop - WINDOW:.4g} {OSC_STEP:g}\nlinearize\n"
+    nodes = ["tankp", "tankn", "vctrl"] + internal_nets(c, "vco") + internal_nets(c, "vcobuf")
+    record = (f"save {' '.join(f'v({node})' for node in nodes)}\n"
+              f"tran {OSC_STEP:g} {stop:.4g} {stop - WINDOW:.4g} {OSC_STEP:g}\nlinearize\n"
               f"set wr_vecnames\nset wr_singlescale\nwrdata {name}.txt all")
     sim.run_shared(folder, name, oscillator_deck(c, band, vctrl, preset, stop, BUFFER_LOADS, record),
                     logger=log)

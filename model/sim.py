@@ -251,10 +251,10 @@ def run_key(folder, deck):
     start-up file and the simulator's version."""
     global _ngspice_version
     if _ngspice_version is None:
-        code, stdout, stderr, _, _ = run_child(["ngspice", "-v"])
-        if code != 0 or "ngspice" not in stdout:
-            raise BenchError(f"ngspice -v failed: {(stdout + stderr).strip()[:200]}")
-        _ngspice_version = stdout.strip()
+        done = subprocess.run(["ngspice", "-v"], stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        if done.returncode != 0 or "ngspice" not in done.stdout:
+            raise BenchError(f"ngspice -v failed: {(done.stdout + done.stderr).strip()[:200]}")
+        _ngspice_version = done.stdout.strip()
     spiceinit = Path(folder) / ".spiceinit"
     if not spiceinit.is_file():
         raise BenchError(f"missing {spiceinit}")

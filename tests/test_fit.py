@@ -285,3 +285,32 @@ def test_a_failed_tuning_point_fails_the_curve(monkeypatch):
     monkeypatch.setattr(fit, "settled_frequency", settled)
     with pytest.raises(BenchError, match="still drifts"):
         fit.tuning_points({}, None, 9, 0.6, 5.2e9, None)
+
+
+# oscillator nodes kept for a preset
+
+NETLIST = """* two blocks
+.subckt vco outp outn vctrl b0 vdd vss
+xm1 outp Gate tail vss sg13_lv_nmos w=1u l=0.13u
+xl outp outn Tap coil
+c1 tail vss 1p
+r1 vctrl vb 10k
+.ends
+.subckt vcobuf inp inn
++ outp vdd vss
+xm2 outp inp mid vss sg13_lv_nmos w=1u l=0.13u
+.ends
+"""
+
+
+def test_internal_nets_leave_out_ports_ground_and_nested_nodes(tmp_path):
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    c = {"netlist": tmp_path / "cells.spice"}
+    assert fit.internal_nets(c, "vco") == ["xvco.gate", "xvco.tail", "xvco.tap", "xvco.vb"]
+    assert fit.internal_nets(c, "vcobuf") == ["xvcobuf.mid"]
+
+
+def test_internal_nets_of_a_missing_block_fail(tmp_path):
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    with pytest.raises(BenchError, match="not in"):
+        fit.internal_nets({"netlist": tmp_path / "cells.spice"}, "presc")

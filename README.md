@@ -181,7 +181,13 @@ The loop is judged in two runs at every corner, as the specification splits it. 
 start from the fit of the `model` bench (band by binary search on the oscillator alone,
 tuning curve and Kvco read after vctrl and the varactor gates settle, pump trim chosen
 so that Icp·Kvco lies near 50 uA·GHz/V, filter, detector, pump and divider delays, and
-the rise time of fb on the swallow counter's output).
+the rise time of fb on the swallow counter's output). The fit's block runs and the
+noise estimate's oscillator and edge runs are made once a build. A later bench whose
+deck is identical in everything that its simulation reads (the deck's own lines, the
+subcircuits that it reaches, the parameters that they read, the start-up file and the
+ngspice version) takes the outputs from `build/runs` and logs the run that made them.
+So the loop, logic and pump benches at a corner use the `model` bench's runs, and a
+planted fault reruns only the runs that reach the block that it changes.
 
 - The settling run puts transistor refbuf, bias, detector, pump and filter around a
   Verilog-A oscillator whose integrated phase gives fb straight into the detector, with
@@ -315,8 +321,10 @@ is not used.
 
 The project's sign-off is `signoff`, a command installed on the design machines and
 in CI. `make` draws the divider (`make layout`) and runs `signoff run` on
-`signoff/pll.toml`, `signoff/qdiv.toml` and `signoff/crossings.toml` in turn, printing
-each one's wall time. Its last line is the verdict, and only SIGNOFF PASS is signed
+`signoff/pll.toml`, with `signoff/qdiv.toml` and `signoff/crossings.toml` beside it at
+the lowest priority, so that they take the cores that the main configuration leaves
+idle. Their logs (`build/logs/`) follow the main configuration's output, each with its
+wall time. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, so
 the design is not signed off while that file has rows. `signoff/pll.limits.toml`,
 `signoff/qdiv.limits.toml` and `signoff/crossings.limits.toml` are the specification's
