@@ -202,6 +202,8 @@ def essential(text, folder):
             body = [line]
             blocks[words[1].lower()] = body
         elif words[0].lower() == ".ends":
+            if body is None:
+                raise BenchError(".ends without a .subckt in the deck or its includes")
             body.append(".ends")
             body = None
         elif body is not None:

@@ -264,3 +264,8 @@ def test_an_entry_with_a_file_missing_runs_again(tmp_path, monkeypatch, capsys):
     text = sim.run_shared(tmp_path / "b", "point", deck_in(tmp_path / "b"))
     assert "vb = 0.666" in text and (tmp_path / "b" / "point.txt").is_file()
     assert "identical run" not in capsys.readouterr().out
+
+
+def test_an_unmatched_ends_fails_the_key(tmp_path):
+    with pytest.raises(BenchError, match="without a .subckt"):
+        sim.essential("deck\nr1 a 0 1k\n.ends\n.end\n", tmp_path)
