@@ -323,8 +323,9 @@ The project's sign-off is `signoff`, a command installed on the design machines 
 in CI. `make` draws the divider (`make layout`) and runs `signoff run` on
 `signoff/pll.toml`, with `signoff/qdiv.toml` and `signoff/crossings.toml` beside it at
 the lowest priority, so that they take the cores that the main configuration leaves
-idle. Their logs (`build/logs/`) follow the main configuration's output, each with its
-wall time. Its last line is the verdict, and only SIGNOFF PASS is signed
+idle. Their runs wait while the main configuration holds every core, so both set
+`patience = 4`, four times the sign-off's usual time-outs. Their logs (`build/logs/`)
+follow the main configuration's output, each with its wall time. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, so
 the design is not signed off while that file has rows. `signoff/pll.limits.toml`,
 `signoff/qdiv.limits.toml` and `signoff/crossings.limits.toml` are the specification's
