@@ -98,7 +98,9 @@ First review
      - medium
      - qdiv starts near its settled state, the loop fits only the bands it
        needs, faults aim at short benches.
-     - CI prints the CPU time of every bench.
+     - CI prints the CPU time of every command bench and the elapsed time of
+       every deck run. The clean-clone run of commit e430890 took 63.1 minutes
+       (README, CI time).
 
 Review of the revised plan
 --------------------------
@@ -159,8 +161,8 @@ there.
      - medium
      - The two-run split serves at every point, tt with N = 25 included. The
        whole run is ``make loop-whole``, outside CI.
-     - CPU time of each bench printed by ``.ci/run``, whole run recorded in
-       the README.
+     - CPU time of each command bench printed by ``.ci/run``, whole run
+       recorded in the README.
 
 Repairs after the first loop
 ----------------------------
