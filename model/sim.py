@@ -139,7 +139,8 @@ def run_ngspice(folder, name, deck, logger=log):
 # runs shared between benches
 
 # Benches at one corner repeat the fit's block runs. An identical deck runs once
-# in a build, and a later bench takes its outputs from the store.
+# in a build, and a later bench takes its outputs from the store. Files under the
+# kit are keyed by their path alone, so a kit update needs make clean.
 STORE = ROOT / "build" / "runs"
 STORE_FORMAT = "1"
 POLL = 1.0

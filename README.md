@@ -187,7 +187,8 @@ deck is identical in everything that its simulation reads (the deck's own lines,
 subcircuits that it reaches, the parameters that they read, the start-up file and the
 ngspice version) takes the outputs from `build/runs` and logs the run that made them.
 So the loop, logic and pump benches at a corner use the `model` bench's runs, and a
-planted fault reruns only the runs that reach the block that it changes.
+planted fault reruns only the runs that reach the block that it changes. The kit's
+own files are keyed by their path alone, so run `make clean` after a kit update.
 
 - The settling run puts transistor refbuf, bias, detector, pump and filter around a
   Verilog-A oscillator whose integrated phase gives fb straight into the detector, with
