@@ -73,8 +73,8 @@ The three failures:
 The clean-clone run of `.ci/run` at commit e430890 ran the configuration beside the
 main one at the lowest priority. It ended SIGNOFF PASS in 3759 s of wall time, most of
 it waiting for cores, with every row met at every crossing and every figure as in the
-run of commit b2817e9, which ran it alone in 367 s. That earlier configuration also
-ended SIGNOFF PASS under `signoff run --release` in its clone.
+run of commit b2817e9, which ran it alone in 367 s. It ended SIGNOFF PASS again under
+`signoff run --release` at commit e430890.
 
 | bench | figure | ss_cold | ff_hot_low | ss_hot_bcs | ff_cold_wcs |
 |---|---|---|---|---|---|
