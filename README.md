@@ -413,7 +413,7 @@ On a fresh machine `make` and `make test` do all the set-up first: the Debian pa
 packages of `requirements.txt` (NumPy, pytest and the klayout module). They then check
 that ngspice, OpenVAF, Icarus (`iverilog`, `vvp`), Magic, `signoff` and the kit (`$PDK_ROOT/ihp-sg13g2`) are there and stop if one is
 missing. `.ci/run` installs `make` if it is missing, then calls `make test` and `make`,
-prints `signoff/pending`, the wall time of each configuration's benches and faults, the CPU time of every bench run and the wall time of the whole run.
+prints `signoff/pending`, the wall time of each configuration's benches and faults, the CPU time of every command bench, the elapsed time of every deck run and the wall time of the whole run.
 
 ## Layout of the repository
 
