@@ -175,16 +175,7 @@ def read_run(path, names):
 
 def netlist_lines(text):
     """Logical lines of a netlist, with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(" $")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+    return sim.joined_lines("\n".join(raw.split(" $")[0] for raw in text.splitlines()))
 
 
 def subckt(text, cell):

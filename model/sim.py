@@ -149,12 +149,12 @@ _ngspice_version = None
 
 
 def joined_lines(text):
-    """Lines with continuations joined and comments, blank lines and trailing
-    blanks dropped."""
+    """Lines with continuations joined, outer blanks stripped, and comment and
+    blank lines dropped."""
     lines = []
     for line in text.splitlines():
-        line = line.rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
+        line = line.strip()
+        if not line or line.startswith("*"):
             continue
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:].strip()
@@ -261,8 +261,9 @@ def run_key(folder, deck):
     spiceinit = Path(folder) / ".spiceinit"
     if not spiceinit.is_file():
         raise BenchError(f"missing {spiceinit}")
+    startup = spiceinit.read_text()
     models = []
-    for line in spiceinit.read_text().splitlines():
+    for line in startup.splitlines():
         words = line.split()
         if words and words[0] == "osdi":
             path = local_file(words[1], folder)
@@ -270,7 +271,7 @@ def run_key(folder, deck):
                 raise BenchError(f"missing device model {path}")
             models.append(hashlib.sha256(path.read_bytes()).hexdigest())
     digest = hashlib.sha256()
-    for part in [STORE_FORMAT, _ngspice_version, spiceinit.read_text(), *models, *essential(deck, folder)]:
+    for part in [STORE_FORMAT, _ngspice_version, startup, *models, *essential(deck, folder)]:
         digest.update(part.encode() + b"\n")
     return digest.hexdigest()
 
