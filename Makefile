@@ -14,14 +14,14 @@ all: signoff table
 # needs no root.
 setup: $(STAMP)
 
-$(STAMP): requirements.txt
+$(STAMP): requirements.txt doc/requirements.txt
 	@missing=$$(for package in $(APT_PACKAGES); do \
 	  dpkg -s $$package >/dev/null 2>&1 || echo $$package; done); \
 	if [ -n "$$missing" ]; then \
 	  echo "installing $$missing"; \
 	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
 	fi
-	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt -r doc/requirements.txt
 	@for tool in ngspice openvaf iverilog vvp magic signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@[ -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "missing kit ihp-sg13g2 under $${PDK_ROOT:-/opt/pdk}" >&2; exit 1; }
@@ -122,7 +122,6 @@ QDIV_GDS := $(RUN)/../../../layout/qdiv.gds
 
 plots: setup
 	@[ -n "$(COMMIT)" ] || { echo "plots: give COMMIT, the commit that $(RUN) was built from" >&2; exit 1; }
-	$(PYTHON) -m pip install -q --disable-pip-version-check -r doc/requirements.txt
 	$(PYTHON) doc/plots.py $(LOCK_RUN) --source "$(SOURCE)"
 	$(PYTHON) doc/noise_plot.py $(NOISE_RUN) --source "$(SOURCE)"
 	$(PYTHON) doc/qdiv_layout.py $(QDIV_GDS) doc/qdiv_layout.png --source "$(SOURCE)"
@@ -143,7 +142,6 @@ tuning: setup
 	  echo "tuning: corner $$corner"; \
 	  signoff sim $(TUNING_CONFIG) vco_tuning --corner $$corner -j 1 --out $(TUNING_DIR)/$$corner || exit 1; \
 	done
-	$(PYTHON) -m pip install -q --disable-pip-version-check -r doc/requirements.txt
 	$(PYTHON) doc/tuning_plot.py $(TUNING_DIR) --source "$(TUNING_SOURCE)"
 
 clean:

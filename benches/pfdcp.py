@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Detector and pump spur bench"""
 
+import argparse
 import math
 import sys
 from pathlib import Path
@@ -369,7 +370,9 @@ def loop_settings(c):
 
 
 def main():
-    c = sim.corner()
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--nsel", type=int, choices=(0, 1), help="N = 25 (0) or 26 (1)")
+    c = sim.corner(parser.parse_args().nsel)
     c["dir"].mkdir(parents=True, exist_ok=True)
     sim.write_spiceinit(c["dir"])
     text = c["netlist"].read_text()

@@ -251,7 +251,7 @@ def oscillator_point(c, folder, band, vctrl, preset, stop=POINT_STOP):
     record = (f"save {' '.join(f'v({node})' for node in nodes)}\n"
               f"tran {OSC_STEP:g} {stop:.4g} {stop - WINDOW:.4g} {OSC_STEP:g}\nlinearize\n"
               f"set wr_vecnames\nset wr_singlescale\nwrdata {name}.txt all")
-    sim.run_shared(folder, name, oscillator_deck(c, band, vctrl, preset, stop, BUFFER_LOADS, record),
+    sim.run_ngspice(folder, name, oscillator_deck(c, band, vctrl, preset, stop, BUFFER_LOADS, record),
                     logger=log)
     rows = [line.split() for line in (folder / f"{name}.txt").read_text().splitlines()]
     if len(rows) < 100 or any(len(row) != len(rows[0]) for row in rows):
@@ -372,7 +372,7 @@ cload_vc_hi vc_hi 0 5f
 .endc
 .end
 """
-    text = sim.run_shared(folder, "pump", deck, logger=log)
+    text = sim.run_ngspice(folder, "pump", deck, logger=log)
     return read_pump(text, vlock)
 
 
@@ -481,7 +481,7 @@ def read_admittance(path):
 def small_signal_loads(c, folder, band, vlock):
     """R1, C1, C2 of the filter, the pump and wire capacitance on vctrl, and the
     varactor path as a series R and C, all from one AC run."""
-    sim.run_shared(folder, "admittance", admittance_deck(c, band, vlock), logger=log)
+    sim.run_ngspice(folder, "admittance", admittance_deck(c, band, vlock), logger=log)
     frequency, y = read_admittance(folder / "admittance.txt")
 
     # fit the filter over the loop's range
@@ -670,7 +670,7 @@ def pump_charge(t, v, vdd, first, cycles=DETECTOR_CYCLES):
 
 def detector(c, folder, vlock, code, loads):
     first = 1e-9
-    sim.run_shared(folder, "detector", detector_deck(c, vlock, code, loads, first),
+    sim.run_ngspice(folder, "detector", detector_deck(c, vlock, code, loads, first),
                     logger=log)
     t, v = waves.read_wrdata(folder / "detector.txt", ["src", "refclk", "fb", "up", "dn", "pump", "vctrl"])
     log(f"detector: vctrl between {v['vctrl'].min():.4f} and {v['vctrl'].max():.4f} V")
@@ -752,7 +752,7 @@ def chain_delay(t, v, vdd, ndiv, start=DIVIDER_FROM):
 def divider_delay(c, folder, band, vlock, preset, ndiv):
     """Delay from tank to fb, and fb's 10-to-90% rise time with the detector
     and the pin as its load."""
-    sim.run_shared(folder, "divider", divider_deck(c, band, vlock, preset, c["nsel"]), logger=log)
+    sim.run_ngspice(folder, "divider", divider_deck(c, band, vlock, preset, c["nsel"]), logger=log)
     t, v = waves.read_wrdata(folder / "divider.txt", [name for name, _, _ in DIVIDER_CHAIN])
     delay, counts = chain_delay(t, v, c["vdd"], ndiv)
     edge = waves.rise_time(t, v["fb"], 0.0, c["vdd"], t_from=DIVIDER_FROM)

@@ -152,7 +152,7 @@ wrdata settle.dat {' '.join(probes)}
 .endc
 .end
 """
-    sim.run_shared(folder, "settle", deck, logger=log)
+    sim.run_ngspice(folder, "settle", deck, logger=log)
     names = ["tank", "tank pushed", "bias pushed", "bias step", "tpr", "tnr"] + kept
     t, traces = waves.read_wrdata(folder / "settle.dat", names)
     tank = traces["tank"]
@@ -285,7 +285,7 @@ wrdata isf.dat {' '.join(probes)}
 def run_isf(c, fit, folder, state):
     times, charges = kick_schedule(1 / state["frequency"])
     deck, names = isf_deck(c, fit, state, times, charges)
-    sim.run_shared(folder, "isf", deck, logger=log)
+    sim.run_ngspice(folder, "isf", deck, logger=log)
     t, traces = waves.read_wrdata(folder / "isf.dat", names)
     return t, traces, times, charges
 
@@ -1156,7 +1156,7 @@ def detector_paths(c, fit, folder):
     subcircuits = library(c["netlist"])
     period = 1 / fit["fref"]
     deck, rise = detector_deck(c, fit, period + 0.7e-9)
-    sim.run_shared(folder, "detector_edges", deck, logger=log)
+    sim.run_ngspice(folder, "detector_edges", deck, logger=log)
     names, values = read_table(folder / "detector_edges.txt")
     devices = [device for line in DETECTOR_BLOCKS for device in flatten(subcircuits, line.split())]
     crossings = net_crossings(names, values)
@@ -1172,7 +1172,7 @@ def divider_path(c, fit, folder, state):
     """Noisy nets of the prescaler and swallow counter up to fb."""
     subcircuits = library(c["netlist"])
     stop = 4 / fit["fref"]
-    sim.run_shared(folder, "divider_edges", divider_deck(c, fit, state, stop), logger=log)
+    sim.run_ngspice(folder, "divider_edges", divider_deck(c, fit, state, stop), logger=log)
     names, values = read_table(folder / "divider_edges.txt")
     rises = waves.crossings(values[:, 0], values[:, names.index("fb")], c["vdd"] / 2, "rise")
     if len(rises) == 0:

@@ -171,9 +171,11 @@ def loop_bench(run):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=("model", "loop"))
+    parser.add_argument("--nsel", type=int, choices=(0, 1),
+                        help="N = 25 (0) or 26 (1), where the bench's rows set no nsel")
     args = parser.parse_args()
     try:
-        run = sim.corner()
+        run = sim.corner(args.nsel)
         Path(run["dir"]).mkdir(parents=True, exist_ok=True)
         log(f"bench {args.bench} at {run['name']} in {run['dir']}")
         if args.bench == "model":

@@ -2,11 +2,9 @@
 
 import contextlib
 import contextvars
-import hashlib
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -42,22 +40,33 @@ def log(message, name="bench"):
     say(f"{name}: {message}")
 
 
-def corner():
-    """The corner that signoff hands to a command bench, from the environment."""
+def corner(nsel=None):
+    """The corner that signoff hands to a command bench, from the environment. A
+    bench whose rows set no nsel gives it on its command line."""
     try:
-        return {
+        run = {
             "name": os.environ["SIGNOFF_CORNER"],
             "vdd": float(os.environ["SIGNOFF_VDD"]),
             "temp": float(os.environ["SIGNOFF_TEMP"]),
             "dir": Path(os.environ["SIGNOFF_DIR"]),
             "header": Path(os.environ["SIGNOFF_HEADER"]),
             "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-            "nsel": int(float(os.environ.get("SIGNOFF_NSEL", "1"))),
         }
+        given = os.environ.get("SIGNOFF_NSEL")
+        given = None if given is None else int(float(given))
     except KeyError as missing:
         raise BenchError(f"environment variable {missing} is not set") from None
     except ValueError as garbled:
         raise BenchError(f"unreadable corner setting: {garbled}") from None
+    if given is None and nsel is None:
+        raise BenchError("N is not set: give the row at = {nsel = 0 or 1} (SIGNOFF_NSEL) "
+                         "or the bench's command --nsel")
+    if given is not None and nsel is not None and given != nsel:
+        raise BenchError(f"SIGNOFF_NSEL = {given} differs from the command's --nsel {nsel}")
+    run["nsel"] = given if given is not None else nsel
+    if run["nsel"] not in (0, 1):
+        raise BenchError(f"nsel must be 0 (N = 25) or 1 (N = 26), not {run['nsel']}")
+    return run
 
 
 def write_spiceinit(folder, osdi=()):
@@ -136,17 +145,7 @@ def run_ngspice(folder, name, deck, logger=log):
     return text
 
 
-# runs shared between benches
-
-# Benches at one corner repeat the fit's block runs. An identical deck runs once
-# in a build, and a later bench takes its outputs from the store. Files under the
-# kit are keyed by their path alone, so a kit update needs make clean.
-STORE = ROOT / "build" / "runs"
-STORE_FORMAT = "1"
-POLL = 1.0
-
-_ngspice_version = None
-
+# netlist lines
 
 def joined_lines(text):
     """Lines with continuations joined, outer blanks stripped, and comment and
@@ -161,214 +160,6 @@ def joined_lines(text):
         else:
             lines.append(line)
     return lines
-
-
-def master(line):
-    """Subcircuit that an instance line calls."""
-    names = [token for token in line.split()[1:] if "=" not in token]
-    if not names:
-        raise BenchError(f"instance line without a subcircuit: {line}")
-    return names[-1].lower()
-
-
-def local_file(token, folder):
-    path = Path(token.strip("'\""))
-    return path if path.is_absolute() else Path(folder) / path
-
-
-def expanded(text, folder):
-    """Deck lines with each include of a file outside the kit put in its place."""
-    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
-    lines = []
-    for line in joined_lines(text):
-        words = line.split()
-        if words[0].lower() in (".include", ".inc", ".lib") and len(words) >= 2:
-            path = local_file(words[1], folder)
-            if not str(path).startswith(kit):
-                if not path.is_file():
-                    raise BenchError(f"included file {path} does not exist")
-                lines += expanded(path.read_text(errors="replace"), path.parent)
-                continue
-        lines.append(line)
-    return lines
-
-
-def essential(text, folder):
-    """The parts of a deck that its simulation depends on: its own lines, the
-    subcircuits that it reaches, and the parameters that something reads."""
-    top, blocks, body = [], {}, None
-    for line in expanded(text, folder):
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            body = [line]
-            blocks[words[1].lower()] = body
-        elif words[0].lower() == ".ends":
-            if body is None:
-                raise BenchError(".ends without a .subckt in the deck or its includes")
-            body.append(".ends")
-            body = None
-        elif body is not None:
-            body.append(line)
-        else:
-            top.append(line)
-
-    # follow the instances down from the top level
-    reached, waiting = set(), [master(line) for line in top if line[0] in "xX"]
-    while waiting:
-        name = waiting.pop()
-        if name in reached or name not in blocks:
-            continue
-        reached.add(name)
-        waiting += [master(line) for line in blocks[name][1:] if line[0] in "xX"]
-    kept = [line for name in sorted(reached) for line in blocks[name]]
-
-    # keep the parameters that another kept line reads
-    plain = [line for line in top if not line.lower().startswith(".param")]
-    words = set().union(*map(read_names, plain + kept))
-    waiting = [line for line in top if line.lower().startswith(".param")]
-    while True:
-        reads = [line for line in waiting if set(re.findall(r"(\w+)\s*=", line.lower())) & words]
-        if not reads:
-            break
-        for line in reads:
-            waiting.remove(line)
-            kept.append(line)
-            words |= read_names(line)
-    return plain + kept
-
-
-def read_names(line):
-    """Names that a line may read as parameters: those in braces and those
-    assigned bare."""
-    line = line.lower()
-    found = set()
-    for expression in re.findall(r"\{([^}]*)\}", line) + re.findall(r"=\s*([a-z_][\w.]*)", line):
-        found |= set(re.findall(r"[a-z_]\w*", expression))
-    if line.startswith(".param"):
-        found |= set(re.findall(r"[a-z_]\w*", " ".join(re.findall(r"=\s*([^=]+?)(?=\s+\w+\s*=|$)", line))))
-    return found
-
-
-def run_key(folder, deck):
-    """Digest of what decides a run's outputs: the deck's essential lines, the
-    start-up file and the simulator's version."""
-    global _ngspice_version
-    if _ngspice_version is None:
-        done = subprocess.run(["ngspice", "-v"], stdin=subprocess.DEVNULL, capture_output=True, text=True)
-        if done.returncode != 0 or "ngspice" not in done.stdout:
-            raise BenchError(f"ngspice -v failed: {(done.stdout + done.stderr).strip()[:200]}")
-        _ngspice_version = done.stdout.strip()
-    spiceinit = Path(folder) / ".spiceinit"
-    if not spiceinit.is_file():
-        raise BenchError(f"missing {spiceinit}")
-    startup = spiceinit.read_text()
-    models = []
-    for line in startup.splitlines():
-        words = line.split()
-        if words and words[0] == "osdi":
-            path = local_file(words[1], folder)
-            if not path.is_file():
-                raise BenchError(f"missing device model {path}")
-            models.append(hashlib.sha256(path.read_bytes()).hexdigest())
-    digest = hashlib.sha256()
-    for part in [STORE_FORMAT, _ngspice_version, startup, *models, *essential(deck, folder)]:
-        digest.update(part.encode() + b"\n")
-    return digest.hexdigest()
-
-
-def alive(claim):
-    """Whether the process that wrote a claim still runs."""
-    try:
-        pid, started = (claim / "owner").read_text().split()
-        stat = Path(f"/proc/{pid}/stat").read_text()
-    except (OSError, ValueError):
-        return False
-    return stat.rsplit(")", 1)[1].split()[19] == started
-
-
-def take(claim):
-    """Claim a run for this process. The claim appears whole, with its owner
-    inside, or not at all."""
-    start = Path(f"/proc/{os.getpid()}/stat").read_text().rsplit(")", 1)[1].split()[19]
-    partial = claim.with_name(f"{claim.name}.{os.getpid()}.{threading.get_ident()}")
-    partial.mkdir()
-    (partial / "owner").write_text(f"{os.getpid()} {start}\n")
-    try:
-        os.rename(partial, claim)
-        return True
-    except OSError:
-        shutil.rmtree(partial, ignore_errors=True)
-        return False
-
-
-def outputs(folder, name):
-    return [path for path in Path(folder).glob(f"{glob_escape(name)}.*") if path.suffix != ".sp"]
-
-
-def glob_escape(text):
-    return re.sub(r"([*?\[])", r"[\1]", text)
-
-
-def publish(key, folder, name, cpu):
-    """Put a finished run's outputs in the store under its key, with a list of
-    them that names the run and its CPU."""
-    partial = STORE / f"{key}.{os.getpid()}.{threading.get_ident()}"
-    partial.mkdir(parents=True)
-    files = outputs(folder, name)
-    for path in files:
-        shutil.copy2(path, partial / path.name)
-    listing = [f"{Path(folder) / name} {cpu:.1f}"] + [f"{path.name} {path.stat().st_size}" for path in files]
-    (partial / "source").write_text("\n".join(listing) + "\n")
-    try:
-        os.rename(partial, STORE / key)
-    except OSError:
-        shutil.rmtree(partial, ignore_errors=True)
-
-
-def stored(entry):
-    """The run and CPU that a store entry names, and its files, or None where
-    the entry is missing or incomplete."""
-    try:
-        lines = [line.rsplit(" ", 1) for line in (entry / "source").read_text().splitlines()]
-        source, cpu = lines[0][0], float(lines[0][1])
-        files = {name: int(size) for name, size in lines[1:]}
-        if any((entry / name).stat().st_size != size for name, size in files.items()):
-            return None
-    except (OSError, ValueError, IndexError):
-        return None
-    return source, cpu, list(files)
-
-
-def run_shared(folder, name, deck, logger=log):
-    """run_ngspice, or the outputs of the identical run that another bench made
-    in this build. A run that another bench is making is waited for."""
-    folder = Path(folder)
-    (folder / f"{name}.sp").write_text(deck)
-    key = run_key(folder, deck)
-    entry, claim = STORE / key, STORE / f"{key}.claim"
-    STORE.mkdir(parents=True, exist_ok=True)
-    while True:
-        if found := stored(entry):
-            source, cpu, files = found
-            for file in files:
-                shutil.copy2(entry / file, folder / file)
-            logger(f"{name}: the identical run of {source} ({cpu:.1f} s CPU there)")
-            return (folder / f"{name}.log").read_text()
-        # An entry that lacks files, as in a copy that left large files out, is run again.
-        if entry.exists():
-            return run_ngspice(folder, name, deck, logger)
-        if not take(claim):
-            if not alive(claim):
-                shutil.rmtree(claim, ignore_errors=True)
-            time.sleep(POLL)
-            continue
-        try:
-            with metered() as meter:
-                text = run_ngspice(folder, name, deck, logger)
-            publish(key, folder, name, meter.cpu)
-            return text
-        finally:
-            shutil.rmtree(claim, ignore_errors=True)
 
 
 def cpu_seconds():

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Control logic bench around the fitted model"""
 
+import argparse
 import re
 import subprocess
 import sys
@@ -391,8 +392,11 @@ def reset_test():
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--nsel", type=int, choices=(0, 1), help="N = 25 (0) or 26 (1) of the fit")
+    nsel = parser.parse_args().nsel
     try:
-        run = sim.corner()
+        run = sim.corner(nsel)
         folder = Path(run["dir"])
         folder.mkdir(parents=True, exist_ok=True)
         cpu_before = sim.cpu_seconds()

@@ -174,11 +174,12 @@ def test_read_events_refuses_a_missing_signal(tmp_path):
 
 # the deck itself
 
-@pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("iverilog") is None,
-                    reason="needs ngspice and iverilog")
 def test_counter_and_fb_of_the_model(tmp_path):
     """With band 8 held at vmid, the counter reads 768 times the oscillator over
     its target, and fb runs at the oscillator over N."""
+    missing = [tool for tool in ("ngspice", "iverilog", "openvaf") if shutil.which(tool) is None]
+    if missing:
+        pytest.fail(f"the model deck test needs {', '.join(missing)}")
     result = lock.run(FIT, {"name": "fixed", "stop": 600e-9}, tmp_path,
                       source=ROOT / "tests" / "cases" / "ctrl_fixed.sv")
     events = result["events"]

@@ -251,7 +251,6 @@ def test_read_garbled_layout_fails(tmp_path):
 # drawn plots stay small
 
 def test_tuning_plot_is_small(tmp_path):
-    pytest.importorskip("matplotlib")
     for corner, process, vdd, temp in CORNERS:
         write_sweep(tmp_path, corner, sweep_log(process, vdd, temp, points=5))
     output = tmp_path / "tuning.png"
@@ -262,7 +261,6 @@ def test_tuning_plot_is_small(tmp_path):
 
 
 def test_noise_plot_is_small(tmp_path):
-    pytest.importorskip("matplotlib")
     path = tmp_path / "phase_noise.csv"
     path.write_text(NOISE)
     output = tmp_path / "phase_noise.png"

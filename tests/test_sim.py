@@ -145,127 +145,57 @@ def test_spiceinit_is_replaced_whole(tmp_path):
     assert [path.name for path in tmp_path.iterdir()] == [".spiceinit"]
 
 
-# runs shared between benches
-
-CELLS = """* cells of one corner
-.subckt divider a b vdd vss
-r1 a b {rdiv}
-x1 b vss leg
-.ends
-.subckt leg p n
-r1 p n 2k
-.ends
-.subckt unused p n
-r1 p n 5k
-.ends
-"""
-
-DECK = """divider point
-.include {folder}/cells.spice
-.param rdiv=1k
-.param nsel=1
-v1 a 0 1
-x1 a b 1 0 divider
-.control
-op
-wrdata {name}.txt v(b)
-echo "vb = $&v(b)"
-.endc
-.end
-"""
+def test_continued_lines_are_joined_and_comments_dropped():
+    text = "* title\n  r1 a b\n+ 1k $ load\n\n*  note\n\tc1 b 0\n  +  2p\n"
+    assert sim.joined_lines(text) == ["r1 a b 1k $ load", "c1 b 0 2p"]
 
 
-def deck_in(folder, name="point", cells=CELLS):
-    folder.mkdir(exist_ok=True)
-    (folder / "cells.spice").write_text(cells)
-    sim.write_spiceinit(folder)
-    return DECK.format(folder=folder, name=name)
+def test_a_continuation_with_nothing_before_it_stays_a_line():
+    assert sim.joined_lines("+ 1k\nr1 a b\n") == ["+ 1k", "r1 a b"]
 
 
-def key_of(folder, **changes):
-    return sim.run_key(folder, deck_in(folder, **changes))
+# corner settings
+
+CORNER = {"SIGNOFF_CORNER": "ss_hot", "SIGNOFF_VDD": "1.14", "SIGNOFF_TEMP": "125",
+          "SIGNOFF_DIR": "/tmp/run", "SIGNOFF_HEADER": "/tmp/run/header.spice",
+          "SIGNOFF_NETLIST": "/tmp/run/cells.spice"}
 
 
-def test_a_deck_keeps_what_it_reaches(tmp_path):
-    lines = sim.essential(deck_in(tmp_path), tmp_path)
-    assert ".subckt leg p n" in lines and ".subckt divider a b vdd vss" in lines
-    assert not any("unused" in line for line in lines)
-    assert ".param rdiv=1k" in lines and ".param nsel=1" not in lines
-    assert not any(line.startswith("*") or line.startswith(".include") for line in lines)
+def set_corner(monkeypatch, **extra):
+    monkeypatch.delenv("SIGNOFF_NSEL", raising=False)
+    for name, value in {**CORNER, **extra}.items():
+        monkeypatch.setenv(name, value)
 
 
-def test_the_key_follows_only_what_decides_the_run(tmp_path):
-    base = key_of(tmp_path / "a")
-    assert key_of(tmp_path / "b") == base
-    assert key_of(tmp_path / "c", cells=CELLS.replace("* cells of one corner", "* another title")) == base
-    assert key_of(tmp_path / "d", cells=CELLS.replace("5k", "6k")) == base
-    assert key_of(tmp_path / "e", cells=CELLS.replace("2k", "3k")) != base
-    assert key_of(tmp_path / "f", name="other") != base
+def test_a_corner_without_n_fails(monkeypatch):
+    set_corner(monkeypatch)
+    with pytest.raises(BenchError, match="N is not set"):
+        sim.corner()
 
 
-def test_a_parameter_read_through_another_stays_in_the_key(tmp_path):
-    deck = "chain\n.param base=2\n.param rdiv={base*1k}\n.param idle=3\nr1 a 0 {rdiv}\n.end\n"
-    lines = sim.essential(deck, tmp_path)
-    assert ".param base=2" in lines and ".param rdiv={base*1k}" in lines
-    assert ".param idle=3" not in lines
+def test_n_comes_from_the_row_or_the_command(monkeypatch):
+    set_corner(monkeypatch, SIGNOFF_NSEL="0")
+    run = sim.corner()
+    assert (run["name"], run["vdd"], run["temp"], run["nsel"]) == ("ss_hot", 1.14, 125.0, 0)
+    assert sim.corner(0)["nsel"] == 0
+    set_corner(monkeypatch)
+    assert sim.corner(1)["nsel"] == 1
 
 
-def test_a_missing_include_fails_the_key(tmp_path):
-    sim.write_spiceinit(tmp_path)
-    with pytest.raises(BenchError, match="does not exist"):
-        sim.run_key(tmp_path, "deck\n.include nothing-here.spice\n.end\n")
+def test_a_row_and_a_command_that_disagree_on_n_fail(monkeypatch):
+    set_corner(monkeypatch, SIGNOFF_NSEL="1")
+    with pytest.raises(BenchError, match="differs"):
+        sim.corner(0)
 
 
-def test_an_identical_deck_takes_the_first_run_outputs(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(sim, "STORE", tmp_path / "store")
-    first = sim.run_shared(tmp_path / "a", "point", deck_in(tmp_path / "a"))
-    second = sim.run_shared(tmp_path / "b", "point", deck_in(tmp_path / "b"))
-    assert second == first and re.search(r"vb = 0\.666", first)
-    assert (tmp_path / "b" / "point.txt").read_text() == (tmp_path / "a" / "point.txt").read_text()
-    lines = capsys.readouterr().out.splitlines()
-    assert re.fullmatch(r"bench: point: [\d.]+ s CPU, [\d.]+ s wall", lines[0])
-    assert lines[1].startswith(f"bench: point: the identical run of {tmp_path / 'a' / 'point'}")
-
-
-def test_a_changed_deck_runs_again(tmp_path, monkeypatch):
-    monkeypatch.setattr(sim, "STORE", tmp_path / "store")
-    sim.run_shared(tmp_path / "a", "point", deck_in(tmp_path / "a"))
-    text = sim.run_shared(tmp_path / "b", "point", deck_in(tmp_path / "b", cells=CELLS.replace("2k", "1k")))
-    assert re.search(r"vb = 0\.5\b", text)
-
-
-def test_a_claim_of_a_dead_process_is_taken_over(tmp_path, monkeypatch):
-    monkeypatch.setattr(sim, "STORE", tmp_path / "store")
-    monkeypatch.setattr(sim, "POLL", 0.01)
-    deck = deck_in(tmp_path / "a")
-    claim = tmp_path / "store" / f"{sim.run_key(tmp_path / 'a', deck)}.claim"
-    claim.mkdir(parents=True)
-    (claim / "owner").write_text("999999999 1\n")
-    assert "vb = 0.666" in sim.run_shared(tmp_path / "a", "point", deck)
-    assert not claim.exists()
-
-
-def test_a_failed_run_leaves_nothing_to_take(tmp_path, monkeypatch):
-    monkeypatch.setattr(sim, "STORE", tmp_path / "store")
-    folder = tmp_path / "a"
-    deck = deck_in(folder).replace("v1 a 0 1", "v1 a 0 nonsense")
-    with pytest.raises(BenchError, match="ngspice failed on point"):
-        sim.run_shared(folder, "point", deck)
-    assert list((tmp_path / "store").iterdir()) == []
-
-
-def test_an_entry_with_a_file_missing_runs_again(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(sim, "STORE", tmp_path / "store")
-    deck = deck_in(tmp_path / "a")
-    sim.run_shared(tmp_path / "a", "point", deck)
-    entry = tmp_path / "store" / sim.run_key(tmp_path / "a", deck)
-    (entry / "point.txt").unlink()
-    capsys.readouterr()
-    text = sim.run_shared(tmp_path / "b", "point", deck_in(tmp_path / "b"))
-    assert "vb = 0.666" in text and (tmp_path / "b" / "point.txt").is_file()
-    assert "identical run" not in capsys.readouterr().out
-
-
-def test_an_unmatched_ends_fails_the_key(tmp_path):
-    with pytest.raises(BenchError, match="without a .subckt"):
-        sim.essential("deck\nr1 a 0 1k\n.ends\n.end\n", tmp_path)
+def test_a_garbled_or_missing_setting_fails(monkeypatch):
+    set_corner(monkeypatch, SIGNOFF_NSEL="2")
+    with pytest.raises(BenchError, match="nsel must be"):
+        sim.corner()
+    set_corner(monkeypatch, SIGNOFF_VDD="high")
+    with pytest.raises(BenchError, match="unreadable"):
+        sim.corner(1)
+    set_corner(monkeypatch)
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    with pytest.raises(BenchError, match="SIGNOFF_HEADER"):
+        sim.corner(1)
