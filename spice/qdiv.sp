@@ -21,10 +21,12 @@ xmr6 vcv vcv vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=
 
 * Convert dcc_ctl to a bias offset
 * The pair steers its whole tail, so the offset is monotonic and bounded at about 80 mV for any
-* dcc_ctl from 0 to vdd. The cascode holds the tail current equal at both ends.
+* dcc_ctl from 0 to vdd. xmcvk is in triode up to dcc_ctl = vmid, with under 0.13 V across it.
+* Above vmid the pair's source follows dcc_ctl, xmcvk saturates and holds the tail's drain
+* within 40 mV, so the tail current changes little at the high end.
 xmcv1 vbn dcc_ctl cs vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ weak inversion, full steer 0.15 V from vmid
 xmcv2 vbp vmid cs vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xmcvk cs vmid ct vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmcvk cs vmid ct vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ triode at vmid, cascode above it
 xmcvt ct vcv vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 25 uA
 xrcs vdd vtop vss rppd w=0.5u l=12u b=0 $ sets the common level near 0.95 V at ss_hot
 xrcp vtop vbp vss rppd w=0.5u l=6.6u b=0 $ 80 mV at full steer, a 30 ps change of the clock's high time
@@ -46,7 +48,7 @@ xmb1 ckn bp bt vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.12u p
 xmb2 ckp bn bt vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u
 xmbt bt vcml vss vss sg13_lv_nmos w=28u l=0.26u ng=14 as=5.92p ad=5.32p ps=37.92u pd=33.32u
 
-* Master latch, tracks while ckp is high, 4 units
+* Master latch, tracks while ckp is high, 5 units
 * Loads of 1.4 times the unit give 0.5 V of swing, so the hold pair's gain stays near 2 at
 * ss_hot. The tail on vlt leaves the clock switches 0.15 V more than a vcml tail would.
 xrm1 vdd mn vss rppd w=4u l=9.1u b=0
@@ -59,7 +61,7 @@ xmmc1 ms1 ckp mt vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u
 xmmc2 ms2 ckn mt vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xmmtt mt vlt vss vss sg13_lv_nmos w=80u l=0.26u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u $ 20 x xmr4, 1 mA
 
-* Slave latch, tracks while ckn is high, 4 units
+* Slave latch, tracks while ckn is high, 5 units
 xrs1 vdd sn vss rppd w=4u l=9.1u b=0
 xrs2 vdd sp vss rppd w=4u l=9.1u b=0
 xmst1 sn mp ss1 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
