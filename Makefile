@@ -71,6 +71,54 @@ table:
 crossings: setup layout
 	signoff run signoff/crossings.toml -j $(JOBS)
 
+# Run the model and loop benches once at the four crossings, outside CI
+# Their configuration is the crossings' own with the sign-off's two benches.
+# The four corners of one bench run at once, the model's first, and each
+# bench's log stays in its own folder. Every bench runs before a failure ends
+# the target.
+CROSSINGS_LOOP_CONFIG := build/crossings-loop.toml
+CROSSINGS_LOOP_DIR := build/crossings-loop
+CROSSINGS := ss_cold ff_hot_low ss_hot_bcs ff_cold_wcs
+
+.PHONY: crossings-loop
+crossings-loop: setup layout
+	@mkdir -p build
+	@{ cat signoff/crossings.toml; echo; \
+	  awk '/^\[/ { keep = 0 } \
+	       /^\[\[bench\]\]$$/ { getline name; keep = (name ~ /^name = "(model|loop)"$$/); \
+	                            if (keep) print $$0 "\n" name; next } \
+	       /^$$/ { if (keep) print; keep = 0 } \
+	       keep' $(CONFIG); } > $(CROSSINGS_LOOP_CONFIG)
+	signoff validate $(CROSSINGS_LOOP_CONFIG)
+	@status=0; \
+	for bench in model loop; do \
+	  at=; [ $$bench = loop ] && at="--at nsel=1"; \
+	  mkdir -p $(CROSSINGS_LOOP_DIR)/$$bench; \
+	  for corner in $(CROSSINGS); do \
+	    out=$(CROSSINGS_LOOP_DIR)/$$bench/$$corner; \
+	    echo "crossings-loop: $$bench at $$corner started, log in $$out/sim.log"; \
+	    ( start=$$(date +%s); code=0; \
+	      signoff sim $(CROSSINGS_LOOP_CONFIG) $$bench --corner $$corner $$at -j 1 --out $$out \
+	        > $$out.log 2>&1 || code=$$?; \
+	      echo "$$bench $$corner: exit $$code, $$(( $$(date +%s) - start )) s wall" >> $$out.log; \
+	      mkdir -p $$out && mv $$out.log $$out/sim.log; \
+	      echo "crossings-loop: $$bench at $$corner ended with exit $$code"; \
+	      exit $$code ) & \
+	    eval "pid_$$corner=$$!"; \
+	  done; \
+	  for corner in $(CROSSINGS); do \
+	    eval "wait \$$pid_$$corner" || status=1; \
+	  done; \
+	done; \
+	for bench in model loop; do \
+	  for corner in $(CROSSINGS); do \
+	    log=$(CROSSINGS_LOOP_DIR)/$$bench/$$corner/sim.log; \
+	    printf '\n== %s at %s\n' "$$bench" "$$corner"; \
+	    grep -E "^$$bench $$corner[ :]|FAILED" $$log || echo "no figures in $$log"; \
+	  done; \
+	done; \
+	exit $$status
+
 # Run one bench at tt outside the sign-off
 model: setup layout
 	signoff sim $(CONFIG) model --corner tt --out build/model
