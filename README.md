@@ -183,14 +183,9 @@ The loop is judged in two runs at every corner, as the specification splits it. 
 start from the fit of the `model` bench (band by binary search on the oscillator alone,
 tuning curve and Kvco read after vctrl and the varactor gates settle, pump trim chosen
 so that Icp·Kvco lies near 50 uA·GHz/V, filter, detector, pump and divider delays, and
-the rise time of fb on the swallow counter's output). The fit's block runs and the
-noise estimate's oscillator and edge runs are made once a build. A later bench whose
-deck is identical in everything that its simulation reads (the deck's own lines, the
-subcircuits that it reaches, the parameters that they read, the start-up file and the
-ngspice version) takes the outputs from `build/runs` and logs the run that made them.
-So the loop, logic and pump benches at a corner use the `model` bench's runs, and a
-planted fault reruns only the runs that reach the block that it changes. The kit's
-own files are keyed by their path alone, so run `make clean` after a kit update.
+the rise time of fb on the swallow counter's output). Each bench makes its own fit at
+its corner, so the loop, logic and pump benches repeat the block runs of the `model`
+bench, and a planted fault reruns every simulation of the bench that it is judged on.
 
 - The settling run puts transistor refbuf, bias, detector, pump and filter around a
   Verilog-A oscillator whose integrated phase gives fb straight into the detector, with
@@ -221,9 +216,7 @@ Figures from the `loop` bench in the same clean-clone run (schematic blocks, ext
 divider; the model column from the fitted model). The trim works out the plate drop,
 the varactor bias preset and the vctrl step from the fitted filter and varactor
 network, so that one step normally lands within the tolerances, and it takes another
-open run only when a step misses. The settling run runs beside the trim, and the fit's
-runs come from the other benches at the corner except at tt with N = 25, whose CPU
-includes most of its own fit. The in-lock run once closed while
+open run only when a step misses. The settling run runs beside the trim. The in-lock run once closed while
 the restarted tank's frequency still fell, which made the loop look slow at every
 corner and hid, at ss_hot, a start 7.8 ps farther from the whole loop's rest than the
 settling run said (`doc/failures/loop-in-lock-ff-cold.md`,

@@ -85,7 +85,7 @@ All three corners run at N = 26 (5.2 GHz) on the schematic. The specification's 
 | ss_hot | 0.477 | 39 | -109.5 | -111.9 | pump 376, divider 173, reference path 119, fb in the detector 116 |
 | ff_cold | 0.437 | 406 | -104.2 | -110.1 | pump 316, gm gate resistor 200, source resistor 132, gm cell 106 |
 
-Each estimate ran inside the `model` bench of the clean-clone CI run of commit e430890, with the fit of the same run, beside the fit's last runs and the cold start. Where another bench at the same corner had already made an identical fit run (the `pfdcp` bench made the oscillator, pump and filter runs at every corner), the `model` bench took that run's outputs, and its log names the run.
+Each estimate ran inside the `model` bench of the clean-clone CI run of commit e430890, with the fit of the same run, beside the fit's last runs and the cold start.
 
 The pump dominates at every corner. Its output noise with both branches on is near 25 pA/rtHz above 1 MHz at tt and 390 pA/rtHz of flicker at 1 kHz, mostly the reference branch (`xmref_s`, `xmpin_s`) mirrored into the output, and the loop's 45 degrees of margin (with the varactor load on vctrl) lifts it near the crossover. At ff_cold the tank's DC sensitivity is three times its fast value and still moving at the end of the settling run, so its 1/f^3 corner is a lower bound (`doc/failures/noise-ff-cold-flicker-corner.md`).
 
