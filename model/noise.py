@@ -3,6 +3,7 @@
 
 import json
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -1405,14 +1406,22 @@ def report(result, oscillator, closed_loop):
 
 
 def main():
-    c = sim.corner()
-    path = Path(sys.argv[1]) if len(sys.argv) > 1 else c["dir"] / "fit.json"
+    if len(sys.argv) > 1:
+        path = Path(sys.argv[1])
+    elif "SIGNOFF_DIR" in os.environ:
+        path = Path(os.environ["SIGNOFF_DIR"]) / "fit.json"
+    else:
+        raise BenchError("give a fit file or set SIGNOFF_DIR")
     if not path.exists():
         raise BenchError(f"missing fit file {path}")
     try:
         fit = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
+        nsel = int(fit["nsel"])
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
         raise BenchError(f"unreadable fit file {path}: {error}") from None
+
+    # N comes with the fit
+    c = sim.corner(nsel)
     result = estimate(c, fit)
     print(f"jitter_ps = {result['jitter_ps']:.4f}")
     print(f"flicker_corner_khz = {result['flicker_corner_khz']:.2f}")
