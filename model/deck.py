@@ -185,7 +185,7 @@ def predict(fit, start_error_s, freq_offset_hz, cycles, folder=None):
     """Phase errors (s, positive when fb lags) at each of `cycles` reference edges
     of the model deck, the first being start_error_s."""
     if folder is None:
-        base = sim.corner()["dir"] / "model_runs"
+        base = sim.corner(fit["nsel"])["dir"] / "model_runs"
         base.mkdir(parents=True, exist_ok=True)
         folder = base / f"predict_{len(list(base.iterdir())) + 1}"
     log(f"predicting {cycles} cycles from {start_error_s * 1e12:+.2f} ps and "
