@@ -1,5 +1,13 @@
 # Pump: enable latch left the DC bench undefined
 
-A latch was tried on cp_en that was open only while neither up nor dn was high, so that the enable edge could never cut a pulse. The cp bench then stopped with "up branch gave no current" at every corner. It holds up high in a DC sweep, which closes the latch, and the operating point settled with the latch at the disabled state.
+## Symptom
 
-The latch was dropped. The pfdcp bench shows that at the static phase offset an enable edge halfway through a pulse cuts the up and dn pulses alike, so the vctrl step of that cycle differs from a normal cycle's by under 0.01 mV (enable_kick_pulse_mv, pfdcp bench, all corners). cp_en now enters each branch through the same NAND gate.
+A latch on `cp_en` that was open only while neither up nor dn was high, so that an enable edge could never cut a pulse, was tried in the pump. The `cp` bench then stopped with "up branch gave no current" at every corner.
+
+## Cause
+
+The bench holds up high in a DC sweep, which closes the latch, and the operating point settled with the latch in its disabled state.
+
+## Fix
+
+The latch was dropped, and `cp_en` enters each branch through the same NAND gate. An enable edge halfway through a pulse at the static phase offset cuts the up and dn pulses alike, so the vctrl step of that cycle differs from a normal cycle's by under 0.01 mV (`enable_kick_pulse_mv` of the `pfdcp` bench at tt, ss_hot and ff_cold).
