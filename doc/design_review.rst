@@ -1,11 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the
-specification and the plan, and it was fixed where they showed a fault. The
-table keeps each failing case, its severity, the fix and the run or test that
-covers it. A run named as "not run yet" belongs to a part that is not built,
-and its row stays in ``signoff/pending`` until it is.
+The plan was reviewed before design work from the specification and the plan
+alone, and it was fixed wherever the review showed a fault. The table keeps each
+failing case, its severity, the fix and the run or test that covers it. A row
+that is not met stays in ``signoff/pending`` until it is.
 
 First review
 ------------
@@ -85,14 +84,16 @@ First review
        low. Two flip-flops left a 74% pulse at ss_hot when the first resolved
        late, so the buffer has three (``doc/failures/outbuf-enable-window.md``).
      - Row ``runt_free`` (``outbuf`` bench, 16 phases and 1 ps steps across
-       each first flip-flop's window): narrowest pulse 96.1, 95.2 and 96.6% of
-       a half period at tt, ss_hot and ff_cold.
+       each first flip-flop's window): narrowest pulse 97.1, 95.3 and 97.5% of
+       a half period at tt, ss_hot and ff_cold in the clean-clone CI run of
+       commit e430890.
    * - 9
      - An XOR sensor nulled pulse centres, so duty errors moved the rising
        edges by 1.62 degrees.
      - medium
      - Rising-edge sensor (I AND NOT Q) nulled against 25%.
-     - Rows ``iq_phase``, ``duty_i`` and ``duty_q``, not run yet.
+     - Rows ``iq_phase``, ``duty_i`` and ``duty_q`` (``qdiv`` bench), run
+       but pending (finding 21).
    * - 10
      - CPU time near 400 core-minutes put CI at risk of its time limit.
      - medium
@@ -258,22 +259,54 @@ its runs and netlists. Each was repaired at its cause.
      - Rows ``lock_corners`` and ``model_agreement``, and the CPU time of the
        ``loop`` bench.
 
-Runs: the figures of findings 11 to 15 and repairs R1 to R10 come from the
-clean-clone run of ``.ci/run`` on 2026-12-23 (commit d92c7cf, schematic): rows
-``preset_step`` 0.64, 1.07 and 0.37 mV; ``bandwidth`` 1.762, 2.592 and 1.579 MHz
-and ``phase_margin`` 64.8, 56.8 and 66.6 deg (model); ``ref_spur`` −88.6, −82.4 and
-−88.9 dBc; ``static_phase_error`` +1.98, −3.30 and +2.73 ps; the divider rows and
-``outbuf_release`` met at every corner; ``lock_typical`` 1; ``lock_corners`` 1, 1
-and 0 and ``model_agreement`` 9.27, 7.38 and 8.84% at tt, ss_hot and ff_cold. The
-``loop`` bench took 1597 to 1770 CPU seconds a point. ``lock_corners`` at ff_cold
-stays pending (``doc/failures/loop-in-lock-ff-cold.md``). The faults
-``lf_swapped_plate_switch`` and ``lf_half_r1`` are caught by the same run.
+The rows that cover findings 11 to 15 and repairs R1 to R10 stood as below in the
+clean-clone CI run of commit e430890 (schematic blocks, divider extracted, the
+``bandwidth`` and ``phase_margin`` rows from the fitted model). The divider rows and
+``outbuf_release`` were met at every corner, ``lock_typical`` was 1, the ``loop``
+bench took 1681 to 2046 CPU seconds a point, and the same run caught the faults
+``lf_swapped_plate_switch`` and ``lf_half_r1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``preset_step`` (mV)
+     - 0.46
+     - 0.87
+     - 0.48
+   * - ``bandwidth`` (MHz)
+     - 1.762
+     - 2.592
+     - 1.580
+   * - ``phase_margin`` (degrees)
+     - 64.8
+     - 56.8
+     - 66.6
+   * - ``ref_spur`` (dBc)
+     - −88.5
+     - −82.4
+     - −88.9
+   * - ``static_phase_error`` (ps)
+     - +1.95
+     - −3.32
+     - +2.72
+   * - ``lock_corners``
+     - 1
+     - 1
+     - 1
+   * - ``model_agreement`` (%)
+     - 9.85
+     - 8.71
+     - 9.50
 
 Review of sequencing and outputs
 --------------------------------
 
 A reading of the sequencing and output rules found five more cases. None was
-simulated by the reviewers. Each case below held for the plan as written.
+simulated in that reading. Each case below held for the plan as written.
 
 .. list-table::
    :header-rows: 1
@@ -293,7 +326,8 @@ simulated by the reviewers. Each case below held for the plan as written.
        SETTLE.
      - Logic bench cases from eight starting phases across a reference
        period: each locks with one settling and no band change, and the
-       comparators fire inside the blanking in four of them (tt fit, a scratch ``signoff sim`` run of the ``logic`` bench).
+       comparators fire inside the blanking in four of them (tt fit,
+       ``logic`` bench in the clean-clone CI run of commit e430890).
    * - 17
      - The qdiv bench measured 50 ns after a start near the settled value,
        about 0.7 of the corrector's time constant, so half of a sensor offset
@@ -303,8 +337,8 @@ simulated by the reviewers. Each case below held for the plan as written.
        measures and fails while ``dcc_ctl`` still drifts.
      - The ``qdiv`` bench (extracted divider) parks the corrector until 60 ns,
        measures from 360 ns and fails a run whose 5 ns average of ``dcc_ctl``
-       moves more than 2 mV over the last 50 ns. At ss_hot and tt it still
-       moves 4.7 and 5.2 mV (scratch ``signoff sim`` runs of the ``qdiv`` bench, nominal),
+       moves more than 2 mV over the last 50 ns. In the clean-clone CI run
+       of commit e430890, 8 of the 10 samples at ss_hot failed that check,
        so the rows ``iq_phase``, ``duty_i`` and ``duty_q`` stay pending.
    * - 18
      - ``ref_lost`` held the register block in reset, so a short loss of the
@@ -325,11 +359,14 @@ simulated by the reviewers. Each case below held for the plan as written.
        threshold-tracking follower, and the varactor is 20% wider, which
        halved the drift. The coil model carries the metal's temperature
        coefficient, so Q falls from 14.6 at −40 °C to 8.1 at 125 °C.
-     - Scratch transients with the band fixed, heated from −40 to 125 °C:
-       the drift is 0.42 step at tt, 0.96 step at ff and 0.09 step at ss,
-       and the window still reaches the locked frequency (0.72 V at tt,
-       0.88 V of 0.96 V at ff). Row ``vco_temperature_reach`` (``vco_temp``
-       bench) now holds it at every corner.
+     - Row ``vco_temperature_reach`` (``vco_temp`` bench), 48.22, 31.56
+       and 26.07 MHz at tt, ss_hot and ff_cold in the clean-clone CI run of
+       commit e430890. Before the centre-tap bias, transients of the
+       oscillator of that time with the band fixed and heated from −40 to
+       125 °C gave a drift of 0.42 step at tt, 0.96 step at ff and 0.09 step
+       at ss, with the locked frequency still inside the window (test
+       decks that are not in the repository,
+       ``doc/failures/vco-temperature-drift.md``).
    * - 20
      - One enable latch per output pair, transparent while the true clock is
        low, opens exactly when ``i_n`` rises on disable and leaves a runt of
@@ -338,7 +375,8 @@ simulated by the reviewers. Each case below held for the plan as written.
      - Each output has its own enable latch, transparent while its own clock
        phase is low.
      - Row ``runt_free`` on all four outputs (``outbuf`` bench), met at
-       every corner with 95.2% of a half period or more.
+       every corner with 95.3% of a half period or more in the clean-clone
+       CI run of commit e430890.
 
 Review of the quadrature path
 -----------------------------
@@ -357,8 +395,8 @@ with the run that shows it. Runs are schematic unless they say extracted.
      - Fix
      - Covered by
    * - 21
-     - The corrector does not correct at ss_hot (the quad bench ends +6.2
-       degrees from quadrature) or ff_cold (−7.2 degrees).
+     - The corrector does not correct at ss_hot (the quad bench of that time
+       ended +6.2 degrees from quadrature) or ff_cold (−7.2 degrees).
      - high
      - Partly repaired. A half-rate phase detector (both pulses rise through
        the same flop and fall on one reset) replaces the NOR/NAND sensor
@@ -370,9 +408,10 @@ with the run that shows it. Runs are schematic unless they say extracted.
        systematic offset of 2 to 3 mV and the detector's residual. It also kept
        the whole loop's operating point from converging at ff_cold, so the
        NOR/NAND sensor is back in ``spice/dcc.sp``. Open.
-     - ``qdiv`` bench, extracted divider, nominal (scratch ``signoff sim``
-       runs at tt and ss_hot); rows ``iq_phase``, ``duty_i`` and
-       ``duty_q`` pending.
+     - ``qdiv`` bench on the extracted divider, whose ten samples at ss_hot
+       ended 13.8 to 22.2 degrees from quadrature in the clean-clone CI run
+       of commit e430890. Rows ``iq_phase``, ``duty_i`` and ``duty_q`` are
+       pending.
    * - 22
      - The OTA's 8u/1u pair and 2u/2u load give about a degree of phase sigma.
      - medium
@@ -387,19 +426,19 @@ with the run that shows it. Runs are schematic unless they say extracted.
        the outputs toggle.
      - high
      - One master hold device is 20 nm wider than its partner, so the divider
-       starts from power-up with no kick and the phase moves by 0.013 degree at
-       tt and 0.055 degree at ss_hot. The ``qdiv`` and ``qdiv_open`` benches start
-       with no kick and fail when an output does not swing.
+       starts from power-up with no kick. The ``qdiv`` and ``qdiv_open``
+       benches start with no kick and fail when an output does not swing.
      - ``signoff run signoff/qdiv.toml`` (extracted, every corner), the ``qdiv``
        bench, and the loop bench's in-lock run, which now fails when ``i_p`` or
-       ``q_p`` does not swing rail to rail at N × 100 MHz
-       (a scratch ``signoff sim`` run at tt).
+       ``q_p`` does not swing rail to rail at N × 100 MHz (passed at every
+       point in the clean-clone CI run of commit e430890).
    * - 24
      - Each output buffer draws about 2.6 mW for a 30 fF load.
      - medium
      - Open. Halving the four coupled stages fails ``outbuf_release`` at
        ss_hot (``doc/failures/outbuf-half-size.md``).
-     - ``outbuf_hold`` bench at ss_hot in a scratch run.
+     - ``signoff sim signoff/pll.toml outbuf_hold --corner tt,ss_hot`` at
+       commit dea9ca9, 3.05 mW at tt and 2.47 mW at ss_hot for one buffer.
    * - 25
      - On the drawn divider, about 20 fF of wiring on each latch output
        stopped it dividing at ss_hot.
@@ -415,8 +454,8 @@ Review of the quadrature revision
 ---------------------------------
 
 The rewritten plan for the quadrature path (a sensor of identical halves,
-output buffers that keep their duty, an adjust off the clock lines) was read by
-a reviewer who worked cases by hand and with short scripts on ideal sources.
+output buffers that keep their duty, an adjust off the clock lines) was reviewed
+by hand and with short scripts on ideal sources.
 Findings 26 to 29 are that review's four findings. Those on the sensor and the
 output buffers belong to the corrector, which is not rebuilt yet, and stay open.
 

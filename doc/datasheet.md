@@ -250,7 +250,7 @@ run in it; `signoff sim signoff/pll.toml NAME` runs one.
 | vco | stacked Colpitts core with a centre-tapped coil, 4-bit cap_cmim bank, nmos varactor | 3.66 mW | 4.70 to 5.68 GHz; Kvco −306 MHz/V near 5.2 GHz and −267 MHz/V near 5.0 GHz |
 | vcobuf | two CML buffers, AC-coupled input | 2.70 mW | |
 | presc | CML divide-by-2/3 with CML-to-CMOS output | 2.45 mW | counts 25 and 26 at 5.74 GHz at every corner, swing 0.50 V |
-| swallow | TSPC program and swallow counters with rest pull-downs, three-inverter fb buffer | 0.33 mW | fb edge 32 ps from 10 to 90% in the whole loop at tt (scratch run of the in-lock deck) |
+| swallow | TSPC program and swallow counters with rest pull-downs, three-inverter fb buffer | 0.33 mW | fb edge 32 ps from 10 to 90% in the whole loop at tt (in-lock run of the `loop` bench, outside that CI run) |
 | fcount | gated 11-bit ripple counter | 0.23 mW | count error 0 at every corner |
 | qdiv | AC-coupled two-stage 5 GHz buffer with a bias-offset duty adjustment, CML divide-by-2 (drawn) | 5.69 mW | divides 5.74 GHz at five corners, extracted; see Drawn divider |
 | dcc | rising-edge quadrature sensor and integrator | see total | |
