@@ -192,5 +192,39 @@ tuning: setup
 	done
 	$(PYTHON) doc/tuning_plot.py $(TUNING_DIR) --source "$(TUNING_SOURCE)"
 
+# Every deck of the IP finds its operating point at each of the kit's 40 corners:
+# each process with both supply ends, both temperature ends and both passive ends.
+# The configuration takes only the kit, library, cells and [spice] of the sign-off,
+# since the locked limits would bring their own corners.
+STARTUP_CONFIG := build/startup.toml
+STARTUP_DIR := build/startup
+STARTUP_JOBS := 4
+STARTUP_CORNERS := $(foreach process,tt ss ff sf fs,$(foreach supply,low high,$(foreach temp,cold hot,\
+  $(foreach passives,bcs wcs,$(process)_$(supply)_$(temp)_$(passives)))))
+
+.PHONY: startup
+startup: setup layout
+	@mkdir -p build
+	@{ grep -E '^(kind|kit) = ' signoff/pll.limits.toml; \
+	  printf '\n[models]\n'; grep -E '^no_liberty = ' signoff/pll.limits.toml; \
+	  for corner in $(STARTUP_CORNERS); do \
+	    set -- $$(echo $$corner | tr _ ' '); \
+	    vdd=1.14; [ $$2 = high ] && vdd=1.26; \
+	    temp=-40; [ $$3 = hot ] && temp=125; \
+	    printf '\n[[corner]]\nname = "%s"\nprocess = "%s"\nvdd = %s\ntemp = %s\n' $$corner $$1 $$vdd $$temp; \
+	    printf 'res = "%s"\ncap = "%s"\nhbt = "%s"\n' $$4 $$4 $$4; \
+	  done; \
+	  echo; awk '/^\[/ { keep = /^\[(library|spice)\]$$|^\[\[cell\]\]$$/ } keep' $(CONFIG); \
+	  printf '\n[[bench]]\nname = "startup"\ncommand = "python3 benches/startup.py --nsel 1"\n'; \
+	  printf 'cell = ["refbuf", "bias", "pfd", "cp", "lf", "vco", "vcobuf", "presc", "swallow",\n'; \
+	  printf '        "fcount", "dcc", "qdiv", "outbuf"]\nminutes = 60\n'; } > $(STARTUP_CONFIG)
+	signoff validate $(STARTUP_CONFIG)
+	@rm -rf $(STARTUP_DIR) && mkdir -p $(STARTUP_DIR)
+	@printf '%s\n' $(STARTUP_CORNERS) | xargs -P $(STARTUP_JOBS) -I CORNER sh -c \
+	  'echo "startup: corner CORNER"; \
+	   signoff sim $(STARTUP_CONFIG) startup --corner CORNER -j 1 --out $(STARTUP_DIR)/CORNER \
+	     > $(STARTUP_DIR)/CORNER.log 2>&1 || echo "startup: corner CORNER: signoff sim reported a failure, see $(STARTUP_DIR)/CORNER.log"'
+	$(PYTHON) benches/startup.py --table $(STARTUP_DIR) $(STARTUP_CORNERS)
+
 clean:
 	rm -rf build

@@ -6,6 +6,11 @@ feedback divider chain at 5.74 GHz
 * ended in NaN after small changes to the divider.
 .option gminsteps=1 rshunt=1e12
 
+* Start pout low. At the operating point the stand-in is balanced, so pout can rest
+* high, and with their clock high the swallow flip-flops leave x and y to leakage.
+* The search then failed at -40 C and at fs, 1.26 V and 125 C.
+.ic v(pout)=0
+
 .param fin = 5.74e9
 .param tcyc = {1/fin}
 

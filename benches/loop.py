@@ -666,7 +666,7 @@ def whole_deck(c, fit, vctrl, drop, preset, plate, bias, ref_first, cp_en_at, cl
     levels.update(icp_levels(fit), nsel=fit["nsel"], preset=0, ptap0=0, ptap1=0,
                   gate=0, clr=1, out_en=1, hold=0, dcc_en=1)
     loads = "\n".join(f"cload_{net} {net} 0 {value}" for net, value in OUTPUT_LOADS.items())
-    held = set(preset["nodes"]) | {"vctrl", f"xlf.{plate}", "dcc_ctl"}
+    held = set(preset["nodes"]) | {"vctrl", f"xlf.{plate}", "dcc_ctl", "pout"}
     clear = step("pe_clear", vdd, clear_at, None if clear_at is None else clear_at + 2e-9)
     return f"""* narrow-quad whole loop
 {includes(c)}
@@ -684,6 +684,7 @@ vdd vdd 0 {vdd:g}
 * The corrector's integrator sets no DC level of its own, so dcc_ctl starts at
 * its parked level. Without it the whole loop's first operating point can fail.
 .ic v(vctrl)={vctrl:.6g} v(xlf.{plate})={vctrl + drop:.6g} v(dcc_ctl)={vdd / 2:.6g}
+{fitting.prescaler_start()}
 {nodeset_lines(guess, held)}
 .option method=trap
 .control

@@ -2,6 +2,11 @@ Drawn quadrature divider alone: phase, speed and adjust range
 
 vsup vdd 0 {vdd}
 
+* operating point aid
+* A 1 Tohm shunt on every node, as in the divider bench. Without it the first
+* operating point failed at sf, 1.14 V and -40 C with best-case passives.
+.option rshunt=1e12
+
 * bias with the pump and corrector mirrors as its loads
 xbias ib_cp ib_dcc vcml vmid vmid_lo vmid_hi vdd 0 bias
 xcp_diode ib_cp ib_cp 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -243,16 +243,24 @@ def settled_state(names, values):
             "swing": float((tank.max() - tank.min()) / 2)}
 
 
-def oscillator_point(c, folder, band, vctrl, preset, stop=POINT_STOP):
-    """Frequency over the last WINDOW of a run, its drift between the two halves
-    of that window, and the settled state at the end."""
-    name = f"osc_b{band}_{vctrl:.4f}"
+def point_name(band, vctrl):
+    return f"osc_b{band}_{vctrl:.4f}"
+
+
+def point_deck(c, band, vctrl, preset, stop):
+    """Oscillator deck of one tuning point, which writes its last WINDOW."""
     nodes = ["tankp", "tankn", "vctrl"] + internal_nets(c, "vco") + internal_nets(c, "vcobuf")
     record = (f"save {' '.join(f'v({node})' for node in nodes)}\n"
               f"tran {OSC_STEP:g} {stop:.4g} {stop - WINDOW:.4g} {OSC_STEP:g}\nlinearize\n"
-              f"set wr_vecnames\nset wr_singlescale\nwrdata {name}.txt all")
-    sim.run_ngspice(folder, name, oscillator_deck(c, band, vctrl, preset, stop, BUFFER_LOADS, record),
-                    logger=log)
+              f"set wr_vecnames\nset wr_singlescale\nwrdata {point_name(band, vctrl)}.txt all")
+    return oscillator_deck(c, band, vctrl, preset, stop, BUFFER_LOADS, record)
+
+
+def oscillator_point(c, folder, band, vctrl, preset, stop=POINT_STOP):
+    """Frequency over the last WINDOW of a run, its drift between the two halves
+    of that window, and the settled state at the end."""
+    name = point_name(band, vctrl)
+    sim.run_ngspice(folder, name, point_deck(c, band, vctrl, preset, stop), logger=log)
     rows = [line.split() for line in (folder / f"{name}.txt").read_text().splitlines()]
     if len(rows) < 100 or any(len(row) != len(rows[0]) for row in rows):
         raise BenchError(f"{name}.txt is short or ragged")
@@ -347,7 +355,7 @@ def icp_bits(code):
 
 # pump
 
-def pump_currents(c, folder, vlock):
+def pump_deck(c, vlock):
     """Up and down current of every trim code by DC with vctrl held at vlock."""
     vdd = c["vdd"]
     steps = []
@@ -358,7 +366,7 @@ def pump_currents(c, folder, vlock):
             steps.append(f"alter vup dc = {vdd * up:g}\nalter vupb dc = {vdd * (1 - up):g}\n"
                          f"alter vdn dc = {vdd * dn:g}\nalter vdnb dc = {vdd * (1 - dn):g}\nop\n"
                          f"let current = i(vout)\necho pump code {code} {branch} $&current")
-    deck = f"""* pump currents at vctrl = {vlock:.4f} V
+    return f"""* pump currents at vctrl = {vlock:.4f} V
 {includes(c)}
 vdd vdd 0 {vdd:g}
 {bias(c, pump_load=False)}
@@ -372,7 +380,10 @@ cload_vc_hi vc_hi 0 5f
 .endc
 .end
 """
-    text = sim.run_ngspice(folder, "pump", deck, logger=log)
+
+
+def pump_currents(c, folder, vlock):
+    text = sim.run_ngspice(folder, "pump", pump_deck(c, vlock), logger=log)
     return read_pump(text, vlock)
 
 
@@ -699,6 +710,16 @@ DIVIDER_CHAIN = (("tank", "v(tankp)-v(tankn)", "zero"),
                  ("fb", "v(fb)", "half"))
 
 
+def prescaler_start(net="pout"):
+    """Initial condition of the prescaler output for a deck that places the swallow counter."""
+    # At the operating point the tank is balanced, so the prescaler can rest with
+    # pout high. With their clock high the swallow flip-flops leave x and y to
+    # leakage, and the search failed at -40 C and at fs, 1.26 V and 125 C. pout is
+    # therefore held low until the transient starts, where every flip-flop is in
+    # its precharge phase and its output rests on its pull-down.
+    return f".ic v({net})=0"
+
+
 def divider_deck(c, band, vlock, preset, nsel):
     vdd = c["vdd"]
     record = (f"tran {OSC_STEP:g} {DIVIDER_STOP:.4g} 0 {OSC_STEP:g}\nset wr_singlescale\n"
@@ -712,7 +733,8 @@ def divider_deck(c, band, vlock, preset, nsel):
 cload_clkp clkp 0 20f
 cload_clkn clkn 0 20f
 cload_fb fb 0 10f
-cload_pe_flag pe_flag 0 5f"""
+cload_pe_flag pe_flag 0 5f
+{prescaler_start()}"""
     return oscillator_deck(c, band, vlock, preset, DIVIDER_STOP, loads, record)
 
 

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 import waves  # noqa: E402
 from model import linear, sim  # noqa: E402
+from model.fit import prescaler_start  # noqa: E402
 from model.sim import BenchError  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
@@ -989,6 +990,7 @@ cw_clkn clkn 0 18f
 cw_pout pout 0 12f
 cw_mc mc 0 6f
 cw_fb fb 0 15f
+{prescaler_start()}
 .option method=trap
 .control
 tran {1 / frequency / 100:.4g} {stop:.6g} {stop - 1 / fit['fref'] - 1e-9:.6g} {1 / frequency / 100:.4g}
