@@ -141,6 +141,14 @@ def run_process(command, folder, log_path, cancel=None):
     return code, cpu, time.time() - start
 
 
+class OperatingPointFailure(BenchError):
+    """ngspice found no operating point for a deck; cpu is what the attempt took."""
+
+    def __init__(self, message, cpu):
+        super().__init__(message)
+        self.cpu = cpu
+
+
 def run_deck(folder, name, deck, cancel=None):
     """Run one deck in folder, fail on any ngspice error; its log and CPU."""
     folder = Path(folder)
@@ -151,6 +159,9 @@ def run_deck(folder, name, deck, cancel=None):
         raise BenchError(f"{name} was stopped")
     text = log_path.read_text()
     if code != 0 or FAILURE.search(text):
+        if "Initial Transient Solution" not in text:
+            raise OperatingPointFailure(f"ngspice found no operating point for {name} (see {log_path})",
+                                        cpu)
         raise BenchError(f"ngspice failed on {name} (see {log_path})")
     log(f"{name}: {cpu:.1f} s CPU, {wall:.1f} s wall")
     return text, cpu
@@ -642,6 +653,30 @@ def nodeset_lines(guess, held):
     return ".nodeset " + "\n+ ".join(free) if free else ""
 
 
+# Decks of the fit at the same corner whose operating points cover the whole
+# loop but for the quadrature divider, corrector and output buffers: the
+# divider deck holds bias, oscillator, buffer, prescaler, counters and
+# detector, the detector deck the pump, filter and reference buffer.
+FIT_SEEDS = (("divider", None),
+             ("detector", ("xcp.", "xlf.", "xrefbuf.", "clk100", "vc_lo", "vc_hi")))
+
+
+def fit_seed(c):
+    """Node voltages of the fit's operating points at this corner (FIT_SEEDS)."""
+    seed = {}
+    for name, keep in FIT_SEEDS:
+        path = Path(c["dir"]) / f"{name}.log"
+        if not path.exists():
+            continue
+        try:
+            nodes = operating_point(path.read_text())
+        except BenchError:
+            continue
+        seed.update({node: value for node, value in nodes.items()
+                     if keep is None or node.startswith(keep)})
+    return seed
+
+
 def whole_deck(c, fit, vctrl, drop, preset, plate, bias, ref_first, cp_en_at, clear_at, stop,
                name, guess=None):
     vdd = c["vdd"]
@@ -849,8 +884,23 @@ def trim(c, folder, fit, plate, bias, cancel=None):
         if level is not None:
             nodes[bias] = level
         run_preset = {**preset, "nodes": nodes}
-        t, v, guess, run_cpu = run_whole(c, folder, fit, vctrl, drop, run_preset, plate, bias, 1e-9,
-                                         None, None, OPEN_STOP, f"open{attempt}", guess, cancel)
+        name = f"open{attempt}"
+        try:
+            t, v, guess, run_cpu = run_whole(c, folder, fit, vctrl, drop, run_preset, plate, bias,
+                                             1e-9, None, None, OPEN_STOP, name, guess, cancel)
+        except OperatingPointFailure as failure:
+            # The first deck searches from nothing, and ngspice's gmin and source
+            # stepping then fail or pass by chance (ff_hot_low); search once more
+            # from the fit's operating points at this corner.
+            seed = fit_seed(c) if guess is None else {}
+            if not seed:
+                raise
+            cpu += failure.cpu
+            log(f"{name} found no operating point in {failure.cpu:.1f} s CPU; rerunning it "
+                f"from the {len(seed)} node voltages of the fit's operating points")
+            name += "_seeded"
+            t, v, guess, run_cpu = run_whole(c, folder, fit, vctrl, drop, run_preset, plate, bias,
+                                             1e-9, None, None, OPEN_STOP, name, seed, cancel)
         cpu += run_cpu
         if settled_bias is None:
             if bias not in guess:

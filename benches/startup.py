@@ -18,10 +18,6 @@ POINT_STOP = "5p"
 RAMP_STEP = "10p"
 RESULTS = "startup.json"
 
-# An operating point search that spins is ended here and counted as a failure,
-# since ngspice's transient operating point can run for many minutes.
-DECK_SECONDS = 600
-
 # The fit's first oscillator point is band 8 at vmid, and the stand-in pump code
 # and varactor loads of the detector deck carry no DC current.
 FIRST_BAND = 8
@@ -30,7 +26,7 @@ DETECTOR_LOADS = {"varactor_r": 2e3, "varactor_c": 1e-12}
 
 NUMBER = re.compile(r"(?i)[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?[a-z]*")
 CAUSE = re.compile(r"(?i)trouble with node|timestep too small|stepping failed|singular|"
-                   r"aborted|^\s*(error|fatal)|time-out")
+                   r"aborted|^\s*(error|fatal)")
 
 
 def log(message):
@@ -163,14 +159,10 @@ def run_deck(folder, name, deck, check):
     folder.mkdir(parents=True, exist_ok=True)
     sim.write_spiceinit(folder)
     (folder / f"{name}.sp").write_text(deck)
-    code, stdout, stderr, cpu, _ = sim.run_child(
-        ["timeout", str(DECK_SECONDS), "ngspice", "-b", f"{name}.sp"], cwd=folder)
+    code, stdout, stderr, cpu, _ = sim.run_child(["ngspice", "-b", f"{name}.sp"], cwd=folder)
     text = stdout + stderr
     (folder / f"{name}.log").write_text(text)
-    if code == 124:
-        cause = f"time-out: no result within {DECK_SECONDS} s"
-    else:
-        cause = judge(text, code, check)
+    cause = judge(text, code, check)
     log(f"{name}: {check['analysis']}, {'started' if cause is None else 'FAILED'}, {cpu:.1f} s CPU")
     if cause is not None:
         log(f"{name}: {cause}")

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Block fit for the behavioural loop"""
 
+import argparse
 import json
 import math
 import re
@@ -861,8 +862,11 @@ def fit_corner(run, tuned, meter):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--nsel", type=int, choices=(0, 1), help="N = 25 (0) or 26 (1)")
+    nsel = parser.parse_args().nsel
     try:
-        fit(sim.corner())
+        fit(sim.corner(nsel))
     except (BenchError, ValueError, OSError) as failure:
         print(f"fit: FAILED: {failure}", file=sys.stderr)
         sys.exit(1)

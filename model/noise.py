@@ -27,6 +27,9 @@ OFFSETS = np.logspace(3, 8, 26)
 # oscillator transients
 SETTLE_STEP = 4e-12
 SETTLE_STOP = 65e-9
+# The run stops a quarter step past SETTLE_STOP: after the push at STEP_AT the
+# steps lie on a 4 ps grid that meets 65 ns, and ngspice then ends on a step
+# of 1e-21 s, on which Newton failed at ff_hot_low.
 SETTLE_WINDOW = 2e-9
 STEP_AT = 5e-9
 PUSH_CURRENT = 10e-6
@@ -148,7 +151,7 @@ ipush_bias 0 xoscg.{gate} {step.format(current=PUSH_BIAS_CURRENT)}
 .option method=trap
 .control
 save {' '.join(saved)}
-tran {SETTLE_STEP:g} {SETTLE_STOP:g} 0 {SETTLE_STEP:g}
+tran {SETTLE_STEP:g} {SETTLE_STOP + SETTLE_STEP / 4:g} 0 {SETTLE_STEP:g}
 linearize
 wrdata settle.dat {' '.join(probes)}
 .endc

@@ -367,6 +367,21 @@ def test_nodeset_leaves_held_nodes_to_their_ic():
     assert loop.nodeset_lines(None, set()) == ""
 
 
+
+def test_the_seed_takes_every_divider_node_and_only_the_pump_side_of_the_detector(tmp_path):
+    (tmp_path / "divider.log").write_text(OP_LOG)
+    (tmp_path / "detector.log").write_text(OP_LOG.replace("xlf.n1                                0.602552",
+                                                          "xlf.n1                                0.599000")
+                                           .replace("xvco.sa", "xpfd.sa"))
+    seed = loop.fit_seed({"dir": tmp_path})
+    assert seed["xlf.n1"] == 0.599 and seed["xvco.sa"] == 0.885669
+    assert "xpfd.sa" not in seed and seed["vctrl"] == 0.610172
+
+
+def test_the_seed_is_empty_without_the_fit_logs(tmp_path):
+    (tmp_path / "divider.log").write_text("Doing analysis\nNote: done\n")
+    assert loop.fit_seed({"dir": tmp_path}) == {}
+
 # fitted fb edge
 
 def test_fb_width_gives_the_measured_rise_time():

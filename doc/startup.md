@@ -64,8 +64,8 @@ deck's own `.control` block decides the check:
 | `tran` with a supply that ramps from zero | the ramp to its end, at the deck's own step |
 
 A deck passes when ngspice reports no error, the analysis leaves its plot and a
-transient reaches its end time. A deck whose run passes 600 s is ended and counts as a
-failure. A deck with no `.control` block, no analysis in it, or an analysis outside it
+transient reaches its end time. A deck that never ends is stopped with its corner by the
+bench's 60-minute limit, which fails that corner. A deck with no `.control` block, no analysis in it, or an analysis outside it
 stops the bench.
 
 | deck | source | check |
