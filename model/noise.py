@@ -77,10 +77,10 @@ def instance(lines, name):
 
 # oscillator decks
 
-def shared_lines(c, fit, solver="sparse"):
+def shared_lines(c, fit):
     vdd = c["vdd"]
     bits = "\n".join(f"vb{bit} b{bit} 0 {vdd * ((fit['band'] >> bit) & 1):g}" for bit in range(4))
-    return f"""{includes(c, solver)}
+    return f"""{includes(c)}
 vdd vdd 0 {vdd:g}
 vctrl vctrl 0 {fit['vlock']:.6g}
 {bits}
@@ -89,13 +89,12 @@ xcp_in ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 xdcc_in ib_dcc ib_dcc 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"""
 
 
-def includes(c, solver="sparse"):
-    # Pin the Sparse solver in the decks with .noise, which refuses to run under
-    # KLU, and in the kicked run, whose .ic names nodes that KLU's matrix lacks.
-    # The other transients take KLU, which runs them about a tenth faster.
-    if solver not in ("sparse", "klu"):
-        raise BenchError(f"unknown solver {solver}")
-    return f".include {c['header']}\n.include {c['netlist']}\n.option {solver}"
+def includes(c):
+    # Pin the Sparse solver in every deck. .noise refuses to run under KLU, the
+    # kicked run's .ic names nodes that KLU's matrix lacks, and KLU found a step of
+    # 1e-24 s onto a breakpoint singular in the settling and edge runs at two
+    # crossings.
+    return f".include {c['header']}\n.include {c['netlist']}\n.option sparse"
 
 
 def copy_lines(copy):
@@ -139,7 +138,7 @@ def settle(c, fit, folder):
     saved += [f"v({node})" for node in kept]
     step = f"pwl(0 0 {STEP_AT:g} 0 {STEP_AT + 50e-12:g} {{current:g}})"
     deck = f"""* oscillator settling at band {fit['band']}
-{shared_lines(c, fit, "klu")}
+{shared_lines(c, fit)}
 {copy_lines('r')}
 {copy_lines('d')}
 {copy_lines('g')}
@@ -915,7 +914,7 @@ def detector_deck(c, fit, start):
     code = int(fit["icp_code"])
     rise = period + 1e-9
     return f"""* detector edges
-{includes(c, "klu")}
+{includes(c)}
 vdd vdd 0 {vdd:g}
 xbias ib_cp ib_dcc vcml vmid vmid_lo vmid_hi vdd 0 bias
 xdcc_in ib_dcc ib_dcc 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -969,7 +968,7 @@ def divider_deck(c, fit, state, stop):
     middle = (state["nodes"]["tp{copy}"] + state["nodes"]["tn{copy}"]) / 2
     amplitude = state["swing"] / 2
     return f"""* divider edges
-{includes(c, "klu")}
+{includes(c)}
 vdd vdd 0 {vdd:g}
 xbias ib_cp ib_dcc vcml vmid vmid_lo vmid_hi vdd 0 bias
 xcp_in ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

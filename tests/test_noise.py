@@ -261,17 +261,15 @@ def test_command_fails_without_a_fit(tmp_path):
 CORNER = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2, "temp": 27.0}
 
 
-def test_noise_decks_keep_sparse_and_transients_take_klu():
+def test_every_noise_deck_takes_the_sparse_solver():
     assert noise.includes(CORNER).endswith(".option sparse")
     pump = noise.pump_lines(CORNER, FIT)
     assert "\nnoise " in pump and ".option sparse" in pump and "klu" not in pump
     detector, _ = noise.detector_deck(CORNER, FIT, 5e-9)
-    assert ".option klu" in detector and "sparse" not in detector
+    assert ".option sparse" in detector and "klu" not in detector
     state = {"frequency": 5.2e9, "swing": 0.9, "nodes": {"tp{copy}": 0.6, "tn{copy}": 0.6}}
     kicked, _ = noise.isf_deck(CORNER, FIT, state, *noise.kick_schedule(1 / 5.2e9))
     assert "\n.ic " in kicked and ".option sparse" in kicked and "klu" not in kicked
-    with pytest.raises(BenchError):
-        noise.includes(CORNER, "dense")
 
 
 @pytest.mark.parametrize("known", [{"band": 9}, {"band": 9, "vlock": float("nan")},
