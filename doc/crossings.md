@@ -7,7 +7,7 @@ corner) also allow the crossings below, where a block can fail although it passe
 all three. Each block's shortest bench is run at these four corners by
 `signoff/crossings.toml`, which includes the locked `signoff/crossings.limits.toml`.
 `make crossings` runs it alone (one thread a run, one run folder each), and `make`
-runs it in CI after the other two configurations.
+runs it in CI beside the main configuration at the lowest priority.
 
 | corner | transistors | supply | temperature | resistors, capacitors, HBT |
 |---|---|---|---|---|
@@ -90,3 +90,87 @@ run of commit b2817e9, which ran it alone in 367 s. It ended SIGNOFF PASS again 
 The oscillator and the pump did not change between the two runs, and their figures
 are the same. The smallest margins are the lowest band's bottom at ss_hot_bcs
 (0.098 GHz under 4.98 GHz) and the pump's match at ss_hot_bcs (0.44% under 5%).
+
+## Model and loop at the crossings
+
+The `model` and `loop` benches of `signoff/pll.toml` run in CI at its three corners
+only. `make crossings-loop` runs them once at the four crossings, outside CI. It writes
+`build/crossings-loop.toml` from `signoff/crossings.toml` and the two benches of
+`signoff/pll.toml` (same command, cells and minutes), checks it with `signoff validate`,
+and runs each bench at each crossing with `signoff sim` on one job, the loop bench with
+`--at nsel=1` (N = 26). The four model benches run at once and then the four loop
+benches, since each bench runs up to three ngspice processes of its own. Every bench
+runs its own fit and simulations. Its log is `sim.log` in its folder,
+`build/crossings-loop/BENCH/CORNER/`, beside the bench's run folders. The target prints
+every bench's figures and fails once every bench has run if any failed. The
+configuration keeps the crossings' `patience = 4`, so the time-outs are 80 minutes for
+a model bench and 240 minutes for a loop bench. On a shared machine, run it at a lower
+priority:
+
+```
+nice -n 10 make crossings-loop
+```
+
+The first run's model benches ran at commit 2a24031 with a clean tree. Its loop
+benches started six minutes later, when HEAD was at commit dea9ca9, whose two changes
+since 2a24031 are in the noise estimate and in the model deck's prediction folder. At
+every crossing the loop bench's fit decks were the same as the model bench's, and so
+were the fitted figures. Both ss_cold benches failed in the fit and were rerun alone at
+commit f8268d6, which mends that fit deck, with the same `signoff sim` commands and a
+clean tree. The ss_cold column below is from that rerun, and the other columns are from
+the first run.
+
+The model bench's figures come from the behavioural model fitted at the crossing from
+block simulations of the schematic, and jitter and the flicker corner are estimates
+from simulated sensitivities and device noise. The loop bench's settling run puts
+transistor refbuf, bias, detector, pump and filter around the fitted oscillator, and
+its in-lock run has every block on transistors with the extracted divider. A figure in
+parentheses was logged by a bench that then failed, so the bench did not give it.
+
+| bench | figure | source | limit | ss_cold | ff_hot_low | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|---|---|---|---|
+| model | band | schematic (fit) |  | (8) | (9) | 5 | 12 |
+| model | kvco_mhz_per_v | schematic (fit) |  | (−290.78) | (−296.86) | −273.37 | −318.35 |
+| model | vlock_v | schematic (fit) |  | (0.5388) | (0.5598) | 0.4813 | 0.6183 |
+| model | icp_code | schematic (fit) |  | (0) | (0) | 1 | 0 |
+| model | bandwidth_mhz | model | 1.5 to 5 | (1.410) | (2.507) | 3.094 | 1.363 |
+| model | phase_margin_deg | model | ≥ 55 | (66.68) | (62.45) | 61.18 | 65.64 |
+| model | jitter_ps | model, estimate | ≤ 1.5 | failed | failed | 0.4428 | 0.4372 |
+| model | flicker_corner_khz | model, estimate | ≤ 200 (stretch) | failed | failed | 45.64 | 175.05 |
+| model | lock_time_us | model | ≤ 8 | (5.394) | (4.074) | 4.584 | 4.884 |
+| model | cpu_s | | | (500) | (282) | 487.4 | 495.5 |
+| loop | locked | both runs | ≥ 1 | 1 | failed | 1 | 1 |
+| loop | settling_locked | schematic, fitted oscillator |  | 1 | (1) | 1 | 1 |
+| loop | in_lock_passed | schematic, extracted divider |  | 1 | failed | 1 | 1 |
+| loop | step_error_pct | schematic, fitted oscillator | ≤ 20 | 7.56 | (12.85) | 9.05 | 7.20 |
+| loop | settling_offset_ps | schematic, fitted oscillator |  | +4.81 | (−7.71) | +5.15 | +0.37 |
+| loop | in_lock_final_error_ps | schematic, extracted divider |  | +16.81 | failed | +7.64 | +18.75 |
+| loop | in_lock_predicted_error_ps | model |  | +16.50 | failed | +9.00 | +17.35 |
+| loop | power_mw | schematic, extracted divider |  | 17.594 | failed | 20.861 | 24.215 |
+| loop | cpu_s | | | 1607.6 | (551) | 1269.6 | 1411.7 |
+
+`cpu_s` is the CPU time of the bench's child processes (ngspice on one thread a run,
+and the Verilog-A compiler). For a failed bench the figure in parentheses is the sum of
+the per-run CPU times in its log, without the run that failed. The benches shared the
+machine with other work, so their wall times (305 to 381 s for a model bench, 158 to
+1276 s for a loop bench) include waits for a core.
+
+ss_hot_bcs met every limit in both benches, and the loop bench locked at ss_cold and
+ff_cold_wcs. These failures were found:
+
+| crossing | bench | failure | cause | note |
+|---|---|---|---|---|
+| ss_cold | model, loop | In the first run the fit's divider-delay deck stopped at its first time point. | The swallow counter had no rest with its clock high. Commit f8268d6 mends it. | `doc/failures/fit-ss-cold-divider-operating-point.md` |
+| ss_cold, ff_cold_wcs | model | The bandwidth was 1.410 and 1.363 MHz, under 1.5 MHz. | The pump trim assumes the nominal currents, and the cold pump gives 0.71 to 0.75 of them. | `doc/failures/model-cold-wcs-bandwidth.md` |
+| ss_cold, ff_hot_low | model | The noise estimate's edge run and settling run stopped, so jitter and the flicker corner were not given. | A step of a few 1e-24 s onto a breakpoint was singular under KLU. | `doc/failures/noise-klu-vanishing-step.md` |
+| ff_hot_low | loop | The in-lock run's first open-loop deck found no operating point. | The swallow counter's rest, as at ss_cold. | `doc/failures/loop-in-lock-ff-hot-low-operating-point.md` |
+
+Commits 93ea42c and 341ab6f, made after these runs, change the noise estimate's solver
+and settling stop and retry the whole-loop deck's operating point. The `model` bench at
+ss_cold and ff_hot_low and the `loop` bench at ff_hot_low have not been run since, so
+those crossings have no jitter estimate and no in-lock result yet.
+
+At ff_cold_wcs the in-lock run ended 8% from the model's prediction. At ff_hot_low the
+model's static offset in the settling run's comparison was −18.35 ps against −7.71 ps
+for the transistors. The step error takes each run's own offset out, so the difference
+does not reach `step_error_pct`.
