@@ -86,7 +86,7 @@ First review
      - Row ``runt_free`` (``outbuf`` bench, 16 phases and 1 ps steps across
        each first flip-flop's window): narrowest pulse 97.1, 95.3 and 97.5% of
        a half period at tt, ss_hot and ff_cold in the clean-clone CI run of
-       commit e430890.
+       commit 93ea42c.
    * - 9
      - An XOR sensor nulled pulse centres, so duty errors moved the rising
        edges by 1.62 degrees.
@@ -100,8 +100,9 @@ First review
      - qdiv starts near its settled state, the loop fits only the bands it
        needs, faults aim at short benches.
      - CI prints the CPU time of every command bench and the elapsed time of
-       every deck run. The clean-clone run of commit e430890 took 63.1 minutes
-       (README, CI time).
+       every deck run. The clean-clone run of commit 93ea42c took 4242 s
+       (70.7 minutes), and its main configuration took 3770 s (benches 3222 s,
+       faults 546 s), with no run reading another's outputs (README, CI time).
 
 Review of the revised plan
 --------------------------
@@ -260,10 +261,10 @@ its runs and netlists. Each was repaired at its cause.
        ``loop`` bench.
 
 The rows that cover findings 11 to 15 and repairs R1 to R10 stood as below in the
-clean-clone CI run of commit e430890 (schematic blocks, divider extracted, the
+clean-clone CI run of commit 93ea42c (schematic blocks, divider extracted, the
 ``bandwidth`` and ``phase_margin`` rows from the fitted model). The divider rows and
 ``outbuf_release`` were met at every corner, ``lock_typical`` was 1, the ``loop``
-bench took 1681 to 2046 CPU seconds a point, and the same run caught the faults
+bench took 1678 to 1910 CPU seconds a point, and the same run caught the faults
 ``lf_swapped_plate_switch`` and ``lf_half_r1``.
 
 .. list-table::
@@ -298,8 +299,8 @@ bench took 1681 to 2046 CPU seconds a point, and the same run caught the faults
      - 1
      - 1
    * - ``model_agreement`` (%)
-     - 9.85
-     - 8.71
+     - 9.74
+     - 8.96
      - 9.50
 
 Review of sequencing and outputs
@@ -327,7 +328,7 @@ simulated in that reading. Each case below held for the plan as written.
      - Logic bench cases from eight starting phases across a reference
        period: each locks with one settling and no band change, and the
        comparators fire inside the blanking in four of them (tt fit,
-       ``logic`` bench in the clean-clone CI run of commit e430890).
+       ``logic`` bench in the clean-clone CI run of commit 93ea42c).
    * - 17
      - The qdiv bench measured 50 ns after a start near the settled value,
        about 0.7 of the corrector's time constant, so half of a sensor offset
@@ -338,7 +339,7 @@ simulated in that reading. Each case below held for the plan as written.
      - The ``qdiv`` bench (extracted divider) parks the corrector until 60 ns,
        measures from 360 ns and fails a run whose 5 ns average of ``dcc_ctl``
        moves more than 2 mV over the last 50 ns. In the clean-clone CI run
-       of commit e430890, 8 of the 10 samples at ss_hot failed that check,
+       of commit 93ea42c, 8 of the 10 samples at ss_hot failed that check,
        so the rows ``iq_phase``, ``duty_i`` and ``duty_q`` stay pending.
    * - 18
      - ``ref_lost`` held the register block in reset, so a short loss of the
@@ -361,7 +362,7 @@ simulated in that reading. Each case below held for the plan as written.
        coefficient, so Q falls from 14.6 at −40 °C to 8.1 at 125 °C.
      - Row ``vco_temperature_reach`` (``vco_temp`` bench), 48.22, 31.56
        and 26.07 MHz at tt, ss_hot and ff_cold in the clean-clone CI run of
-       commit e430890. Before the centre-tap bias, transients of the
+       commit 93ea42c. Before the centre-tap bias, transients of the
        oscillator of that time with the band fixed and heated from −40 to
        125 °C gave a drift of 0.42 step at tt, 0.96 step at ff and 0.09 step
        at ss, with the locked frequency still inside the window (test
@@ -376,7 +377,7 @@ simulated in that reading. Each case below held for the plan as written.
        phase is low.
      - Row ``runt_free`` on all four outputs (``outbuf`` bench), met at
        every corner with 95.3% of a half period or more in the clean-clone
-       CI run of commit e430890.
+       CI run of commit 93ea42c.
 
 Review of the quadrature path
 -----------------------------
@@ -410,7 +411,7 @@ with the run that shows it. Runs are schematic unless they say extracted.
        NOR/NAND sensor is back in ``spice/dcc.sp``. Open.
      - ``qdiv`` bench on the extracted divider, whose ten samples at ss_hot
        ended 13.8 to 22.2 degrees from quadrature in the clean-clone CI run
-       of commit e430890. Rows ``iq_phase``, ``duty_i`` and ``duty_q`` are
+       of commit 93ea42c. Rows ``iq_phase``, ``duty_i`` and ``duty_q`` are
        pending.
    * - 22
      - The OTA's 8u/1u pair and 2u/2u load give about a degree of phase sigma.
@@ -431,7 +432,7 @@ with the run that shows it. Runs are schematic unless they say extracted.
      - ``signoff run signoff/qdiv.toml`` (extracted, every corner), the ``qdiv``
        bench, and the loop bench's in-lock run, which now fails when ``i_p`` or
        ``q_p`` does not swing rail to rail at N × 100 MHz (passed at every
-       point in the clean-clone CI run of commit e430890).
+       point in the clean-clone CI run of commit 93ea42c).
    * - 24
      - Each output buffer draws about 2.6 mW for a 30 fF load.
      - medium
@@ -475,8 +476,9 @@ output buffers belong to the corrector, which is not rebuilt yet, and stay open.
        budget.
      - high
      - The stage count follows a swing rule: the first DC-coupled input swings
-       at least 0.9·vdd at ss_hot. The divider now gives 0.54 V or more at
-       5.2 GHz at every corner (row ``qdiv_swing``).
+       at least 0.9·vdd at ss_hot. The divider now gives 0.525 V or more at
+       5.2 GHz at every corner (row ``qdiv_swing``, extracted, clean-clone CI
+       run of commit 93ea42c).
      - Open. The output buffer's swing print and its mismatch run are not
        built.
    * - 27
@@ -508,7 +510,7 @@ output buffers belong to the corrector, which is not rebuilt yet, and stay open.
        low-headroom mirror, so that 0.45 V of clock a side steers them, and
        they run 1 mA into 1.4 times the unit load with wider devices at the
        same current density.
-     - Rows ``qdiv_divides_fast``, ``qdiv_adjust_range`` (12.5 degrees at
+     - Rows ``qdiv_divides_fast``, ``qdiv_adjust_range`` (12.85 degrees at
        ss_hot, the least) and ``qdiv_power`` (5.69 mW at tt) in
-       ``signoff/qdiv.toml``, extracted, five corners, in the clean-clone run
-       of ``.ci/run`` of commit e9b9eb0.
+       ``signoff/qdiv.toml``, extracted, five corners, in the clean-clone CI
+       run of commit 93ea42c.

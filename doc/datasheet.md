@@ -213,7 +213,7 @@ so Icp·R1 follows absolute temperature.
 
 The figures below come from the `model` bench's fit (block simulations of the
 schematic at each corner, N = 26) and its linear loop, in the clean-clone CI run of
-commit e430890. Jitter is an estimate from simulated sensitivities and device noise
+commit 93ea42c. Jitter is an estimate from simulated sensitivities and device noise
 (`doc/noise.md`).
 
 | quantity | tt | ss_hot | ff_cold |
@@ -228,15 +228,15 @@ commit e430890. Jitter is an estimate from simulated sensitivities and device no
 | divider delay, oscillator edge to fb (ps) | 676 | 910 | 519 |
 | loop bandwidth (MHz) | 1.762 | 2.592 | 1.580 |
 | phase margin (deg) | 64.8 | 56.8 | 66.6 |
-| jitter, I output, 10 kHz to 100 MHz (ps rms, estimate) | 0.398 | 0.477 | 0.437 |
-| oscillator 1/f^3 corner (kHz, estimate) | 61.3 | 38.6 | 406.0 |
+| jitter, I output, 10 kHz to 100 MHz (ps rms, estimate) | 0.398 | 0.477 | 0.438 |
+| oscillator 1/f^3 corner (kHz, estimate) | 61.3 | 38.6 | 408.2 |
 | lock from reset, band search included (us, model) | 4.064 | 3.744 | 4.104 |
 
 The closed loop is judged in a settling run (transistor detector, pump and filter
 around the fitted Verilog-A oscillator, 100 cycles from fb 30 ps late) and an in-lock
 run (every block on transistors, trimmed open loop, 20 ps from the settled phase, 10
 cycles); the README gives both at every corner. Supply power in lock, from the
-in-lock runs of the `loop` bench in the clean-clone CI run of commit e430890 (schematic
+in-lock runs of the `loop` bench in the clean-clone CI run of commit 93ea42c (schematic
 blocks, divider extracted), was 22.56 mW at tt with N = 25, 22.67 mW at tt with
 N = 26, 18.33 mW at ss_hot and 27.61 mW at ff_cold (N = 26). The detector-and-pump
 bench (`pfdcp`) gives a reference spur of −88.5, −82.4 and −88.9 dBc at the I output
@@ -245,26 +245,26 @@ and a static phase error of +1.95, −3.32 and +2.72 ps at tt, ss_hot and ff_col
 ## Blocks
 
 Power is at tt from each block's own bench in the same CI run, which also loads the
-block with its next stage. Blocks whose bench no row uses (refbuf, bias, pfd) were not
-run in it; `signoff sim signoff/pll.toml NAME` runs one.
+block with its next stage. The benches of refbuf and pfd were not run in it, as no row
+uses them, so their rows are empty. `signoff sim signoff/pll.toml NAME` runs one.
 
 | block | function | power at tt | bench figures (same CI run) |
 |---|---|---|---|
-| refbuf | squares the reference, divides it by 2 for the logic | | |
-| bias | weak-inversion constant-gm core, PTAT currents, CML replica (`vcml`), vmid taps | | |
-| pfd | tri-state detector with a 150 to 250 ps reset pulse and lock-window latch | | |
+| refbuf | squares the reference, divides it by 2 for the logic | | not run |
+| bias | weak-inversion constant-gm core, PTAT currents, CML replica (`vcml`), vmid taps | 0.42 mW | pump reference 25.0, 29.2 and 22.4 uA, corrector reference 10.0, 11.7 and 8.97 uA, `vcml` 0.655, 0.692 and 0.624 V, CML test unit swing 0.351, 0.335 and 0.367 V, and `startup_ok` 1 at every corner (each current within 10% of its final value from 2 us after a 1 us supply ramp) |
+| pfd | tri-state detector with a 150 to 250 ps reset pulse and lock-window latch | | not run |
 | cp | cascoded pump with replica dump, 2-bit trim, vctrl comparators | | match 1.89%, 3.43% and 1.89% over 0.30 V to vdd − 0.30 V |
 | lf | second-order passive filter with the preset buffer | | preset within 0.46, 0.87 and 0.48 mV of the tap 100 ns after a 0.2 V step |
 | vco | stacked Colpitts core with a centre-tapped coil, 4-bit cap_cmim bank, nmos varactor | 3.66 mW | 4.70 to 5.68 GHz; Kvco −306 MHz/V near 5.2 GHz and −267 MHz/V near 5.0 GHz |
 | vcobuf | two CML buffers, AC-coupled input | 2.70 mW | |
 | presc | CML divide-by-2/3 with CML-to-CMOS output | 2.45 mW | counts 25 and 26 at 5.74 GHz at every corner, swing 0.50 V |
 | swallow | TSPC program and swallow counters with rest pull-downs, three-inverter fb buffer | 0.33 mW | fb edge 32 ps from 10 to 90% in the whole loop at tt (in-lock run of the `loop` bench, outside that CI run) |
-| fcount | gated 11-bit ripple counter | 0.23 mW | count error 0 at every corner |
+| fcount | gated 11-bit ripple counter | 0.23 mW | count error 0, −1 and +1 against the prescaler edges in the gate window |
 | qdiv | AC-coupled two-stage 5 GHz buffer with a bias-offset duty adjustment, CML divide-by-2 (drawn) | 5.69 mW | divides 5.74 GHz at five corners, extracted; see Drawn divider |
 | dcc | rising-edge quadrature sensor and integrator | see total | |
 | outbuf | CML-to-CMOS buffer, enable retimed by three flip-flops and a latch, static hold | see total | held below 6 mV at power-up and released cleanly at every corner; narrowest pulse 97.1%, 95.3% and 97.5% of a half period while `out_en` toggles at every phase (`outbuf` bench) |
 | pll_ctrl | control logic, routed by the OpenROAD flow | 3.27 mW | slack +0.203 ns slow, +0.097 ns fast, 0 route violations (`flow` bench; power at the fast corner, the larger) |
-| total | whole loop in lock, N = 26 (`loop` bench, in-lock run of commit e430890) | 22.67 mW | 18.33 mW at ss_hot, 27.61 mW at ff_cold |
+| total | whole loop in lock, N = 26 (`loop` bench, in-lock run of commit 93ea42c) | 22.67 mW | 18.33 mW at ss_hot, 27.61 mW at ff_cold |
 
 The oscillator bench reads each frequency after the tank and its common mode have
 settled (the gm cell's gates return to the coil's centre tap) and fails if its window
@@ -344,18 +344,17 @@ the phase error at 5.2 GHz, the shift at each end, and the divider's supply powe
 
 | corner | swing at 5.2 GHz | swing at 5.74 GHz | least swing, other cases | shift at low / high end | phase error |
 |---|---|---|---|---|---|
-| tt | 0.610 V | 0.600 V | 0.584 V | 22.2 / 22.3° | −0.26° |
-| ss_hot | 0.541 V | 0.481 V | 0.456 V | 12.5 / 12.5° | −0.27° |
-| ff_cold | 0.640 V | 0.634 V | 0.628 V | 29.2 / 29.3° | −0.24° |
-| ff_hot_low | 0.553 V | 0.533 V | 0.515 V | 17.5 / 17.6° | −0.23° |
-| ss_hot_bcs | 0.549 V | 0.522 V | 0.501 V | 16.6 / 16.9° | −0.24° |
+| tt | 0.598 V | 0.587 V | 0.571 V | 22.6 / 22.7° | −0.27° |
+| ss_hot | 0.525 V | 0.466 V | 0.443 V | 12.9 / 12.9° | −0.28° |
+| ff_cold | 0.631 V | 0.625 V | 0.619 V | 29.5 / 29.6° | −0.25° |
+| ff_hot_low | 0.549 V | 0.530 V | 0.511 V | 17.6 / 17.8° | −0.23° |
+| ss_hot_bcs | 0.533 V | 0.505 V | 0.486 V | 16.8 / 17.2° | −0.25° |
 
 Every case divides by exactly two. The divider draws 5.69 mW at tt. The figures come
-from `signoff run signoff/qdiv.toml` in the clean-clone CI run of commit e9b9eb0, before the output
-buffers that load the divider gained their pmos bias. The Results table above gives the rows of the
-run of commit e430890, whose swings are 0.01 to 0.02 V lower. The swing is
-differential, peak to peak. The adjustment's effect on the I/Q phase is smallest at
-ss_hot, where the slow latches absorb about 60% of the clock's change of high time
+from `signoff run signoff/qdiv.toml` in the clean-clone CI run of commit 93ea42c, the
+run of the Results table above. The swing is differential, peak to peak. The
+adjustment's effect on the I/Q phase is smallest at ss_hot, where the slow latches
+absorb about 60% of the clock's change of high time
 (`doc/failures/qdiv-clock-steering.md`). DRC (the kit's KLayout deck) and LVS pass,
 and the layout fault `tests/faults/qdiv_adjust_drain.patch` (the converter pair's
 drain on the wrong bias line) fails LVS as it should.

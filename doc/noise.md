@@ -12,7 +12,7 @@ The `model` bench calls `noise.estimate(run, fit)` after the fit, with `run` the
 python3 model/noise.py [fit.json]
 ```
 
-It reads `$SIGNOFF_DIR/fit.json` when no file is given, prints `jitter_ps` and `flicker_corner_khz`, and exits non-zero on any failed run or on a missing or garbled fit. The decks, logs and raw files go to `noise/` in the run folder, and the table of phase noise by source to `phase_noise.csv` beside it. One estimate takes about 5 CPU minutes on one thread.
+It reads `$SIGNOFF_DIR/fit.json` when no file is given, prints `jitter_ps` and `flicker_corner_khz`, and exits non-zero on any failed run or on a missing or garbled fit. The decks, logs and raw files go to `noise/` in the run folder, and the table of phase noise by source to `phase_noise.csv` beside it. Every deck of the estimate runs on ngspice's Sparse solver (`includes` in `model/noise.py`), and since commit 93ea42c that holds for the settling and edge transients too, which ran on KLU before (`doc/failures/noise-klu-vanishing-step.md`). One estimate takes about 5 CPU minutes on one thread.
 
 | output | meaning |
 |---|---|
@@ -83,11 +83,11 @@ All three corners run at N = 26 (5.2 GHz) on the schematic. The specification's 
 |---|---|---|---|---|---|
 | tt | 0.398 | 61 | -110.6 | -111.6 | pump 326, divider 132, R1 96, gm gate resistor 82 |
 | ss_hot | 0.477 | 39 | -109.5 | -111.9 | pump 376, divider 173, reference path 119, fb in the detector 116 |
-| ff_cold | 0.437 | 406 | -104.2 | -110.1 | pump 316, gm gate resistor 200, source resistor 132, gm cell 106 |
+| ff_cold | 0.438 | 408 | -104.1 | -110.1 | pump 316, gm gate resistor 200, source resistor 133, gm cell 107 |
 
-Each estimate ran inside the `model` bench of the clean-clone CI run of commit e430890, with the fit of the same run, beside the fit's last runs and the cold start.
+Each estimate ran inside the `model` bench of the clean-clone CI run of commit 93ea42c, from the fit of the same bench run, beside the model deck and the cold start.
 
-The pump dominates at every corner. Its output noise with both branches on is near 25 pA/rtHz above 1 MHz at tt and 390 pA/rtHz of flicker at 1 kHz, mostly the reference branch (`xmref_s`, `xmpin_s`) mirrored into the output, and the loop's 45 degrees of margin (with the varactor load on vctrl) lifts it near the crossover. At ff_cold the tank's DC sensitivity is three times its fast value and still moving at the end of the settling run, so its 1/f^3 corner is a lower bound (`doc/failures/noise-ff-cold-flicker-corner.md`).
+The pump dominates at every corner. Its output noise with both branches on is near 25 pA/rtHz from 1 to 25 MHz at tt and 390 pA/rtHz of flicker at 1 kHz, mostly the reference branch (`xmref_s`, `xmpin_s`) mirrored into the output. The loop lifts it near the crossover, where the fit's phase margin with the varactor load on vctrl is 64.8 degrees at tt. At ff_cold the tank's DC sensitivity is three times its fast value and still moving at the end of the settling run, so its 1/f^3 corner is a lower bound (`doc/failures/noise-ff-cold-flicker-corner.md`).
 
 The plot below is from the tt run of the `model` bench in the table (estimate, schematic, drawn by `doc/noise_plot.py` from that run's folder with `make plots`).
 
@@ -95,4 +95,4 @@ The plot below is from the tt run of the `model` bench in the table (estimate, s
 
 ## Limits
 
-The estimate takes each bias node's pushing at DC with one time constant. The pushed tank copy still drifts slowly at 65 ns, so the DC sensitivity, and with it the flicker up-conversion, is uncertain by up to a factor 1.8 in flicker power at tt (see `doc/failures/noise-slow-mode-dc.md`). The low-offset conversion assumes the noise of a device moves its current the same way at every phase. The buffers behind the tank (`vcobuf`) and the quadrature divider and output buffers add no noise here.
+The estimate takes each bias node's pushing at DC with one time constant. The pushed tank copy still drifts slowly at 65 ns (by 2% over its last 20 ns at tt and by 27% at ff_cold in the runs above), so the DC sensitivity, and with it the flicker up-conversion, is uncertain. On the oscillator before its source resistors were rhigh, a longer settling run moved it by up to a factor 1.8 in flicker power at tt (`doc/failures/noise-slow-mode-dc.md`). The low-offset conversion assumes the noise of a device moves its current the same way at every phase. The buffers behind the tank (`vcobuf`) and the quadrature divider and output buffers add no noise here.

@@ -136,12 +136,13 @@ whole-loop decks through `prescaler_start()` in `model/fit.py`. The check covers
 block decks and the fit's decks only. The noise estimate's decks and the loop bench's
 settling and whole-loop decks are not run by it.
 
-The fixed decks were run again at tt on commit f8268d6 and compared with the
-clean-clone CI run of commit e430890. The divider bench (`signoff sim signoff/pll.toml
-divider --corner tt -j 1`) counted 25 and 26 with an fb delay of 676.3 ps. The open
-divider bench (`signoff sim signoff/qdiv.toml qdiv_open --corner tt -j 1`) gave an
-adjust range of 22.65°, a swing of 0.5979 V and 5.688 mW as before, and a phase error
-of −0.2658° against −0.2656°. The `model` bench (`signoff sim signoff/pll.toml model
---corner tt -j 1`) chose band 9 and gave Kvco −301.65 MHz/V, vlock 0.6266 V, a divider
-delay of 676.1 ps and a bandwidth of 1.762 MHz, the figures of that CI run. The loop
-bench was not run after the change to its whole-loop decks.
+The fixed decks were run again at tt on commit f8268d6. The divider bench (`signoff sim
+signoff/pll.toml divider --corner tt -j 1`) counted 25 and 26 with an fb delay of
+676.3 ps, and in the clean-clone CI run of commit 93ea42c, which carries the same
+decks, it counted 25 and 26 with `fb_delay_ps = 676.25`. The open divider bench
+(`signoff sim signoff/qdiv.toml qdiv_open --corner tt -j 1`) gave an adjust range of
+22.65°, a swing of 0.5979 V, 5.688 mW and a phase error of −0.2658°, and the `model`
+bench (`signoff sim signoff/pll.toml model --corner tt -j 1`) chose band 9 and gave
+Kvco −301.65 MHz/V, vlock 0.6266 V, a divider delay of 676.1 ps and a bandwidth of
+1.762 MHz, the figures of that CI run. The `loop` bench ran with the changed
+whole-loop decks in that CI run, and every point locked.
