@@ -10,4 +10,4 @@ The bench holds up high in a DC sweep, which closes the latch, and the operating
 
 ## Fix
 
-The latch was dropped, and `cp_en` enters each branch through the same NAND gate. An enable edge halfway through a pulse at the static phase offset cuts the up and dn pulses alike, so the vctrl step of that cycle differs from a normal cycle's by under 0.01 mV (`enable_kick_pulse_mv` of the `pfdcp` bench at tt, ss_hot and ff_cold).
+The latch was dropped, and `cp_en` enters each branch through the same NAND gate. An enable edge halfway through a pulse at the static phase offset cuts the up and dn pulses alike, so the vctrl step of that cycle differs from a normal cycle's by under 0.01 mV. In the clean-clone CI run of commit 93ea42c the `pfdcp` bench (schematic) printed `enable_kick_pulse_mv` of −0.001, +0.001 and −0.001 mV at tt, ss_hot and ff_cold.

@@ -12,4 +12,4 @@ The cause was fb's edge. One inverter of 2 um and 1 um drove fb, the detector in
 
 ## Fix
 
-The swallow counter drives fb through three inverters (2/1, 6/3 and 16/8 um), and the edge takes 32 ps at tt in the whole loop (`loop` bench, in-lock run). The settling run's Verilog-A fb takes the rise that the fit times on the swallow counter's output (`fb_width` in `benches/loop.py`, `loop-in-lock-reference-offset.md`). In the clean-clone CI run of commit e430890 the in-lock run at tt with N = 25 ended at +12.79 ps against +13.53 ps from the model (5.5% apart), and `lock_typical` was 1.
+The swallow counter drives fb through three inverters (2/1, 6/3 and 16/8 um), and the edge takes 32 ps at tt in the whole loop (`loop` bench, in-lock run). The settling run's Verilog-A fb takes the rise that the fit times on the swallow counter's output (`fb_width` in `benches/loop.py`, `loop-in-lock-reference-offset.md`). In the clean-clone CI run of commit 93ea42c the in-lock run at tt with N = 25 ended at +12.90 ps against +13.50 ps from the model (4.4% apart), and `lock_typical` was 1.

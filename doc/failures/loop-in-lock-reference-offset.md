@@ -8,14 +8,14 @@ With the restart drift gone (`loop-in-lock-ff-cold.md`), the in-lock run at ss_h
 
 The pump's charge in each cycle, read from C1's plate and vctrl before each reference edge with the fitted filter, node and varactor capacitances, falls on a straight line of the cycle's error with a slope of 163.1 uA, against the fitted pulse gain of 162.5 uA, and crosses zero at −4.4 ps. The whole transistor loop therefore rested 7.8 ps earlier than the settling run at ss_hot, near the −3.30 ps static phase error of the `pfdcp` bench there, and the in-lock run started 27.8 ps from that rest. At tt the same reading gave a rest of +2.0 ps against the settling run's +3.33 ps.
 
-Most of the offset is fb's edge. The swallow counter's fb rises in 32 ps from 10 to 90% at tt, 44 ps at ss_hot and 24 ps at ff_cold, while the settling run's fitted oscillator gave about 28 ps at every corner. A slower fb makes the detector decide later than the mid-supply crossing at which the bench reads the error, so the whole loop rests with fb earlier.
+Most of the offset is fb's edge. The swallow counter's fb rises in 32 ps from 10 to 90% at tt, 44 ps at ss_hot and 24 ps at ff_cold (the fit's timing below), while the settling run's fitted oscillator gave about 28 ps at every corner. A slower fb makes the detector decide later than the mid-supply crossing at which the bench reads the error, so the whole loop rests with fb earlier.
 
 ## Fix
 
-The fit times fb's 10-to-90% rise on the swallow counter's output, with the detector's input and the pin as its load, and the settling run's oscillator gives its fb that same rise (`fb_width` in `benches/loop.py`). The fit reads 31.9 ps at tt, 44.0 ps at ss_hot and 23.8 ps at ff_cold (`model` bench). In the clean-clone CI run of commit e430890 the in-lock runs, with the redrawn divider, ended as below, `locked` was 1 at every point, and `i_p` and `q_p` swung rail to rail.
+The fit times fb's 10-to-90% rise on the swallow counter's output, with the detector's input and the pin as its load, and the settling run's oscillator gives its fb that same rise (`fb_width` in `benches/loop.py`). In the clean-clone CI run of commit 93ea42c the fit read 31.9 ps at tt, 44.1 ps at ss_hot and 23.8 ps at ff_cold (`model` bench, schematic), and the in-lock runs of the `loop` bench, with the redrawn divider, ended as below, `locked` was 1 at every point, and `i_p` and `q_p` swung rail to rail.
 
 | point | settling run's offset | after 10 cycles, transistors and model | apart | settling `step_error_pct` |
 |---|---|---|---|---|
-| tt, N = 26 | +2.00 ps | +14.66 and +15.53 ps | 5.6% | 9.85 |
-| ss_hot, N = 26 | −1.84 ps | +11.47 and +12.50 ps | 8.2% | 8.71 |
-| ff_cold, N = 26 | +1.52 ps | +14.10 and +14.69 ps | 4.0% | 9.50 |
+| tt, N = 26 | +2.01 ps | +14.77 and +15.47 ps | 4.5% | 9.74 |
+| ss_hot, N = 26 | −1.84 ps | +11.56 and +12.38 ps | 6.6% | 8.96 |
+| ff_cold, N = 26 | +1.54 ps | +14.13 and +14.91 ps | 5.2% | 9.50 |

@@ -10,4 +10,4 @@ The run was shorter than the loop's settling.
 
 ## Fix
 
-The settling run lasts 100 reference cycles with `pe_clear` in cycle 90, about 300 s of CPU at tt. In the clean-clone CI run of commit e430890 `step_error_pct` was 8.71 to 9.85% at every point.
+The settling run lasts 100 reference cycles with `pe_clear` in cycle 90. In the clean-clone CI run of commit 93ea42c it took 355.1 s of CPU at tt with N = 26 (`settling_cpu_s` of the `loop` bench), and `step_error_pct` was 8.96 to 9.74% at every point.

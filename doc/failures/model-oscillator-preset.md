@@ -10,4 +10,4 @@ The 4 ns window held 20.6 tank cycles, so the part cycle biased the mean of ever
 
 ## Fix
 
-The fit averages over whole tank cycles only, kicks the tank with a 30 ps charge sized to its settled swing, moves the varactor gates with vctrl, and reruns a point from its own end state while the frequency still drifts more than 0.5 MHz between the two halves of its window (three runs at most). With the centre-tapped coil every point of the tt `model` bench drifted less than 0.1 MHz over its last 4 ns.
+The fit averages over whole tank cycles only, kicks the tank with a 30 ps charge sized to its settled swing, moves the varactor gates with vctrl, and reruns a point from its own end state while the frequency still drifts more than 0.5 MHz between the two halves of its window (three runs at most). With the centre-tapped coil every fit point of the `model` bench at tt drifted 0.096 MHz or less over its last 4 ns in the clean-clone CI run of commit 93ea42c.

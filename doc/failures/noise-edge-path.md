@@ -10,4 +10,4 @@ It took every net of those blocks that switched between the input edge and the p
 
 ## Fix
 
-The path is traced back from the pump switch gate (or from fb) through the latest switching input of the transistors that drive each net, and only nets that drive a gate are counted. A net that only resistors and capacitors drive ends the path, because the held operating point can't show the capacitive current that slews it. Before that rule the divider path reached the oscillator buffer's gate behind its coupling capacitor and came out at 19.6 ps per edge. At tt with the fit of the `model` bench the floor is 0.27 ps per reference edge over 11 nets, 0.22 ps for fb through the detector over 9 nets and 0.43 ps through the divider over 12 nets, from `prp` to `fb`.
+The path is traced back from the pump switch gate (or from fb) through the latest switching input of the transistors that drive each net, and only nets that drive a gate are counted. A net that only resistors and capacitors drive ends the path, because the held operating point can't show the capacitive current that slews it. Before that rule the divider path reached the oscillator buffer's gate behind its coupling capacitor and came out at 19.6 ps per edge. In the clean-clone CI run of commit 93ea42c, at tt with the fit of the `model` bench (estimate, schematic), the floor was 0.24 ps per reference edge over 13 nets, 0.23 ps for fb through the detector over 10 nets and 0.51 ps through the divider over 16 nets, from `prp` to `fb`.

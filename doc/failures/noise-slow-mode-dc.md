@@ -12,4 +12,4 @@ A kick into the tank leaves a fast phase step within about four cycles and a slo
 
 The settling run carries a second copy of the oscillator that takes a small DC current into its tank after 5 ns. Its phase rate against the reference gives the DC sensitivity and the slow time constant, and the kick fit uses that time constant. On the same earlier oscillator the two agreed within 3% (−7.16e10 rad/C from the pushed copy, −6.98e10 rad/C from the kicks at the pushed copy's 14 ns).
 
-With the gm gates on the centre tap the slow part is small but not gone. At tt the pushed copy reads −2.48e11 rad/C at 60 ns against a fast −1.88e11 rad/C, still moving 12% over its last 20 ns (`model` bench, noise estimate). In a 160 ns settling run of the same pair, a length that the estimate does not use, it peaked at −3.3e11 rad/C near 117 ns and then fell back. The settling run stops at 65 ns to keep the estimate near 6 CPU minutes, so the flicker up-conversion carries that spread, up to a factor 1.8 in flicker power (`doc/noise.md`).
+With the gm gates on the centre tap the slow part is small but not gone. In the clean-clone CI run of commit 93ea42c the pushed copy at tt read −1.971e11 rad/C against a fast −1.988e11 rad/C from the kicks, and it still moved 2% over its last 20 ns (`model` bench, noise estimate, schematic). On the oscillator before its source resistors were rhigh, the pushed copy read −2.48e11 rad/C at 60 ns against a fast −1.88e11 rad/C, and a 160 ns settling run of the same pair, a length that the estimate does not use, peaked at −3.3e11 rad/C near 117 ns and then fell back. The settling run stops at 65 ns to keep the estimate near 5 CPU minutes, so the flicker up-conversion carries a spread of that kind, which was up to a factor 1.8 in flicker power on that oscillator (`doc/noise.md`).

@@ -10,4 +10,4 @@ The swapped switch closes C1's plate onto the parked buffer output in 50 ps, and
 
 ## Fix
 
-The bench limits the step to 0.2 ns. The planted bug then gives 485 mV at ff_cold, 447 mV at tt and 404 mV at ss_hot (fault runs of the `preset` bench). `signoff sim signoff/pll.toml preset --corner tt,ss_hot,ff_cold` at commit dea9ca9 gives `preset_error_mv` of 0.46, 0.87 and 0.48 mV without the bug, within the row's 2 mV. In the clean-clone CI run of commit e430890 the fault was caught.
+The bench limits the step to 0.2 ns. In the clean-clone CI run of commit 93ea42c the fault run `lf_swapped_plate_switch` of the `preset` bench (schematic) gave `preset_error_mv` of 173 mV at tt, 254 mV at ss_hot and 181 mV at ff_cold, and the row `preset_step` caught the fault at every corner. `signoff sim signoff/pll.toml preset --corner tt,ss_hot,ff_cold` at commit dea9ca9 gives `preset_error_mv` of 0.46, 0.87 and 0.48 mV without the bug, within the row's 2 mV.

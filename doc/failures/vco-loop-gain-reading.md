@@ -18,4 +18,4 @@ The settled figure is the one that the loop sees, because the 3.3 ns pole of the
 | ss_hot | 9, 0.619 V | −344.0 | 5, 0.458 V | −266.3 |
 | ff_cold | 10, 0.550 V | −259.0 | 6, 0.593 V | −243.9 |
 
-These are `vco` bench figures on the schematic. The clean-clone CI run of commit e430890 gave −306 and −267 MHz/V at tt (`doc/datasheet.md`). A gain read from a preset state must start from a state settled at the same vctrl, or wait at least 20 ns. With the faster gates the old preset method still read −246.6 against −269.2 MHz/V for band 5 at vmid ± 0.1 V at tt, in a test deck that is not in the repository.
+These are `vco` bench figures on the schematic from the clean-clone CI run of commit 93ea42c (`doc/datasheet.md` gives the tt pair). A gain read from a preset state must start from a state settled at the same vctrl, or wait at least 20 ns. With the faster gates the old preset method still read −246.6 against −269.2 MHz/V for band 5 at vmid ± 0.1 V at tt, in a test deck that is not in the repository.
