@@ -15,14 +15,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import waves  # noqa: E402
-from model import sim  # noqa: E402
+from model import calibration, sim  # noqa: E402
+from model.calibration import NOMINAL_ICP, SPAN, TARGET_PRODUCT  # noqa: E402
 from model.sim import BenchError  # noqa: E402
 
 FREF = 200e6
 EDGE = 50e-12
-NOMINAL_ICP = (150e-6, 200e-6, 250e-6, 300e-6)
-TARGET_PRODUCT = 50e-6 * 1e9
-SPAN = 0.1
 
 # oscillator runs
 OSC_STEP = 3.5e-12
@@ -38,15 +36,18 @@ SETTLE_ATTEMPTS = 3
 DIVIDER_STOP = 27e-9
 DIVIDER_FROM = 10e-9
 
-# detector run
-# fb offsets by cycle, alternating so that vctrl stays near vlock, and wide
-# enough that two lead by over 100 ps either side whatever the refbuf delay
-DETECTOR_OFFSETS = (0.0, 25e-12, -25e-12, 75e-12, -75e-12, 125e-12, -125e-12,
-                    175e-12, -175e-12, 225e-12, -225e-12)
-DETECTOR_CYCLES = len(DETECTOR_OFFSETS)
+# detector runs
+# The timing run steps fb by cycle, alternating so that vctrl stays near vlock,
+# and wide enough that two lead by over 100 ps either side whatever the refbuf
+# delay. The pump gain comes from two runs that hold one fb offset in every
+# cycle, because the charge of a cycle depends on the cycles before it: read
+# from alternating errors it came out 10 to 18% low.
+TIMING_OFFSETS = (0.0, 175e-12, -175e-12, 225e-12, -225e-12)
+STEADY_OFFSETS = (-20e-12, 20e-12)
+STEADY_CYCLES = 20
+STEADY_READ = 4
+STEADY_DRIFT = 0.03e-15
 BUFFER_GUESS = 80e-12
-LINEAR_ERROR = 100e-12
-
 
 def log(message):
     sim.log(message, "fit")
@@ -383,8 +384,8 @@ cload_vc_hi vc_hi 0 5f
 """
 
 
-def pump_currents(c, folder, vlock):
-    text = sim.run_ngspice(folder, "pump", pump_deck(c, vlock), logger=log)
+def pump_currents(c, folder, vlock, name="pump"):
+    text = sim.run_ngspice(folder, name, pump_deck(c, vlock), logger=log)
     return read_pump(text, vlock)
 
 
@@ -415,7 +416,7 @@ def read_pump(text, vlock):
 FREQUENCIES = "dec 10 1e4 1e9"
 
 
-def admittance_deck(c, band, vlock):
+def admittance_deck(c, band, vlock, name="admittance"):
     vdd = c["vdd"]
     return f"""* small-signal loads on vctrl at {vlock:.4f} V
 {includes(c)}
@@ -443,7 +444,7 @@ vvaractor vvaractor 0 dc {vlock:.6g} ac 1
 .control
 ac {FREQUENCIES}
 set wr_singlescale
-wrdata admittance.txt real(i(vfilter)) imag(i(vfilter)) real(i(vpump)) imag(i(vpump)) real(i(vvaractor)) imag(i(vvaractor))
+wrdata {name}.txt real(i(vfilter)) imag(i(vfilter)) real(i(vpump)) imag(i(vpump)) real(i(vvaractor)) imag(i(vvaractor))
 .endc
 .end
 """
@@ -490,11 +491,11 @@ def read_admittance(path):
                        for name in ("filter", "pump", "varactor")}
 
 
-def small_signal_loads(c, folder, band, vlock):
+def small_signal_loads(c, folder, band, vlock, name="admittance"):
     """R1, C1, C2 of the filter, the pump and wire capacitance on vctrl, and the
     varactor path as a series R and C, all from one AC run."""
-    sim.run_ngspice(folder, "admittance", admittance_deck(c, band, vlock), logger=log)
-    frequency, y = read_admittance(folder / "admittance.txt")
+    sim.run_ngspice(folder, name, admittance_deck(c, band, vlock, name), logger=log)
+    frequency, y = read_admittance(folder / f"{name}.txt")
 
     # fit the filter over the loop's range
     band_mask = (frequency >= 1e4) & (frequency <= 3e8)
@@ -528,22 +529,22 @@ def small_signal_loads(c, folder, band, vlock):
 
 # detector and reference buffer
 
-def detector_deck(c, vlock, code, loads, first):
-    """Reference through refbuf, fb from a source stepped through
-    DETECTOR_OFFSETS, detector loaded by the pump, and the pump by the filter
-    and the fitted varactor path.  vctrl carries its real load rather than a
-    source, because the switches' injection steps on vctrl change the charge
-    that the pump delivers."""
+def detector_deck(c, vlock, code, loads, first, offsets=TIMING_OFFSETS, name="detector"):
+    """Reference through refbuf, fb from a source late by offsets[k] in cycle k,
+    detector loaded by the pump, and the pump by the filter and the fitted
+    varactor path. vctrl carries its real load rather than a source, because
+    the switches' injection steps on vctrl change the charge that the pump
+    delivers."""
     vdd = c["vdd"]
     period = 1 / FREF
-    stop = first + (DETECTOR_CYCLES + 0.5) * period
+    stop = first + (len(offsets) + 0.5) * period
     points = [(0.0, 0.0)]
-    for k, offset in enumerate(DETECTOR_OFFSETS):
+    for k, offset in enumerate(offsets):
         rise = first + k * period + BUFFER_GUESS + offset
         points += [(rise - 20e-12, 0.0), (rise + 20e-12, vdd),
                    (rise + period / 2 - 20e-12, vdd), (rise + period / 2 + 20e-12, 0.0)]
     fb_source = " ".join(f"{time:.6g} {level:g}" for time, level in points)
-    return f"""* detector and reference buffer timing
+    return f"""* detector and pump, fb late by {offsets[0] * 1e12:.0f} ps first
 {includes(c)}
 vdd vdd 0 {vdd:g}
 {bias(c, pump_load=False)}
@@ -582,13 +583,13 @@ vhold hold 0 {vlock:.6g}
 .control
 tran 1p {stop:.6g} 0 5p
 set wr_singlescale
-wrdata detector.txt v(src) v(refclk) v(fb) v(up) v(dn) i(vout) v(vctrl)
+wrdata {name}.txt v(src) v(refclk) v(fb) v(up) v(dn) i(vout) v(vctrl)
 .endc
 .end
 """
 
 
-def detector_timing(t, v, vdd, first, cycles=DETECTOR_CYCLES):
+def detector_timing(t, v, vdd, first, cycles=len(TIMING_OFFSETS)):
     """Reference buffer delay, detector delays and reset width from the detector run.
 
     A cycle whose fb leads by more than 100 ps gives the up delay and the
@@ -642,57 +643,83 @@ def detector_timing(t, v, vdd, first, cycles=DETECTOR_CYCLES):
             "pfd_delay_dn": float(np.mean(dn_delays)), "pfd_reset": float(np.mean(widths))}
 
 
-def pump_charge(t, v, vdd, first, cycles=DETECTOR_CYCLES):
-    """Pulse gain and static offset of the detector and pump from the charge of each cycle.
-
-    The charge into vctrl over each reference period is fitted as
-    -gain * (error - offset) over the cycles whose error lies within
-    LINEAR_ERROR, so gain is the charge per second of phase error and offset
-    the error at which a cycle delivers none (switch injection, skew and
-    leakage included).
-    """
+def steady_charge(t, v, vdd, first, cycles=STEADY_CYCLES, read=STEADY_READ):
+    """Phase error and charge into vctrl a cycle, averaged over the last `read`
+    whole cycles of a run with one fb offset in every cycle. The average of the
+    `read` cycles before them must lie within STEADY_DRIFT, or the charge has
+    not settled."""
     half = vdd / 2
     period = 1 / FREF
     refclk = waves.crossings(t, v["refclk"], half, "rise")
     fb = waves.crossings(t, v["fb"], half, "rise")
     errors, charges = [], []
     for k in range(1, cycles):
-        edge = refclk[np.argmin(np.abs(refclk - (first + k * period)))]
-        error = fb[np.argmin(np.abs(fb - edge))] - edge
-        if abs(error) > LINEAR_ERROR or edge + period / 2 > t[-1]:
-            continue
+        if first + k * period + period / 2 > t[-1]:
+            break
+        nearest = np.abs(refclk - (first + k * period))
+        if len(refclk) == 0 or len(fb) == 0 or nearest.min() > period / 4:
+            raise BenchError(f"no reference edge in cycle {k} of the steady run")
+        edge = refclk[np.argmin(nearest)]
+        if edge + period / 2 > t[-1]:
+            break
         inside = (t >= edge - period / 2) & (t <= edge + period / 2)
-        errors.append(float(error))
+        errors.append(float(fb[np.argmin(np.abs(fb - edge))] - edge))
         charges.append(float(np.trapezoid(v["pump"][inside], t[inside])))
-    if len(errors) < 4 or min(errors) > 0 or max(errors) < 0:
-        raise BenchError(f"{len(errors)} detector cycles within {LINEAR_ERROR * 1e12:.0f} ps, "
-                         "need 4 spanning zero")
+    if len(charges) < 2 * read:
+        raise BenchError(f"{len(charges)} whole cycles in the steady run, need {2 * read}")
+    if np.ptp(errors[-read:]) > 1e-12:
+        raise BenchError(f"the fb offset of the steady run moves by {np.ptp(errors[-read:]) * 1e12:.2f} ps")
+    last, before = np.mean(charges[-read:]), np.mean(charges[-2 * read:-read])
+    if abs(last - before) > STEADY_DRIFT:
+        raise BenchError(f"the pump charge still moves by {(last - before) * 1e15:+.4f} fC a cycle "
+                         f"over the last {2 * read} cycles")
+    return float(np.mean(errors[-read:])), float(last)
+
+
+def pump_gain(points):
+    """Pulse gain and static offset of the detector and pump from steady
+    (error, charge) pairs, the charge into vctrl a cycle being
+    -gain * (error - offset)."""
+    errors = np.array([error for error, _ in points], dtype=float)
+    charges = np.array([charge for _, charge in points], dtype=float)
+    if len(points) < 2 or np.ptp(errors) < 5e-12:
+        raise BenchError("the pump gain needs two steady runs at least 5 ps apart")
     slope, intercept = np.polyfit(errors, charges, 1)
     gain = -slope
     if not gain > 0:
         raise BenchError(f"the pump charge rises with the fb delay ({slope:.3g} C/s): "
                          "detector or pump swapped")
-    residual = np.array(charges) - (slope * np.array(errors) + intercept)
-    if np.max(np.abs(residual)) > 0.05 * gain * LINEAR_ERROR:
-        raise BenchError(f"the pump charge is not linear in the phase error "
-                         f"(worst residual {np.max(np.abs(residual)) * 1e15:.2f} fC)")
     return {"pump_gain": float(gain), "pump_offset": float(intercept / gain),
-            "pump_points": [[e, q] for e, q in zip(errors, charges)]}
+            "pump_points": [[float(e), float(q)] for e, q in zip(errors, charges)]}
+
+
+def steady_run(c, folder, vlock, code, loads, offset, first, prefix="steady"):
+    name = f"{prefix}_{offset * 1e12:+.0f}ps".replace("+", "late").replace("-", "early")
+    offsets = (offset,) * STEADY_CYCLES
+    sim.run_ngspice(folder, name, detector_deck(c, vlock, code, loads, first, offsets, name), logger=log)
+    t, v = waves.read_wrdata(folder / f"{name}.txt", ["src", "refclk", "fb", "up", "dn", "pump", "vctrl"])
+    return steady_charge(t, v, c["vdd"], first)
+
+
+def steady_runs(c, folder, vlock, code, loads, prefix="steady", first=1e-9):
+    """Zero-argument calls of the steady runs at one lock point and trim code."""
+    return [lambda offset=offset: steady_run(c, folder, vlock, code, loads, offset, first, prefix)
+            for offset in STEADY_OFFSETS]
 
 
 def detector(c, folder, vlock, code, loads):
     first = 1e-9
-    sim.run_ngspice(folder, "detector", detector_deck(c, vlock, code, loads, first),
-                    logger=log)
+    runs = [lambda: sim.run_ngspice(folder, "detector", detector_deck(c, vlock, code, loads, first), logger=log)]
+    _, *points = sim.together(*runs, *steady_runs(c, folder, vlock, code, loads))
     t, v = waves.read_wrdata(folder / "detector.txt", ["src", "refclk", "fb", "up", "dn", "pump", "vctrl"])
-    log(f"detector: vctrl between {v['vctrl'].min():.4f} and {v['vctrl'].max():.4f} V")
     timing = detector_timing(t, v, c["vdd"], first)
     log(f"reference buffer {timing['refbuf_delay'] * 1e12:.1f} ps, detector up "
         f"{timing['pfd_delay_up'] * 1e12:.1f} ps, dn {timing['pfd_delay_dn'] * 1e12:.1f} ps, "
         f"reset pulse {timing['pfd_reset'] * 1e12:.1f} ps")
-    charge = pump_charge(t, v, c["vdd"], first)
+    charge = pump_gain(points)
     for error, value in charge["pump_points"]:
-        log(f"detector and pump: fb {error * 1e12:+7.1f} ps late gives {value * 1e15:+8.3f} fC a cycle")
+        log(f"detector and pump: fb {error * 1e12:+7.2f} ps late in every cycle gives "
+            f"{value * 1e15:+8.4f} fC a cycle once settled")
     log(f"detector and pump: {charge['pump_gain'] * 1e6:.2f} uA of pulse gain, "
         f"no charge at fb {charge['pump_offset'] * 1e12:+.2f} ps late")
     return {**timing, **charge}
@@ -784,6 +811,69 @@ def divider_delay(c, folder, band, vlock, preset, ndiv):
     return delay, edge
 
 
+# every calibration that the logic can reach
+
+def reachable_trims(c, folder, fitted, currents, seen, vmid_state):
+    """Every band that the search can keep and every trim code that the logic can
+    set there, each with its lock point, oscillator gain, vctrl loads and pump
+    gain, the last from its own steady runs."""
+    vdd, vmid, ndiv = c["vdd"], fitted["vmid"], fitted["ndiv"]
+    target = ndiv * FREF
+
+    def frequency(band):
+        if band in seen:
+            return seen[band]
+        return 1 / math.sqrt(fitted["band_alpha"] + fitted["band_beta"] * band)
+
+    bands = calibration.kept_bands(frequency, ndiv, FREF) | {fitted["band"]}
+    log(f"the search can keep band {' or '.join(str(band) for band in sorted(bands))}")
+    trims = []
+    for band in sorted(bands):
+        if band == fitted["band"]:
+            points, vlock, kvco = fitted["vco_points"], fitted["vlock"], fitted["kvco"]
+            band_currents, loads = currents, fitted
+        else:
+            f_mid, state = settled_frequency(c, folder, band, vmid, vmid_state)
+            points, _ = tuning_points(c, folder, band, vmid, f_mid, state)
+            poly = fit_tuning(points, vmid)
+            try:
+                vlock, kvco = lock_voltage(poly, vmid, target)
+            except BenchError:
+                log(f"band {band} never reaches {target / 1e9:.3f} GHz, so the logic steps off it")
+                continue
+            if not 0.35 <= vlock <= vdd - 0.35:
+                log(f"band {band} locks at {vlock:.4f} V, where a comparator fires and the logic steps off it")
+                continue
+            if not kvco < 0:
+                raise BenchError(f"band {band}: oscillator gain {kvco / 1e6:.1f} MHz/V is not negative")
+            log(f"tuning of band {band}: f = {poly[0] / 1e9:.5f} GHz {poly[1] / 1e6:+.2f} MHz/V * dv "
+                f"{poly[2] / 1e6:+.2f} MHz/V^2 * dv^2, vlock {vlock:.4f} V, Kvco there {kvco / 1e6:.2f} MHz/V")
+            band_currents = pump_currents(c, folder, vlock, f"pump_b{band}")
+            loads = small_signal_loads(c, folder, band, vlock, f"admittance_b{band}")
+        codes = calibration.reachable_codes(points[0][1], points[-1][1], ndiv, FREF)
+        if band == fitted["band"]:
+            codes.add(fitted["icp_code"])
+        for code in sorted(codes):
+            trims.append({"band": band, "code": code, "vlock": vlock, "kvco": kvco,
+                          "icp": sum(band_currents[code]) / 2,
+                          **{key: loads[key] for key in ("c_node", "varactor_r", "varactor_c")}})
+
+    # pump gain of every trim but the fit's own, measured at once
+    own = [trim["band"] == fitted["band"] and trim["code"] == fitted["icp_code"] for trim in trims]
+    runs = [steady_runs(c, folder, trim["vlock"], trim["code"], trim, f"steady_b{trim['band']}_c{trim['code']}")
+            for trim, mine in zip(trims, own) if not mine]
+    points = iter(sim.together(*[run for pair in runs for run in pair]))
+    for trim, mine in zip(trims, own):
+        if mine:
+            trim["pump_gain"] = fitted["pump_gain"]
+        else:
+            trim["pump_gain"] = pump_gain([next(points), next(points)])["pump_gain"]
+        log(f"reachable: band {trim['band']}, code {trim['code']}, vlock {trim['vlock']:.4f} V, "
+            f"Kvco {trim['kvco'] / 1e6:.1f} MHz/V, pump {trim['icp'] * 1e6:.1f} uA DC and "
+            f"{trim['pump_gain'] * 1e6:.1f} uA of pulse gain")
+    return trims
+
+
 # whole fit
 
 def fit(run, tuned=None):
@@ -806,8 +896,8 @@ def fit_corner(run, tuned, meter):
 
     # band and tuning curve
     seen = {}
-    band, f_mid, preset = choose_band(run, folder, target, vmid, seen)
-    points, preset = tuning_points(run, folder, band, vmid, f_mid, preset)
+    band, f_mid, vmid_state = choose_band(run, folder, target, vmid, seen)
+    points, preset = tuning_points(run, folder, band, vmid, f_mid, vmid_state)
     alpha, beta, residual = band_table(seen)
     log(f"band table: 1/f^2 = {alpha:.6g} {beta:+.6g}*band, worst residual {residual / 1e6:.2f} MHz "
         f"over bands {sorted(seen)}")
@@ -856,6 +946,7 @@ def fit_corner(run, tuned, meter):
         "vlock": vlock, "kvco": kvco, "icp_code": code, "icp": icp, "icp_up": icp_up, "icp_dn": icp_dn,
         **loads, **timing, "div_delay": div_delay, "fb_edge": fb_edge,
     }
+    result["trims"] = reachable_trims(run, folder, result, currents, seen, vmid_state)
     (folder / "fit.json").write_text(json.dumps(result, indent=2) + "\n")
     log(f"fit written to {folder / 'fit.json'}, {meter.cpu:.1f} s CPU in {meter.runs} runs")
     return result

@@ -10,7 +10,8 @@ def open_loop_gain(frequency, p):
     The pump polarity absorbs the sign of Kvco, so only its size enters.
     The other loads on vctrl enter when p has them: c_node in parallel with
     C2, and the varactor path as varactor_r in series with varactor_c, whose
-    node the oscillator follows.
+    node the oscillator follows. delay, from an oscillator edge to the fb edge
+    that it makes, lags the loop.
     """
     s = 2j * math.pi * frequency
     admittance = s * p["c2"] + s * p["c1"] / (1 + s * p["r1"] * p["c1"]) + s * p.get("c_node", 0.0)
@@ -19,7 +20,8 @@ def open_loop_gain(frequency, p):
         lag = 1 + s * p["varactor_r"] * p["varactor_c"]
         admittance += s * p["varactor_c"] / lag
         follow = 1 / lag
-    return p["icp"] * abs(p["kvco"]) * follow / (admittance * p["ndiv"] * s)
+    lag = cmath.exp(-s * p.get("delay", 0.0))
+    return p["icp"] * abs(p["kvco"]) * follow * lag / (admittance * p["ndiv"] * s)
 
 
 def crossover(p):

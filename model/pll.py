@@ -91,6 +91,40 @@ def noise_model():
     return noise
 
 
+def loop_gain(fit):
+    """Bandwidth and phase margin of the linear loop at every band and trim code
+    that the logic can reach, with every load on vctrl and the divider's delay."""
+    # The pump's pulse gain, not its DC current, sets the loop gain.
+    if not fit["trims"]:
+        raise BenchError("the fit found no band and trim that the logic can reach")
+    bandwidths, margins = [], []
+    for trim in fit["trims"]:
+        p = {**fit, **trim, "icp": trim["pump_gain"], "delay": fit["div_delay"]}
+        bandwidth, margin = linear.crossover(p)
+        log(f"linear loop at band {trim['band']}, code {trim['code']}: {abs(trim['kvco']) / 1e6:.1f} MHz/V "
+            f"times {trim['pump_gain'] * 1e6:.1f} uA, {bandwidth / 1e6:.3f} MHz, {margin:.2f} deg "
+            f"with {fit['div_delay'] * 1e9:.2f} ns of divider delay")
+        bandwidths.append(bandwidth)
+        margins.append(margin)
+    alone = dict(icp=fit["pump_gain"], **{key: fit[key] for key in ("kvco", "r1", "c1", "c2", "ndiv")})
+    bandwidth_alone, margin_alone = linear.crossover(alone)
+    log(f"linear loop with the filter alone at the fit's trim: {bandwidth_alone / 1e6:.3f} MHz, "
+        f"{margin_alone:.2f} deg")
+
+    figure("bandwidth_mhz", min(bandwidths) / 1e6)
+    figure("bandwidth_max_mhz", max(bandwidths) / 1e6)
+    figure("phase_margin_deg", min(margins), 2)
+    figure("filter_only_bandwidth_mhz", bandwidth_alone / 1e6)
+    figure("filter_only_phase_margin_deg", margin_alone, 2)
+
+
+def gain_bench(run):
+    cpu_before = sim.cpu_seconds()
+    fit, _ = fitted(run)
+    loop_gain(fit)
+    figure("cpu_s", sim.cpu_seconds() - cpu_before, 1)
+
+
 def model_bench(run):
     cpu_before = sim.cpu_seconds()
     noise = noise_model()
@@ -100,20 +134,7 @@ def model_bench(run):
     early = []
     fit, fit_cpu = fitted(run, tuned=None if noise is None else
                           lambda known: early.append(noise.start_settle(run, known)))
-
-    # linear loop with every load on vctrl, and with the filter alone
-    # The pump's pulse gain, not its DC current, sets the loop gain.
-    loaded = dict(fit, icp=fit["pump_gain"])
-    bandwidth, margin = linear.crossover(loaded)
-    alone = {key: loaded[key] for key in ("icp", "kvco", "r1", "c1", "c2", "ndiv")}
-    bandwidth_alone, margin_alone = linear.crossover(alone)
-    log(f"linear loop with the pump, wire and varactor loads on vctrl: {bandwidth / 1e6:.3f} MHz, "
-        f"{margin:.2f} deg; with the filter alone: {bandwidth_alone / 1e6:.3f} MHz, {margin_alone:.2f} deg")
-
-    figure("bandwidth_mhz", bandwidth / 1e6)
-    figure("phase_margin_deg", margin, 2)
-    figure("filter_only_bandwidth_mhz", bandwidth_alone / 1e6)
-    figure("filter_only_phase_margin_deg", margin_alone, 2)
+    loop_gain(fit)
 
     # noise budget beside the model deck runs
     estimate = None if noise is None else sim.start(noise.estimate, run, fit, early[0] if early else None,
@@ -170,7 +191,7 @@ def loop_bench(run):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("model", "loop"))
+    parser.add_argument("bench", choices=("model", "gain", "loop"))
     parser.add_argument("--nsel", type=int, choices=(0, 1),
                         help="N = 25 (0) or 26 (1), where the bench's rows set no nsel")
     args = parser.parse_args()
@@ -180,6 +201,8 @@ def main():
         log(f"bench {args.bench} at {run['name']} in {run['dir']}")
         if args.bench == "model":
             model_bench(run)
+        elif args.bench == "gain":
+            gain_bench(run)
         else:
             loop_bench(run)
     except (BenchError, ValueError, OSError, KeyError) as failure:

@@ -53,7 +53,10 @@ def test_icp_code_nearest_the_product(order):
     currents = [150e-6, 200e-6, 250e-6, 300e-6][::order]
     expected = {165e6: 300e-6, 250e6: 200e-6, 200e6: 250e-6, 400e6: 150e-6, 320e6: 150e-6}
     for kvco, current in expected.items():
-        code = fit.choose_icp_code(currents, -kvco)
+        code = fit.choose_icp_code(currents, -kvco, target=50e3)
+        assert currents[code] == current, kvco
+    for kvco, current in {300e6: 250e-6, 240e6: 300e-6, 430e6: 200e-6, 600e6: 150e-6}.items():
+        code = fit.choose_icp_code(currents, -kvco, target=80e3)
         assert currents[code] == current, kvco
 
 
@@ -133,7 +136,7 @@ def detector_waves(up_delay, dn_delay, reset, buffer_delay, skew=120e-12, first=
 
 def test_detector_timing_known_delays():
     t, v = detector_waves(up_delay=242e-12, dn_delay=236e-12, reset=190e-12, buffer_delay=81e-12)
-    timing = fit.detector_timing(t, v, 1.2, 1e-9)
+    timing = fit.detector_timing(t, v, 1.2, 1e-9, cycles=8)
     assert timing["pfd_delay_up"] == pytest.approx(242e-12, abs=0.1e-12)
     assert timing["pfd_delay_dn"] == pytest.approx(236e-12, abs=0.1e-12)
     assert timing["pfd_reset"] == pytest.approx(190e-12, abs=0.1e-12)
@@ -144,14 +147,14 @@ def test_detector_timing_swapped_outputs_read_swapped():
     t, v = detector_waves(up_delay=260e-12, dn_delay=220e-12, reset=190e-12, buffer_delay=81e-12)
     v["up"], v["dn"] = v["dn"], v["up"]
     with pytest.raises(BenchError):
-        fit.detector_timing(t, v, 1.2, 1e-9)
+        fit.detector_timing(t, v, 1.2, 1e-9, cycles=8)
 
 
 def test_detector_timing_without_pulses_fails():
     t, v = detector_waves(up_delay=242e-12, dn_delay=236e-12, reset=190e-12, buffer_delay=81e-12)
     v["dn"] = np.zeros_like(t)
     with pytest.raises(BenchError):
-        fit.detector_timing(t, v, 1.2, 1e-9)
+        fit.detector_timing(t, v, 1.2, 1e-9, cycles=8)
 
 
 # divider delay chain
@@ -224,41 +227,66 @@ def test_lock_flags_follow_the_window():
         deck.lock_flags(up[:-1], dn, reference)
 
 
-# pump charge by cycle
+# pump charge with a steady error
 
-def pump_waves(gain, offset, first=1e-9, period=5e-9, cycles=fit.DETECTOR_CYCLES):
-    """refclk and fb edges by DETECTOR_OFFSETS, and a pump current that delivers
-    -gain * (error - offset) in a 200 ps pulse after each reference edge."""
+def steady_waves(gain, offset, error, settle=4.0, deficit=0.04, first=1e-9, period=5e-9,
+                 cycles=fit.STEADY_CYCLES):
+    """refclk and fb edges with fb late by `error` in every cycle, and a pump
+    current that delivers -gain * (error - offset) a cycle in a 200 ps pulse
+    after each reference edge, short by `deficit` at first and settling over
+    `settle` cycles."""
     t = np.arange(0, first + (cycles + 0.5) * period, 1e-12)
     refclk = [first + k * period + 80e-12 for k in range(cycles)]
-    fb = [edge + offset_k for edge, offset_k in zip(refclk, fit.DETECTOR_OFFSETS)]
+    fb = [edge + error for edge in refclk]
     current = np.zeros_like(t)
-    for edge, late in zip(refclk, fb):
+    for k, edge in enumerate(refclk):
+        scale = 1 - deficit * np.exp(-k / settle)
         pulse = (t >= edge + 300e-12) & (t < edge + 500e-12)
-        current[pulse] = -gain * ((late - edge) - offset) / 200e-12
+        current[pulse] = -scale * gain * (error - offset) / 200e-12
     return t, {"refclk": ramp(t, refclk, [e + 2.5e-9 for e in refclk]),
                "fb": ramp(t, fb, [e + 2.5e-9 for e in fb]), "pump": current}
 
 
-def test_pump_charge_gain_and_offset():
-    t, v = pump_waves(197e-6, 16e-12)
-    charge = fit.pump_charge(t, v, 1.2, 1e-9)
-    assert charge["pump_gain"] == pytest.approx(197e-6, rel=1e-2)
-    assert charge["pump_offset"] == pytest.approx(16e-12, abs=0.2e-12)
-    assert len(charge["pump_points"]) == 4
+@pytest.mark.parametrize("errors", [(-20e-12, 20e-12), (20e-12, -20e-12)], ids=["early first", "late first"])
+def test_steady_runs_give_gain_and_offset(errors):
+    points = [fit.steady_charge(*steady_waves(197e-6, -6e-12, error), 1.2, 1e-9) for error in errors]
+    for (error, charge), expected in zip(points, errors):
+        assert error == pytest.approx(expected, abs=0.1e-12)
+        assert charge == pytest.approx(-197e-6 * (expected + 6e-12), rel=2e-3)
+    result = fit.pump_gain(points)
+    assert result["pump_gain"] == pytest.approx(197e-6, rel=3e-3)
+    assert result["pump_offset"] == pytest.approx(-6e-12, abs=0.1e-12)
 
 
-def test_pump_charge_with_the_wrong_sign_fails():
-    t, v = pump_waves(-197e-6, 16e-12)
+def test_a_charge_that_has_not_settled_fails():
+    t, v = steady_waves(197e-6, -6e-12, 20e-12, settle=20.0, deficit=0.2)
+    with pytest.raises(BenchError, match="still moves"):
+        fit.steady_charge(t, v, 1.2, 1e-9)
+
+
+def test_a_short_steady_run_fails():
+    t, v = steady_waves(197e-6, -6e-12, 20e-12, cycles=6)
+    with pytest.raises(BenchError, match="whole cycles"):
+        fit.steady_charge(t, v, 1.2, 1e-9)
+
+
+def test_a_steady_run_without_reference_edges_fails():
+    t, v = steady_waves(197e-6, -6e-12, 20e-12)
+    v["refclk"] = np.zeros_like(t)
     with pytest.raises(BenchError):
-        fit.pump_charge(t, v, 1.2, 1e-9)
+        fit.steady_charge(t, v, 1.2, 1e-9)
 
 
-def test_pump_charge_without_small_errors_fails():
-    t, v = pump_waves(197e-6, 16e-12)
-    v["fb"] = np.roll(v["fb"], 400)
+def test_pump_gain_with_the_wrong_sign_fails():
+    with pytest.raises(BenchError, match="swapped"):
+        fit.pump_gain([(-20e-12, -2.8e-15), (20e-12, 5e-15)])
+
+
+def test_pump_gain_needs_two_distinct_errors():
     with pytest.raises(BenchError):
-        fit.pump_charge(t, v, 1.2, 1e-9)
+        fit.pump_gain([(20e-12, -2.8e-15)])
+    with pytest.raises(BenchError):
+        fit.pump_gain([(20e-12, -2.8e-15), (21e-12, -3e-15)])
 
 
 def test_tuning_points_start_both_sides_from_vmid(monkeypatch):
