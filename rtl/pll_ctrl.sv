@@ -46,6 +46,10 @@ module pll_ctrl (
   localparam logic [8:0] GATE_OPEN      = 9'd10;
   localparam logic [8:0] GATE_CLOSE     = 9'd42;
   localparam logic [8:0] CAPTURE_TICK   = 9'd43;
+  // The gain counts run twice as long, so that a count lost or gained at either
+  // tap moves the trim half as far.
+  localparam logic [8:0] KVCO_CLOSE     = 9'd74;
+  localparam logic [8:0] KVCO_CAPTURE   = 9'd75;
   localparam logic [8:0] BLANK_CYCLES   = 9'd150;
   localparam logic [8:0] SETTLE_TIMEOUT = 9'd300;
   localparam logic [8:0] PARK_CYCLES    = 9'd10;
@@ -261,13 +265,13 @@ module pll_ctrl (
 
   // The count is static two cycles after the gate closes, so it is read here
   // without a synchronizer (timing exception on count[10:0]).
-  assign capture = (state == SEARCH || state == KVCO) && timer == CAPTURE_TICK;
+  assign capture = (state == SEARCH && timer == CAPTURE_TICK) || (state == KVCO && timer == KVCO_CAPTURE);
 
   // Measure the gain between the taps
   assign slope          = {1'b0, count_fast} - {1'b0, count};
   assign slope_negative = slope[11];
   assign gain           = slope[10:0];
-  assign reach          = {1'b0, gain} + {3'd0, gain[10:2]};
+  assign reach          = {2'd0, gain[10:1]} + {4'd0, gain[10:3]};
   assign product        = {6'd0, gain} * (nsel ? 17'd26 : 17'd25);
 
   always_comb begin
@@ -430,16 +434,16 @@ module pll_ctrl (
 
     // Set the pump trim from the measured gain
     // Each threshold is the product d*N where two neighbouring codes miss
-    // 50 uA*GHz/V by the same amount, one count being N*260.4 kHz.
+    // 80 uA*GHz/V by the same amount, one count of the gain gate being N*130.2 kHz.
     if (finish_kvco) begin
       if (slope_negative || slope == 12'd0)
         enter_fail = 1'b1;
       else if (!band_force && {1'b0, distance(count_kept)} > reach)
         enter_fail = 1'b1;
       else begin
-        if (product >= 17'd220)      icp_next = 2'd0;
-        else if (product >= 17'd171) icp_next = 2'd1;
-        else if (product >= 17'd140) icp_next = 2'd2;
+        if (product >= 17'd703)      icp_next = 2'd0;
+        else if (product >= 17'd547) icp_next = 2'd1;
+        else if (product >= 17'd447) icp_next = 2'd2;
         else                         icp_next = 2'd3;
         enter_park = 1'b1;
       end
@@ -558,7 +562,8 @@ module pll_ctrl (
       cp_en_q  <= cp_en_next;
       preset   <= !cp_en_next || (state_next == SETTLE && timer_next == 9'd0);
       ptap     <= (state_next != KVCO) ? 2'b00 : slow_tap_next ? 2'b10 : 2'b01;
-      gate     <= counting_next && timer_next >= GATE_OPEN && timer_next < GATE_CLOSE;
+      gate     <= counting_next && timer_next >= GATE_OPEN &&
+                  timer_next < ((state_next == KVCO) ? KVCO_CLOSE : GATE_CLOSE);
       clr      <= counting_next && timer_next == 9'd0;
       pe_clear <= flag_event || enter_settle;
       cal_fail <= state_next == FAIL || (cal_fail && !start_calibration);

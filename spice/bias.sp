@@ -24,10 +24,30 @@ xmsu2 kick ngate vss vss sg13_lv_nmos w=40u l=2u ng=4 as=10.2p ad=6.8p ps=62.04u
 xmsu3 pgate kick ncasc vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * current outputs
-xmcp ib_cp pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=20 as=7.48p ad=6.8p ps=51.48u pd=46.8u $ 20 fingers, 25 uA
+* The pump takes half its current from the core and half from the reference below,
+* so that Icp*R1 stays flat over temperature and the loop gain with it.
+xmcp ib_cp pgate vdd vdd sg13_lv_pmos w=20u l=2u ng=10 as=4.08p ad=3.4p ps=28.08u pd=23.4u $ 10 fingers, 12.5 uA PTAT
 xmdcc ib_dcc pgate vdd vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u $ 8 fingers, 10 uA
 xmtr tail_ref pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u $ 4 fingers, 5 uA
 xmntr tail_ref tail_ref vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* vgs over rppd for the pump
+* The loop holds xmc1's vgs, which falls about 0.7 mV/K in weak inversion, across xrc.
+* xmc2 follows it onto xrc, and the mirror returns 4/11 of that current to xmc1.
+xmc1 cb ca vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u $ weak inversion at 5 uA
+xrc ca vss vss rppd w=1u l=72u b=0 $ about 14 uA at tt
+xmc2 cc cb ca vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ narrow, lifts cb off xmc1's triode edge when fast and hot
+xmcd cc cc vdd vdd sg13_lv_pmos w=22u l=2u ng=11 as=4.08p ad=4.08p ps=28.08u pd=28.08u $ 11 core fingers
+xmcb cb cc vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u
+xmco ib_cp cc vdd vdd sg13_lv_pmos w=20u l=2u ng=10 as=4.08p ad=3.4p ps=28.08u pd=23.4u $ 10 fingers, 12.5 uA
+xccb cb vss cap_cmim w=10u l=10u $ dominant pole of the loop
+
+* start-up of the vgs loop
+* This loop also rests at zero current, and the core's kick ends too early in the supply
+* ramp for it, so it has its own. csense sits near vdd while the mirror runs.
+xmss csense cc vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ 2.5 uA copy
+xmsp csense vdd vss vss sg13_lv_nmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, well under the copy at every corner
+xmsk cb csense vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * replica amplifier
 xmtail ota_tail tail_ref vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ 10 uA

@@ -2,7 +2,7 @@
 .subckt lf vctrl preset ptap0 ptap1 ib_cp vmid vmid_lo vmid_hi vdd vss
 
 * zero resistor
-xr1 vctrl n1 vss rppd w=1u l=31u b=0 $ 8.0 kohm, zero near 250 kHz with C1
+xr1 vctrl n1 vss rppd w=1u l=20u b=0 $ 5.2 kohm, zero near 380 kHz with C1
 
 * integrating capacitor, 10 x 8 pF
 xc1a n1 vss cap_cmim w=73u l=73u
@@ -18,9 +18,9 @@ xc1j n1 vss cap_cmim w=73u l=73u
 
 * ripple capacitor
 * The oscillator's varactor network hangs about 2.7 pF on vctrl behind 1.1 kohm
-* and serves as most of the ripple capacitor. With a 1.8 pF C2 on top of it the
-* loop kept only 45.6 degrees of margin at tt.
-xc2 vctrl vss cap_cmim w=14u l=14u $ 0.3 pF, the rest of the pole capacitance
+* and serves as most of the ripple capacitor. The pole it makes with R1 sets the
+* margin at the highest loop gain, so C2 only rounds it off.
+xc2 vctrl vss cap_cmim w=10u l=10u $ 0.15 pF
 
 * decode tap select
 * A code of 11 selects vmid, like 00, so that preset always ties vctrl

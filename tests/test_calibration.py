@@ -24,8 +24,8 @@ def test_thresholds_are_the_logic_own():
 def test_thresholds_split_neighbouring_codes_evenly():
     # 150 and 200 uA miss 50 uA*GHz/V equally at 285.7 MHz/V, which one gate
     # of the search counts as 219.4 counts times N over the taps
-    assert calibration.trim_thresholds(target=50e3) == [220, 171, 140]
-    assert calibration.trim_thresholds(target=100e3) == [439, 342, 280]
+    assert calibration.trim_thresholds(target=50e3) == [439, 342, 280]
+    assert calibration.trim_thresholds(target=100e3) == [878, 683, 559]
 
 
 def test_trim_code_at_its_thresholds():
