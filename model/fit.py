@@ -876,15 +876,16 @@ def reachable_trims(c, folder, fitted, currents, seen, vmid_state):
 
 # whole fit
 
-def fit(run, tuned=None):
+def fit(run, tuned=None, trims=True):
     """Fit every block at the corner of `run` (a corner from model.sim.corner())
     and write fit.json into its folder. `tuned`, when given, is called with the
-    band, the tuning curve and vlock as soon as they are known."""
+    band, the tuning curve and vlock as soon as they are known. With `trims`
+    the fit goes on to every band and trim that the logic can reach."""
     with sim.metered() as meter:
-        return fit_corner(run, tuned, meter)
+        return fit_corner(run, tuned, meter, trims)
 
 
-def fit_corner(run, tuned, meter):
+def fit_corner(run, tuned, meter, trims):
     folder = Path(run["dir"])
     folder.mkdir(parents=True, exist_ok=True)
     sim.write_spiceinit(folder)
@@ -946,7 +947,8 @@ def fit_corner(run, tuned, meter):
         "vlock": vlock, "kvco": kvco, "icp_code": code, "icp": icp, "icp_up": icp_up, "icp_dn": icp_dn,
         **loads, **timing, "div_delay": div_delay, "fb_edge": fb_edge,
     }
-    result["trims"] = reachable_trims(run, folder, result, currents, seen, vmid_state)
+    if trims:
+        result["trims"] = reachable_trims(run, folder, result, currents, seen, vmid_state)
     (folder / "fit.json").write_text(json.dumps(result, indent=2) + "\n")
     log(f"fit written to {folder / 'fit.json'}, {meter.cpu:.1f} s CPU in {meter.runs} runs")
     return result

@@ -29,10 +29,10 @@ def figure(name, value, digits=3):
     sim.say(f"{name} = {value:.{digits}f}")
 
 
-def fitted(run, tuned=None):
+def fitted(run, tuned=None, trims=True):
     """Fit the blocks, print the fitted figures and return the fit with its CPU seconds."""
     with sim.metered() as meter:
-        fit = fit_blocks(run, tuned=tuned)
+        fit = fit_blocks(run, tuned=tuned, trims=trims)
     log(f"fit: {meter.cpu:.1f} s CPU")
     figure("band", fit["band"], 0)
     figure("kvco_mhz_per_v", fit["kvco"] / 1e6, 2)
@@ -166,7 +166,7 @@ def loop_bench(run):
     import loop
 
     cpu_before = sim.cpu_seconds()
-    fit, _ = fitted(run)
+    fit, _ = fitted(run, trims=False)
     _, short = phase_step(run, fit, SHORT_CYCLES, "model_short")
     log(f"short model step: locked {short['locked']} after {SHORT_CYCLES} cycles")
 

@@ -402,7 +402,7 @@ def main():
         cpu_before = sim.cpu_seconds()
         unknown = reset_test()
         log(f"fitting the model at {run['name']}")
-        fit = fit_blocks(run)
+        fit = fit_blocks(run, trims=False)
 
         # run the cases a few at a time and check them in order
         cases = all_cases(fit)
