@@ -71,8 +71,8 @@ table:
 crossings: setup layout
 	signoff run signoff/crossings.toml -j $(JOBS)
 
-# Run the model and loop benches once at the four crossings, outside CI
-# Their configuration is the crossings' own with the sign-off's two benches.
+# Run the model, gain and loop benches once at the four crossings, outside CI
+# Their configuration is the crossings' own with the sign-off's three benches.
 # The four corners of one bench run at once, the model's first, and each
 # bench's log stays in its own folder. Every bench runs before a failure ends
 # the target.
@@ -85,13 +85,13 @@ crossings-loop: setup layout
 	@mkdir -p build
 	@{ cat signoff/crossings.toml; echo; \
 	  awk '/^\[/ { keep = 0 } \
-	       /^\[\[bench\]\]$$/ { getline name; keep = (name ~ /^name = "(model|loop)"$$/); \
+	       /^\[\[bench\]\]$$/ { getline name; keep = (name ~ /^name = "(model|gain_n25|loop)"$$/); \
 	                            if (keep) print $$0 "\n" name; next } \
 	       /^$$/ { if (keep) print; keep = 0 } \
 	       keep' $(CONFIG); } > $(CROSSINGS_LOOP_CONFIG)
 	signoff validate $(CROSSINGS_LOOP_CONFIG)
 	@status=0; \
-	for bench in model loop; do \
+	for bench in model gain_n25 loop; do \
 	  at=; [ $$bench = loop ] && at="--at nsel=1"; \
 	  mkdir -p $(CROSSINGS_LOOP_DIR)/$$bench; \
 	  for corner in $(CROSSINGS); do \
@@ -110,7 +110,7 @@ crossings-loop: setup layout
 	    eval "wait \$$pid_$$corner" || status=1; \
 	  done; \
 	done; \
-	for bench in model loop; do \
+	for bench in model gain_n25 loop; do \
 	  for corner in $(CROSSINGS); do \
 	    log=$(CROSSINGS_LOOP_DIR)/$$bench/$$corner/sim.log; \
 	    printf '\n== %s at %s\n' "$$bench" "$$corner"; \

@@ -6,7 +6,7 @@ TARGET_COUNT = 768
 SPAN = 0.1
 KVCO_GATES = 2
 NOMINAL_ICP = (150e-6, 200e-6, 250e-6, 300e-6)
-TARGET_PRODUCT = 80e-6 * 1e9
+TARGET_PRODUCT = 85e-6 * 1e9
 
 
 def count_of(frequency, ndiv, fref):

@@ -434,16 +434,16 @@ module pll_ctrl (
 
     // Set the pump trim from the measured gain
     // Each threshold is the product d*N where two neighbouring codes miss
-    // 80 uA*GHz/V by the same amount, one count of the gain gate being N*130.2 kHz.
+    // 85 uA*GHz/V by the same amount, one count of the gain gate being N*130.2 kHz.
     if (finish_kvco) begin
       if (slope_negative || slope == 12'd0)
         enter_fail = 1'b1;
       else if (!band_force && {1'b0, distance(count_kept)} > reach)
         enter_fail = 1'b1;
       else begin
-        if (product >= 17'd703)      icp_next = 2'd0;
-        else if (product >= 17'd547) icp_next = 2'd1;
-        else if (product >= 17'd447) icp_next = 2'd2;
+        if (product >= 17'd747)      icp_next = 2'd0;
+        else if (product >= 17'd581) icp_next = 2'd1;
+        else if (product >= 17'd475) icp_next = 2'd2;
         else                         icp_next = 2'd3;
         enter_park = 1'b1;
       end

@@ -237,12 +237,14 @@ def test_cosim_trouble_is_caught(line, trouble):
 
 def test_expected_code_follows_the_product():
     import logic
-    # band 9 of FIT tunes about -300 MHz/V, so 250 uA gives 75 uA*GHz/V
+    # band 9 of FIT tunes about -300 MHz/V, so 300 uA gives 90 uA*GHz/V
     code, gain = logic.expected_code(FIT, 9)
     assert gain == pytest.approx(300e6, rel=0.05)
-    assert code == 2
+    assert code == 3
     slow = dict(FIT, vco_poly=[5.2e9, -170e6, 0.0])
     assert logic.expected_code(slow, 9)[0] == 3
+    middle = dict(FIT, vco_poly=[5.2e9, -340e6, 0.0])
+    assert logic.expected_code(middle, 9)[0] == 2
     fast = dict(FIT, vco_poly=[5.2e9, -400e6, 0.0])
     assert logic.expected_code(fast, 9)[0] == 1
 
