@@ -40,14 +40,15 @@ DIVIDER_FROM = 10e-9
 # The timing run steps fb by cycle, alternating so that vctrl stays near vlock,
 # and wide enough that two lead by over 100 ps either side whatever the refbuf
 # delay. The pump gain comes from two runs that hold one fb offset in every
-# cycle, because the charge of a cycle depends on the cycles before it: read
-# from alternating errors it came out 10 to 18% low.
+# cycle, because the charge of a cycle depends on the cycles before it, and
+# errors that alternate read it low.
 TIMING_OFFSETS = (0.0, 175e-12, -175e-12, 225e-12, -225e-12)
 STEADY_OFFSETS = (-20e-12, 20e-12)
 STEADY_CYCLES = 20
 STEADY_READ = 4
 STEADY_DRIFT = 0.03e-15
 BUFFER_GUESS = 80e-12
+
 
 def log(message):
     sim.log(message, "fit")
