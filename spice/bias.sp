@@ -40,7 +40,7 @@ xmc2 cc cb ca vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68
 xmcd cc cc vdd vdd sg13_lv_pmos w=22u l=2u ng=11 as=4.08p ad=4.08p ps=28.08u pd=28.08u $ 11 core fingers
 xmcb cb cc vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u
 xmco ib_cp cc vdd vdd sg13_lv_pmos w=20u l=2u ng=10 as=4.08p ad=3.4p ps=28.08u pd=23.4u $ 10 fingers, 12.5 uA
-xccb cb vss cap_cmim w=10u l=10u $ dominant pole of the loop
+xccb cb cc cap_cmim w=10u l=10u $ Miller, dominant pole; to vss it stalled the first step of a pump deck
 
 * start-up of the vgs loop
 * This loop also rests at zero current, and the core's kick ends too early in the supply
