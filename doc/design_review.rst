@@ -43,8 +43,9 @@ First review
      - A strong-inversion constant-gm current scales with mobility, so Icp
        moved from 131 to 327 uA over corners and both loop rows failed.
      - high
-     - Weak-inversion bias core, so Icp·R1 follows absolute temperature, plus
-       a 2-bit pump trim set from the measured oscillator gain.
+     - Bias from a weak-inversion core and, for half the pump current, a
+       vgs-over-rppd reference, so Icp·R1 stays nearly flat over temperature,
+       plus a 2-bit pump trim set from the measured oscillator gain.
      - ``bias`` bench prints the pump reference at every corner. Rows
        ``bandwidth`` and ``phase_margin`` (``model`` bench, every corner).
    * - 4
@@ -86,7 +87,7 @@ First review
      - Row ``runt_free`` (``outbuf`` bench, 16 phases and 1 ps steps across
        each first flip-flop's window): narrowest pulse 97.1, 95.3 and 97.5% of
        a half period at tt, ss_hot and ff_cold in the clean-clone CI run of
-       commit 93ea42c.
+       commit dde6f16.
    * - 9
      - An XOR sensor nulled pulse centres, so duty errors moved the rising
        edges by 1.62 degrees.
@@ -100,9 +101,9 @@ First review
      - qdiv starts near its settled state, the loop fits only the bands it
        needs, faults aim at short benches.
      - CI prints the CPU time of every command bench and the elapsed time of
-       every deck run. The clean-clone run of commit 93ea42c took 4242 s
-       (70.7 minutes), and its main configuration took 3770 s (benches 3222 s,
-       faults 546 s), with no run reading another's outputs (README, CI time).
+       every deck run. The clean-clone run of commit dde6f16 took 4687 s
+       (78.1 minutes), and its main configuration took 4520 s (benches 3946 s,
+       faults 573 s), with no run reading another's outputs (README, CI time).
 
 Review of the revised plan
 --------------------------
@@ -188,7 +189,7 @@ its runs and netlists. Each was repaired at its cause.
        200 uA. Enabling the pump kicked vctrl.
      - high
      - The fit reads Kvco after vctrl and the varactor gates settle, and
-       sets the trim from it so that Icp·Kvco lies near 50 uA·GHz/V. The
+       sets the trim from it so that Icp·Kvco lies near 85 uA·GHz/V. The
        pump runs into its dump path while preset holds vctrl, and ``cp_en``
        only steers it through matched gates.
      - ``model`` and ``loop`` benches print the Kvco and trim used. The
@@ -238,7 +239,7 @@ its runs and netlists. Each was repaired at its cause.
        Counted in the loop, it left 45.6 degrees of margin at tt with the
        first filter.
      - high
-     - R1 = 8.0 kohm, C1 = 80 pF and C2 = 0.3 pF, with the varactor network
+     - R1 = 5.2 kohm, C1 = 80 pF and C2 = 0.15 pF, with the varactor network
        serving as most of the pole capacitance.
      - Rows ``bandwidth`` and ``phase_margin`` (``model`` bench), and the
        fault ``lf_half_r1``.
@@ -259,13 +260,20 @@ its runs and netlists. Each was repaired at its cause.
        so three open runs serve at every corner.
      - Rows ``lock_corners`` and ``model_agreement``, and the CPU time of the
        ``loop`` bench.
+   * - R11
+     - With its steady pump gain and reachable trims, ss_hot kept 48.6
+       degrees. PTAT pump current spread loop gain 3.6 times.
+     - high
+     - Flat pump current, 64-cycle gain counts, R1 5.2 kohm.
+     - Loop rows at both N.
 
-The rows that cover findings 11 to 15 and repairs R1 to R10 stood as below in the
-clean-clone CI run of commit 93ea42c (schematic blocks, divider extracted, the
-``bandwidth`` and ``phase_margin`` rows from the fitted model). The divider rows and
-``outbuf_release`` were met at every corner, ``lock_typical`` was 1, the ``loop``
-bench took 1678 to 1910 CPU seconds a point, and the same run caught the faults
-``lf_swapped_plate_switch`` and ``lf_half_r1``.
+The rows that cover findings 11 to 15 and repairs R1 to R11 stood as below in the
+clean-clone CI run of commit dde6f16 (schematic blocks, divider extracted, the
+``bandwidth`` and ``phase_margin`` rows from the fitted model, the lowest over the
+trims that the logic can reach). The divider rows and ``outbuf_release`` were met at
+every corner, ``lock_typical`` was 1, the ``loop`` bench took 1997 to 2206 CPU seconds
+a point, and the same run caught the faults ``lf_swapped_plate_switch`` and
+``lf_half_r1``. ``static_phase_error`` is a stretch row.
 
 .. list-table::
    :header-rows: 1
@@ -275,33 +283,33 @@ bench took 1678 to 1910 CPU seconds a point, and the same run caught the faults
      - ss_hot
      - ff_cold
    * - ``preset_step`` (mV)
+     - 0.47
+     - 1.30
      - 0.46
-     - 0.87
-     - 0.48
    * - ``bandwidth`` (MHz)
-     - 1.762
-     - 2.592
-     - 1.580
+     - 2.092
+     - 2.630
+     - 1.865
    * - ``phase_margin`` (degrees)
-     - 64.8
-     - 56.8
-     - 66.6
+     - 64.7
+     - 60.2
+     - 65.7
    * - ``ref_spur`` (dBc)
-     - −88.5
-     - −82.4
-     - −88.9
+     - −81.0
+     - −77.8
+     - −85.7
    * - ``static_phase_error`` (ps)
-     - +1.95
-     - −3.32
-     - +2.72
+     - +6.38
+     - +3.21
+     - +5.07
    * - ``lock_corners``
      - 1
      - 1
      - 1
    * - ``model_agreement`` (%)
-     - 9.74
-     - 8.96
-     - 9.50
+     - 2.12
+     - 1.91
+     - 5.33
 
 Review of sequencing and outputs
 --------------------------------
@@ -327,8 +335,8 @@ simulated in that reading. Each case below held for the plan as written.
        SETTLE.
      - Logic bench cases from eight starting phases across a reference
        period: each locks with one settling and no band change, and the
-       comparators fire inside the blanking in four of them (tt fit,
-       ``logic`` bench in the clean-clone CI run of commit 93ea42c).
+       comparators fire inside the blanking in seven of them (tt fit,
+       ``logic`` bench in the clean-clone CI run of commit dde6f16).
    * - 17
      - The qdiv bench measured 50 ns after a start near the settled value,
        about 0.7 of the corrector's time constant, so half of a sensor offset
@@ -339,7 +347,7 @@ simulated in that reading. Each case below held for the plan as written.
      - The ``qdiv`` bench (extracted divider) parks the corrector until 60 ns,
        measures from 360 ns and fails a run whose 5 ns average of ``dcc_ctl``
        moves more than 2 mV over the last 50 ns. In the clean-clone CI run
-       of commit 93ea42c, 8 of the 10 samples at ss_hot failed that check,
+       of commit dde6f16, 5 of the 10 samples at ss_hot failed that check,
        so the rows ``iq_phase``, ``duty_i`` and ``duty_q`` stay pending.
    * - 18
      - ``ref_lost`` held the register block in reset, so a short loss of the
@@ -362,7 +370,7 @@ simulated in that reading. Each case below held for the plan as written.
        coefficient, so Q falls from 14.6 at −40 °C to 8.1 at 125 °C.
      - Row ``vco_temperature_reach`` (``vco_temp`` bench), 48.22, 31.56
        and 26.07 MHz at tt, ss_hot and ff_cold in the clean-clone CI run of
-       commit 93ea42c. Before the centre-tap bias, transients of the
+       commit dde6f16. Before the centre-tap bias, transients of the
        oscillator of that time with the band fixed and heated from −40 to
        125 °C gave a drift of 0.42 step at tt, 0.96 step at ff and 0.09 step
        at ss, with the locked frequency still inside the window (test
@@ -377,7 +385,7 @@ simulated in that reading. Each case below held for the plan as written.
        phase is low.
      - Row ``runt_free`` on all four outputs (``outbuf`` bench), met at
        every corner with 95.3% of a half period or more in the clean-clone
-       CI run of commit 93ea42c.
+       CI run of commit dde6f16.
 
 Review of the quadrature path
 -----------------------------
@@ -410,8 +418,8 @@ with the run that shows it. Runs are schematic unless they say extracted.
        the whole loop's operating point from converging at ff_cold, so the
        NOR/NAND sensor is back in ``spice/dcc.sp``. Open.
      - ``qdiv`` bench on the extracted divider, whose ten samples at ss_hot
-       ended 13.8 to 22.2 degrees from quadrature in the clean-clone CI run
-       of commit 93ea42c. Rows ``iq_phase``, ``duty_i`` and ``duty_q`` are
+       ended 12.0 to 25.2 degrees from quadrature in the clean-clone CI run
+       of commit dde6f16. Rows ``iq_phase``, ``duty_i`` and ``duty_q`` are
        pending.
    * - 22
      - The OTA's 8u/1u pair and 2u/2u load give about a degree of phase sigma.
@@ -432,7 +440,7 @@ with the run that shows it. Runs are schematic unless they say extracted.
      - ``signoff run signoff/qdiv.toml`` (extracted, every corner), the ``qdiv``
        bench, and the loop bench's in-lock run, which now fails when ``i_p`` or
        ``q_p`` does not swing rail to rail at N × 100 MHz (passed at every
-       point in the clean-clone CI run of commit 93ea42c).
+       point in the clean-clone CI run of commit dde6f16).
    * - 24
      - Each output buffer draws about 2.6 mW for a 30 fF load.
      - medium
@@ -478,7 +486,7 @@ output buffers belong to the corrector, which is not rebuilt yet, and stay open.
      - The stage count follows a swing rule: the first DC-coupled input swings
        at least 0.9·vdd at ss_hot. The divider now gives 0.525 V or more at
        5.2 GHz at every corner (row ``qdiv_swing``, extracted, clean-clone CI
-       run of commit 93ea42c).
+       run of commit dde6f16).
      - Open. The output buffer's swing print and its mismatch run are not
        built.
    * - 27
@@ -510,7 +518,7 @@ output buffers belong to the corrector, which is not rebuilt yet, and stay open.
        low-headroom mirror, so that 0.45 V of clock a side steers them, and
        they run 1 mA into 1.4 times the unit load with wider devices at the
        same current density.
-     - Rows ``qdiv_divides_fast``, ``qdiv_adjust_range`` (12.85 degrees at
+     - Rows ``qdiv_divides_fast``, ``qdiv_adjust_range`` (12.86 degrees at
        ss_hot, the least) and ``qdiv_power`` (5.69 mW at tt) in
        ``signoff/qdiv.toml``, extracted, five corners, in the clean-clone CI
-       run of commit 93ea42c.
+       run of commit dde6f16.

@@ -161,7 +161,7 @@ ff_cold_wcs. These failures were found:
 | crossing | bench | failure | cause | note |
 |---|---|---|---|---|
 | ss_cold | model, loop | In the first run the fit's divider-delay deck stopped at its first time point. | The swallow counter had no rest with its clock high. Commit f8268d6 mends it. | `doc/failures/fit-ss-cold-divider-operating-point.md` |
-| ss_cold, ff_cold_wcs | model | The bandwidth was 1.410 and 1.363 MHz, under 1.5 MHz. | The pump trim assumes the nominal currents, and the cold pump gives 0.71 to 0.75 of them. | `doc/failures/model-cold-wcs-bandwidth.md` |
+| ss_cold, ff_cold_wcs | model | The bandwidth was 1.410 and 1.363 MHz, under 1.5 MHz. | The pump trim assumes the nominal currents, and the cold pump gave 0.71 to 0.75 of them. Commit 3008d26 makes the pump current flat over temperature (see Loop gain at the crossings). | `doc/failures/model-cold-wcs-bandwidth.md` |
 | ss_cold, ff_hot_low | model | The noise estimate's edge run and settling run stopped, so jitter and the flicker corner were not given. | A step of a few 1e-24 s onto a breakpoint was singular under KLU. | `doc/failures/noise-klu-vanishing-step.md` |
 | ff_hot_low | loop | The in-lock run's first open-loop deck found no operating point. | The swallow counter's rest, as at ss_cold. | `doc/failures/loop-in-lock-ff-hot-low-operating-point.md` |
 
@@ -174,3 +174,28 @@ At ff_cold_wcs the in-lock run ended 8% from the model's prediction. At ff_hot_l
 model's static offset in the settling run's comparison was −18.35 ps against −7.71 ps
 for the transistors. The step error takes each run's own offset out, so the difference
 does not reach `step_error_pct`.
+
+## Loop gain at the crossings
+
+The pump current became flat over temperature at commit 3008d26, and from commit
+c68ee39 the loop rows take the worst of every band and trim code that the logic can
+reach. The gain benches ran once at the four crossings at commit b7c0d74, outside CI
+(`signoff sim` on a configuration of the crossings with the `gain_n25` bench and the
+same bench at N = 26, three jobs). Figures come from the linear loop of the model
+fitted at each crossing from block simulations of the schematic. The bandwidth is the
+open-loop unity-gain frequency.
+
+| crossing | N | bands: trim codes | bandwidth (MHz) | phase margin (deg) |
+|---|---|---|---|---|
+| ss_cold | 25 | 5: 3 | 2.688 | 63.28 |
+| ss_cold | 26 | 8: 2, 3 | 2.276 to 2.670 | 63.85 |
+| ff_hot_low | 25 | 5: 3 | 2.170 | 65.23 |
+| ff_hot_low | 26 | 9: 2, 3 | 2.028 to 2.387 | 65.19 |
+| ss_hot_bcs | 25 | 1: 3 | 2.888 | 64.94 |
+| ss_hot_bcs | 26 | 5: 3, 6: 2, 3 | 2.555 to 2.984 | 63.77 |
+| ff_cold_wcs | 25 | 9: 2, 3 | 1.658 to 1.973 | 65.11 |
+| ff_cold_wcs | 26 | 12: 2, 3 | 1.749 to 2.076 | 65.05 |
+
+Every crossing meets 1.5 to 5 MHz and 55 degrees at both N. The `model` and `loop`
+benches have not been run at the crossings since commit 3008d26, so the table above
+them gives the circuit of commit 93ea42c and earlier.

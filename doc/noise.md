@@ -81,13 +81,13 @@ All three corners run at N = 26 (5.2 GHz) on the schematic. The specification's 
 
 | corner | jitter (ps rms) | 1/f^3 corner (kHz) | oscillator L(1 MHz) (dBc/Hz) | I output L(1 MHz) (dBc/Hz) | largest sources (fs rms) |
 |---|---|---|---|---|---|
-| tt | 0.398 | 61 | -110.6 | -111.6 | pump 326, divider 132, R1 96, gm gate resistor 82 |
-| ss_hot | 0.477 | 39 | -109.5 | -111.9 | pump 376, divider 173, reference path 119, fb in the detector 116 |
-| ff_cold | 0.438 | 408 | -104.1 | -110.1 | pump 316, gm gate resistor 200, source resistor 133, gm cell 107 |
+| tt | 0.448 | 61 | -110.6 | -111.8 | pump 391, divider 146, reference path 70, fb in the detector 69 |
+| ss_hot | 0.527 | 39 | -109.5 | -110.8 | pump 445, divider 172, reference path 118, fb in the detector 115 |
+| ff_cold | 0.412 | 406 | -104.1 | -110.8 | pump 311, gm gate resistor 179, source resistor 110, divider 96 |
 
-Each estimate ran inside the `model` bench of the clean-clone CI run of commit 93ea42c, from the fit of the same bench run, beside the model deck and the cold start.
+Each estimate ran inside the `model` bench of the clean-clone CI run of commit dde6f16, from the fit of the same bench run, beside the model deck and the cold start.
 
-The pump dominates at every corner. Its output noise with both branches on is near 25 pA/rtHz from 1 to 25 MHz at tt and 390 pA/rtHz of flicker at 1 kHz, mostly the reference branch (`xmref_s`, `xmpin_s`) mirrored into the output. The loop lifts it near the crossover, where the fit's phase margin with the varactor load on vctrl is 64.8 degrees at tt. At ff_cold the tank's DC sensitivity is three times its fast value and still moving at the end of the settling run, so its 1/f^3 corner is a lower bound (`doc/failures/noise-ff-cold-flicker-corner.md`).
+The pump dominates at every corner. With both branches on, its output noise at 100 MHz is 16.4, 13.3 and 17.9 pA/rtHz at tt, ss_hot and ff_cold, at trim codes 3, 2 and 3, on for 188, 220 and 151 ps a cycle. The loop lifts it near the crossover. The estimate's own linear loop, at the fit's trim and without the divider delay, crosses at 2.47 MHz with 65.3 degrees at tt. At ff_cold the tank's DC sensitivity is three times its fast value and still moving at the end of the settling run, so its 1/f^3 corner is a lower bound (`doc/failures/noise-ff-cold-flicker-corner.md`).
 
 The plot below is from the tt run of the `model` bench in the table (estimate, schematic, drawn by `doc/noise_plot.py` from that run's folder with `make plots`).
 

@@ -10,4 +10,4 @@ The swallow counter with its clock high, as `startup-fit-divider.md` describes f
 
 ## Fix
 
-Commit f8268d6 holds `pout` low by `.ic` until the transient starts. The two ss_cold benches were rerun at that commit with `signoff sim build/crossings-loop.toml model --corner ss_cold -j 1` and `signoff sim build/crossings-loop.toml loop --corner ss_cold --at nsel=1 -j 1`, as the target runs them. The divider-delay deck passed in both (fb delay 868.0 ps, [26, 26] tank cycles a period), and the loop bench locked. The model bench then failed in the noise estimate (`noise-klu-vanishing-step.md`), and its bandwidth misses the limit (`model-cold-wcs-bandwidth.md`).
+Commit f8268d6 holds `pout` low by `.ic` until the transient starts. The two ss_cold benches were rerun at that commit with `signoff sim build/crossings-loop.toml model --corner ss_cold -j 1` and `signoff sim build/crossings-loop.toml loop --corner ss_cold --at nsel=1 -j 1`, as the target runs them. The divider-delay deck passed in both (fb delay 868.0 ps, [26, 26] tank cycles a period), and the loop bench locked. The model bench then failed in the noise estimate (`noise-klu-vanishing-step.md`), and ran to its end at commit 93ea42c. Its bandwidth misses the limit (`model-cold-wcs-bandwidth.md`).

@@ -2,7 +2,7 @@
 
 ## Symptom
 
-At the crossings ff_cold_wcs (ff, 1.26 V, −40 °C) and ss_cold (ss, 1.14 V, −40 °C), both with worst-case passives and N = 26, the `model` bench of `make crossings-loop` gave a loop bandwidth of 1.363 MHz (commit 2a24031) and 1.410 MHz (commit f8268d6), under the specification's 1.5 MHz. The phase margins were 65.64 and 66.68 deg. At ff_cold_wcs the model deck's 40-cycle step ended with `model_locked` 0 (last 8 errors −3.89 ± 2.28 ps, trend −0.604 ps a cycle). The `loop` bench locked at both crossings.
+At the crossings ff_cold_wcs (ff, 1.26 V, −40 °C) and ss_cold (ss, 1.14 V, −40 °C), both with worst-case passives and N = 26, the `model` bench of `make crossings-loop` gave a loop bandwidth of 1.363 MHz (commit 2a24031) and 1.410 MHz (commits f8268d6 and 93ea42c), under the specification's 1.5 MHz. The phase margins were 65.64 and 66.68 deg. At ff_cold_wcs the model deck's 40-cycle step ended with `model_locked` 0 (last 8 errors −3.89 ± 2.28 ps, trend −0.604 ps a cycle). The `loop` bench locked at both crossings.
 
 ## Cause
 
@@ -19,4 +19,4 @@ The tt and ff_cold figures are from the clean-clone CI run of commit e430890 (`d
 
 ## Fix
 
-None yet. The trim's nominal table holds the trim currents at 27 °C, and the logic knows neither the pump current nor the temperature, so it keeps the low code at these crossings.
+Commit 3008d26 takes half the pump's reference current from a vgs-over-rppd reference, so that Icp·R1 stays within about 5% over temperature, with R1 at 5.2 kΩ, and commit b7c0d74 aims the trim at 85 uA·GHz/V (`loop-margin-reachable-trims.md`). The gain benches at commit b7c0d74 (outside CI) gave 2.276 to 2.670 MHz at ss_cold and 1.749 to 2.076 MHz at ff_cold_wcs with N = 26, over every band and trim that the logic can reach there, and 2.688 and 1.658 to 1.973 MHz with N = 25 (`doc/crossings.md`).

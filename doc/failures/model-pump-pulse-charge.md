@@ -11,3 +11,5 @@ The transistor pump delivers a different charge in short pulses than its DC curr
 ## Fix
 
 The fit measures that pulse gain and offset (`pump_gain`, `pump_offset`) from the charge of each cycle with vctrl on its real load, and the model deck runs its pump at that gain on both sides, with the up path set to balance at the offset. The same tt case then followed the transistor settling run within 1.3 ps over all 40 cycles. In the clean-clone CI run of commit e430890 the fit gave pulse gains of 127.9, 162.5 and 143.6 uA at tt, ss_hot and ff_cold (`doc/datasheet.md`), and `model_agreement` was 9.85, 8.71 and 9.50%.
+
+That read took its cycles from errors that alternate in sign, which gave 10 to 18% less gain than a steady error. Commit c68ee39 reads the gain from runs that hold one error in every cycle (`loop-margin-reachable-trims.md`).
